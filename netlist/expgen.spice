@@ -1,0 +1,243 @@
+* --------------------------------------------------------------------------
+* expgen.spice   Exponential current generator with V-to-I and divider
+* --------------------------------------------------------------------------
+
+.subckt expgen vdd vss vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2
+
+xptat vdd vss vbn vbp_ptat e1 rtop e8 ptat
+xcore vdd vss vbp_ptat e1 rtop e8 m_out base_a ea eb expgen_core
+
+* ---- input dividers, 4 + 4 units of 25 kohm ------------------------------
+xrdc1 vctrl rdc1 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdc2 rdc1 rdc2 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdc3 rdc2 rdc3 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdc4 rdc3 ctrl_half vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdcl1 ctrl_half rdcl1 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdcl2 rdcl1 rdcl2 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdcl3 rdcl2 rdcl3 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdcl4 rdcl3 vss vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdr1 vref rdr1 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdr2 rdr1 rdr2 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdr3 rdr2 rdr3 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdr4 rdr3 ref_half vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdrl1 ref_half rdrl1 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdrl2 rdrl1 rdrl2 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdrl3 rdrl2 rdrl3 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdrl4 rdrl3 vss vss sky130_fd_pr__res_high_po w=0.69 l=53
+
+* ---- V-to-I converter for vctrl -----------------------------------------
+* PMOS input, because the input spans 0 V to 0.5 V.
+* tail, 10 uA from the bias reference
+xtc     vc_tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input pair, weak inversion for gain, W L = 40 um2
+xic1    vc_m ctrl_half vc_tail vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xic2    vc_gate vc_src vc_tail vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* load mirror, 5 uA per side, long L for gain, because the follower's gate
+* swings 0.6 V and the systematic offset must stay below 0.5 mV
+xlc1    vc_m vc_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlc2    vc_gate vc_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Follower, standard threshold. An lvt device leaks 0.25 uA at 85 C with
+* its gate at ground, which reads as an offset of 25 mV at x = 0.
+xfc     ictrl_d vc_gate vc_src vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xccc    vc_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrvc1 vc_src rvc1 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrvc2 rvc1 rvc2 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrvc3 rvc2 rvc3 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrvc4 rvc3 vss vss sky130_fd_pr__res_high_po w=0.69 l=53
+
+* ---- V-to-I converter for vref -----------------------------------------
+* PMOS input, because the input spans 0 V to 0.5 V.
+* tail, 10 uA from the bias reference
+xtr     vr_tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input pair, weak inversion for gain, W L = 40 um2
+xir1    vr_m ref_half vr_tail vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xir2    vr_gate vr_src vr_tail vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* load mirror, 5 uA per side, long L for gain, because the follower's gate
+* swings 0.6 V and the systematic offset must stay below 0.5 mV
+xlr1    vr_m vr_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlr2    vr_gate vr_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Follower, standard threshold. An lvt device leaks 0.25 uA at 85 C with
+* its gate at ground, which reads as an offset of 25 mV at x = 0.
+xfr     iref_d vr_gate vr_src vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xccr    vr_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrvr1 vr_src rvr1 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrvr2 rvr1 rvr2 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrvr3 rvr2 rvr3 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrvr4 rvr3 vss vss sky130_fd_pr__res_high_po w=0.69 l=53
+
+* ---- current steering mirrors -------------------------------------------
+* I_ctrl to the divider diode, 1 : 1, unit of 5 uA
+xmc1    ictrl_d ictrl_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmc2    g1 ictrl_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* I_ref as a sink for pair 1, PMOS 1 : 1 then NMOS 1 : 1
+xmr1    iref_d iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr2    iref_n iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr3    iref_n iref_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr4    s1 iref_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* m I_P as a sink for pair 2, 4 : 4 units of 5 uA
+xmn0    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn1    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn3    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt0    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt1    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt2    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmt3    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* I_x into R1, 4 : 4 units of up to 5 uA
+xmx0    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmx1    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmx2    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmx3    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo0    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo1    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo2    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmo3    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---- current divider ------------------------------------------------------
+* Both pairs share their gates and run at equal current density in weak
+* inversion, so pair 2 splits m I_P in the ratio I_ctrl/I_ref. The fixed
+* gates sit at vref, which leaves the tails 0.3 V or more of V_DS.
+* pair 1, tail I_ref
+xd1     x1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd2     vdd vref s1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* pair 2, tail m I_P, four units per side
+xd3a    x3 g1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd3b    x3 g1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd3c    x3 g1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd3d    x3 g1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd4a    vdd vref s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd4b    vdd vref s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd4c    vdd vref s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd4d    vdd vref s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Cascodes gated from g1 hold the drains of xd1 and xd3 at one level, so
+* drain-induced barrier lowering does not skew the copied ratio. They are
+* lvt, which leaves xd1 and xd3 about 0.15 V of V_DS.
+xc1     g1 g1 x1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xc3a    ix_d g1 x3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xc3b    ix_d g1 x3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xc3c    ix_d g1 x3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xc3d    ix_d g1 x3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* ---- emitter equalizer -----------------------------------------------------
+* input pair, lvt for headroom at 0.8 V, W L = 80 um2 for matching
+xe1     eq_m ea eq_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xe2     vga eb eq_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* load mirror at the density of the QA feed, so the diode sits at the
+* output's level and the systematic offset is small
+xel1    eq_m eq_m vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xel2    vga eq_m vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tail, a quarter of the 10 uA reference to keep the loop slow
+xet     eq_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcceq  vga vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* ---- emitter feeds and output mirrors --------------------------------------
+* Every unit below is one device, w = 8 l = 2, half a PTAT unit, so
+* about 1 uA at vbp_ptat in weak inversion for 0.17 V of compliance.
+* QA feed and QB feed
+xpa     ea vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb     eb vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ia_src, ib_src1 and ib_src2, 10 units each
+xoa0    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoa1    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoa2    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoa3    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoa4    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoa5    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoa6    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoa7    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoa8    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoa9    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob1_0  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob1_1  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob1_2  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob1_3  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob1_4  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob1_5  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob1_6  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob1_7  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob1_8  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob1_9  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob2_0  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob2_1  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob2_2  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob2_3  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob2_4  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob2_5  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob2_6  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob2_7  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob2_8  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xob2_9  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ia_snk feed
+xpn     sn_top vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---- ia_snk cascode mirror, 1 : 10 ------------------------------------------
+* The stacked diodes keep the lower devices at equal V_DS.
+* lower units, w = 1 l = 4, long L for matching at up to 1 uA
+xnr     sn_low sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno0    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno1    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno2    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno3    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno4    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno5    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno6    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno7    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno8    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xno9    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascodes at the same density
+xncr    sn_top sn_top sn_low vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnco    ia_snk sn_top sn_out vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* ---- wire loads -------------------------------------------------------------
+cw_rdc1       rdc1 vss 4f
+cw_rdc2       rdc2 vss 4f
+cw_rdc3       rdc3 vss 4f
+cw_rdcl1      rdcl1 vss 4f
+cw_rdcl2      rdcl2 vss 4f
+cw_rdcl3      rdcl3 vss 4f
+cw_rdr1       rdr1 vss 4f
+cw_rdr2       rdr2 vss 4f
+cw_rdr3       rdr3 vss 4f
+cw_rdrl1      rdrl1 vss 4f
+cw_rdrl2      rdrl2 vss 4f
+cw_rdrl3      rdrl3 vss 4f
+cw_rvc1       rvc1 vss 4f
+cw_rvc2       rvc2 vss 4f
+cw_rvc3       rvc3 vss 4f
+cw_vc_tail    vc_tail vss 4f
+cw_vc_m       vc_m vss 4f
+cw_vc_gate    vc_gate vss 4f
+cw_vc_src     vc_src vss 4f
+cw_rvr1       rvr1 vss 4f
+cw_rvr2       rvr2 vss 4f
+cw_rvr3       rvr3 vss 4f
+cw_vr_tail    vr_tail vss 4f
+cw_vr_m       vr_m vss 4f
+cw_vr_gate    vr_gate vss 4f
+cw_vr_src     vr_src vss 4f
+cw_vbp_ptat   vbp_ptat vss 20f
+cw_e1         e1 vss 4f
+cw_rtop       rtop vss 4f
+cw_e8         e8 vss 4f
+cw_m_out      m_out vss 10f
+cw_base_a     base_a vss 4f
+cw_ea         ea vss 4f
+cw_eb         eb vss 4f
+cw_ctrl_half  ctrl_half vss 4f
+cw_ref_half   ref_half vss 10f
+cw_ictrl_d    ictrl_d vss 4f
+cw_iref_d     iref_d vss 4f
+cw_iref_n     iref_n vss 4f
+cw_g1         g1 vss 10f
+cw_s1         s1 vss 4f
+cw_s2         s2 vss 10f
+cw_ix_d       ix_d vss 10f
+cw_x1         x1 vss 4f
+cw_x3         x3 vss 4f
+cw_eq_m       eq_m vss 4f
+cw_eq_tail    eq_tail vss 4f
+cw_vga        vga vss 15f
+cw_sn_top     sn_top vss 4f
+cw_sn_low     sn_low vss 4f
+cw_sn_out     sn_out vss 4f
+.ends

@@ -1,0 +1,43 @@
+* --------------------------------------------------------------------------
+* ptat.spice   Delta-V_EB PTAT cell with amplifier and start-up
+* --------------------------------------------------------------------------
+* The PMOS mirror and R_P are drawn with R1 and sit in expgen_core. This cell
+* holds the 1 : 8 pnp cell, the branch amplifier and the start-up device.
+
+.subckt ptat vdd vss vbn vbp_ptat e1 rtop e8
+
+* ---- pnp cell, 1 : 8 ----------------------------------------------------
+xq1   vss vss e1 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8a  vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8b  vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8c  vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8d  vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8e  vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8f  vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8g  vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+xq8h  vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+* ---- branch amplifier ---------------------------------------------------
+* The emitters sit at 0.57 V to 0.80 V, so the pair is lvt NMOS. rtop goes
+* to the diode side, because the loop through R_P has the larger gain.
+* input pair, weak inversion, W L = 80 um2 for about 0.5 mV offset sigma
+xin1  amp_m    rtop amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xin2  vbp_ptat e1   amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* load mirror at the density of the PTAT units, so the diode sits at the
+* level of vbp_ptat and the systematic offset is small
+xld1  amp_m amp_m vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xld2  vbp_ptat amp_m vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tail, a quarter of the 10 uA reference (L = 4) to keep the loop slow
+xtail amp_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---- start-up -----------------------------------------------------------
+* Pulls vbp_ptat down into e1 while the cell is off. Once e1 is up, the
+* source sits above vbn with body effect on top, so only leakage flows.
+* narrow and long, about 0.5 uA at turn-on
+xsu   vbp_ptat vbn e1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- compensation and wire loads ----------------------------------------
+xcc   vbp_ptat vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+cw_amp_m    amp_m    vss 5f
+cw_amp_tail amp_tail vss 5f
+.ends
