@@ -4,8 +4,10 @@
 
 PYTHON ?= python3
 CONFIG := signoff/doogain.toml
+BENCHES := law drift bandwidth highpass hd3 idle powerup headroom noise span \
+           servo_loop cmfb_loop dcoc_loop generator_loop vcm_loop startup
 
-.PHONY: all gmid signoff pending test clean
+.PHONY: all gmid signoff pending typical corners mismatch readme test clean
 
 all: gmid signoff
 
@@ -21,6 +23,24 @@ signoff:
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+# every bench at the typical corner
+typical:
+	@for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# every row at every corner
+corners: signoff
+
+# mismatch rows at the typical corner
+mismatch:
+	signoff sim $(CONFIG) offset --corner tt --samples 50
+	signoff sim $(CONFIG) law_mismatch --corner tt --samples 30
+
+# results table of the last whole run into the README
+readme:
+	$(PYTHON) tools/results.py build/signoff/doogain/spec/values.csv README.rst
 
 test:
 	$(PYTHON) -m pytest -q tests

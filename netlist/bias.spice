@@ -5,40 +5,94 @@
 .subckt bias vdd vss vref vcm vbn vbp
 
 * constant-gm core
-* MN1 at the input pair's current density, MN2 four times wider, so gm1 = 1/R_s
-xmn1 n1  n1 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.8 ps=2.8
-xmn2 vbp n1 ns  vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.8 ps=2.8
-xmn3 vbp n1 ns  vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.8 ps=2.8
-xmn4 vbp n1 ns  vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.8 ps=2.8
-xmn5 vbp n1 ns  vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.8 ps=2.8
+* MN1 is the diode, and MN2 to MN5 over R_s run at a quarter of its density.
+* Every unit is at the input pair's gm/ID (14 at tt). The units are large
+* because about 1.2 % of current moves per mV of V_GS offset between MN1 and
+* the group.
+xmn1 n1  n1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=6 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xmn2 vbc n1 ns  vss sky130_fd_pr__nfet_01v8 w=30 l=6 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xmn3 vbc n1 ns  vss sky130_fd_pr__nfet_01v8 w=30 l=6 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xmn4 vbc n1 ns  vss sky130_fd_pr__nfet_01v8 w=30 l=6 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xmn5 vbc n1 ns  vss sky130_fd_pr__nfet_01v8 w=30 l=6 ad=8.7 as=8.7 pd=60.6 ps=60.6
 
 * R_s, units of the gain cell load array
-xrs1 ns  rs1 vss sky130_fd_pr__res_high_po w=1.41 l=14
-xrs2 rs1 vss vss sky130_fd_pr__res_high_po w=1.41 l=14
+* a string of five beside a string of three, 1.875 units, which leaves
+* gm_sat R_L at 6.5 or more at ff, 85 C, where the long core runs low
+xrs1 ns   rsa1 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrs2 rsa1 rsa2 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrs3 rsa2 rsa3 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrs4 rsa3 rsa4 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrs5 rsa4 vss  vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrs6 ns   rsb1 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrs7 rsb1 rsb2 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrs8 rsb2 vss  vss sky130_fd_pr__res_high_po w=1.41 l=14
 
 * PMOS mirror
-* 10 uA per w=8 l=1 device, the vbp unit
-xmp1 n1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
-xmp2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
-xmp3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
+* four w=8 l=4 units per 10 uA over five load units (16 kohm). The core
+* amplifies a mirror error about threefold, and the source resistors cut it
+* by three. They take 0.1 V at ss, -40 C, where MN2 keeps 0.15 V of V_DS.
+xmp1a n1  vbc spm vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xmp1b n1  vbc spm vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xmp1c n1  vbc spm vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xmp1d n1  vbc spm vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xmp2a vbc vbc spd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xmp2b vbc vbc spd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xmp2c vbc vbc spd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xmp2d vbc vbc spd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xrpm1 vdd rpm1 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpm2 rpm1 rpm2 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpm3 rpm2 rpm3 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpm4 rpm3 rpm4 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpm5 rpm4 spm vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpd1 vdd rpd1 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpd2 rpd1 rpd2 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpd3 rpd2 rpd3 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpd4 rpd3 rpd4 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpd5 rpd4 spd vss sky130_fd_pr__res_high_po w=1.41 l=14
 
 * vbn unit
-* 10 uA into w=4 l=1, the density every tail copies
+* two copies of the core current into two w=4 l=1 diodes, the density every tail copies
+xmp3a vbn vbc spn1 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xmp3b vbn vbc spn1 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xmp3c vbn vbc spn1 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xmp3d vbn vbc spn1 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xrpn11 vdd rpn11 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpn12 rpn11 rpn12 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpn13 rpn12 rpn13 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpn14 rpn13 rpn14 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpn15 rpn14 spn1 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xmp3e vbn vbc spn2 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xmp3f vbn vbc spn2 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xmp3g vbn vbc spn2 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xmp3h vbn vbc spn2 vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xrpn21 vdd rpn21 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpn22 rpn21 rpn22 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpn23 rpn22 rpn23 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpn24 rpn23 rpn24 vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrpn25 rpn24 spn2 vss sky130_fd_pr__res_high_po w=1.41 l=14
 xmn6 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xmn7 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+
+* vbp unit
+* a copy of MN1 sinks 10 uA from the w=8 l=1 diode
+xmn8 vbp n1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=6 ad=8.7 as=8.7 pd=60.6 ps=60.6
+xmp4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
 
 * start-up
-* st sits high until vbn rises, and MS1 pulls vbp down. The long pull-up leaks about 0.1 uA.
-xms1 vbp st  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* st sits high until vbn rises, and MS1 pulls vbc down. The long pull-up leaks about 0.1 uA.
+xms1 vbc st  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xms2 st  vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.7 ps=1.7
 xms3 st  vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * vcm buffer
-* single stage, so a large capacitance on the pin only lowers its crossover
+* single stage, so a large capacitance on the pin only lowers its crossover.
+* The mirror is wide because its V_SG reaches 1.2 V at ss, -40 C, and MB1
+* must keep its V_DS.
 xmb1 bd  vref bt vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xmb2 vcm fb   bt vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 xmb3 bt  vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.6 as=4.6 pd=33 ps=33
-xmb4 bd  bd  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
-xmb5 vcm bd  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xmb4 bd  bd  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.6 as=4.6 pd=33 ps=33
+xmb5 vcm bd  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.6 as=4.6 pd=33 ps=33
 
 * feedback divider, 1.25 from 1.00 V
 * four units over sixteen, 4.6 uA
@@ -72,9 +126,35 @@ xmb6 vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xcc vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire loads
-cw_n1  n1  vss 3f
-cw_ns  ns  vss 3f
-cw_rs1 rs1 vss 2f
+cw_n1  n1  vss 10f
+cw_ns  ns  vss 5f
+cw_rsa1 rsa1 vss 2f
+cw_rsa2 rsa2 vss 2f
+cw_rsa3 rsa3 vss 2f
+cw_rsa4 rsa4 vss 2f
+cw_rsb1 rsb1 vss 2f
+cw_rsb2 rsb2 vss 2f
+cw_vbc vbc vss 10f
+cw_rpm1   rpm1   vss 2f
+cw_rpm2   rpm2   vss 2f
+cw_rpm3   rpm3   vss 2f
+cw_rpm4   rpm4   vss 2f
+cw_spm    spm    vss 2f
+cw_rpd1   rpd1   vss 2f
+cw_rpd2   rpd2   vss 2f
+cw_rpd3   rpd3   vss 2f
+cw_rpd4   rpd4   vss 2f
+cw_spd    spd    vss 2f
+cw_rpn11  rpn11  vss 2f
+cw_rpn12  rpn12  vss 2f
+cw_rpn13  rpn13  vss 2f
+cw_rpn14  rpn14  vss 2f
+cw_spn1   spn1   vss 2f
+cw_rpn21  rpn21  vss 2f
+cw_rpn22  rpn22  vss 2f
+cw_rpn23  rpn23  vss 2f
+cw_rpn24  rpn24  vss 2f
+cw_spn2   spn2   vss 2f
 cw_st  st  vss 2f
 cw_bd  bd  vss 3f
 cw_bt  bt  vss 3f

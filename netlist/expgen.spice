@@ -7,71 +7,74 @@
 xptat vdd vss vbn vbp_ptat e1 rtop e8 ptat
 xcore vdd vss vbp_ptat e1 rtop e8 m_out base_a ea eb expgen_core
 
-* ---- input dividers, 4 + 4 units of 25 kohm ------------------------------
+* ---- input dividers, 6 + 2 units of 25 kohm ------------------------------
+* Divide by four, so the followers sit at 0.25 V or less and keep their
+* V_DS under a PMOS diode of 1.2 V at ss and -40 C.
 xrdc1 vctrl rdc1 vss sky130_fd_pr__res_high_po w=0.69 l=53
 xrdc2 rdc1 rdc2 vss sky130_fd_pr__res_high_po w=0.69 l=53
 xrdc3 rdc2 rdc3 vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrdc4 rdc3 ctrl_half vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrdcl1 ctrl_half rdcl1 vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrdcl2 rdcl1 rdcl2 vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrdcl3 rdcl2 rdcl3 vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrdcl4 rdcl3 vss vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdc4 rdc3 rdc4 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdc5 rdc4 rdc5 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdc6 rdc5 ctrl_div vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdcl1 ctrl_div rdcl1 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdcl2 rdcl1 vss vss sky130_fd_pr__res_high_po w=0.69 l=53
 xrdr1 vref rdr1 vss sky130_fd_pr__res_high_po w=0.69 l=53
 xrdr2 rdr1 rdr2 vss sky130_fd_pr__res_high_po w=0.69 l=53
 xrdr3 rdr2 rdr3 vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrdr4 rdr3 ref_half vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrdrl1 ref_half rdrl1 vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrdrl2 rdrl1 rdrl2 vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrdrl3 rdrl2 rdrl3 vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrdrl4 rdrl3 vss vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdr4 rdr3 rdr4 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdr5 rdr4 rdr5 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdr6 rdr5 ref_div vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdrl1 ref_div rdrl1 vss sky130_fd_pr__res_high_po w=0.69 l=53
+xrdrl2 rdrl1 vss vss sky130_fd_pr__res_high_po w=0.69 l=53
 
 * ---- V-to-I converter for vctrl -----------------------------------------
-* PMOS input, because the input spans 0 V to 0.5 V.
+* PMOS input, because the input spans 0 V to 0.25 V.
 * tail, 10 uA from the bias reference
 xtc     vc_tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* input pair, weak inversion for gain, W L = 40 um2
-xic1    vc_m ctrl_half vc_tail vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xic2    vc_gate vc_src vc_tail vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* input pair, weak inversion for gain, W L = 80 um2 for matching at 0.25 V
+xic1    vc_m ctrl_div vc_tail vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xic2    vc_gate vc_src vc_tail vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * load mirror, 5 uA per side, long L for gain, because the follower's gate
-* swings 0.6 V and the systematic offset must stay below 0.5 mV
+* swings 0.35 V and the systematic offset must stay below 0.25 mV
 xlc1    vc_m vc_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlc2    vc_gate vc_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Follower, standard threshold. An lvt device leaks 0.25 uA at 85 C with
 * its gate at ground, which reads as an offset of 25 mV at x = 0.
 xfc     ictrl_d vc_gate vc_src vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xccc    vc_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrvc1 vc_src rvc1 vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrvc2 rvc1 rvc2 vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrvc3 rvc2 rvc3 vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrvc4 rvc3 vss vss sky130_fd_pr__res_high_po w=0.69 l=53
+xccc    vc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrvc1 vc_src rvc1 vss sky130_fd_pr__res_high_po w=0.69 l=26.5
+xrvc2 rvc1 rvc2 vss sky130_fd_pr__res_high_po w=0.69 l=26.5
+xrvc3 rvc2 rvc3 vss sky130_fd_pr__res_high_po w=0.69 l=26.5
+xrvc4 rvc3 vss vss sky130_fd_pr__res_high_po w=0.69 l=26.5
 
 * ---- V-to-I converter for vref -----------------------------------------
-* PMOS input, because the input spans 0 V to 0.5 V.
+* PMOS input, because the input spans 0 V to 0.25 V.
 * tail, 10 uA from the bias reference
 xtr     vr_tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* input pair, weak inversion for gain, W L = 40 um2
-xir1    vr_m ref_half vr_tail vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xir2    vr_gate vr_src vr_tail vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* input pair, weak inversion for gain, W L = 80 um2 for matching at 0.25 V
+xir1    vr_m ref_div vr_tail vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xir2    vr_gate vr_src vr_tail vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * load mirror, 5 uA per side, long L for gain, because the follower's gate
-* swings 0.6 V and the systematic offset must stay below 0.5 mV
+* swings 0.35 V and the systematic offset must stay below 0.25 mV
 xlr1    vr_m vr_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlr2    vr_gate vr_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Follower, standard threshold. An lvt device leaks 0.25 uA at 85 C with
 * its gate at ground, which reads as an offset of 25 mV at x = 0.
 xfr     iref_d vr_gate vr_src vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xccr    vr_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrvr1 vr_src rvr1 vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrvr2 rvr1 rvr2 vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrvr3 rvr2 rvr3 vss sky130_fd_pr__res_high_po w=0.69 l=53
-xrvr4 rvr3 vss vss sky130_fd_pr__res_high_po w=0.69 l=53
+xccr    vr_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xrvr1 vr_src rvr1 vss sky130_fd_pr__res_high_po w=0.69 l=26.5
+xrvr2 rvr1 rvr2 vss sky130_fd_pr__res_high_po w=0.69 l=26.5
+xrvr3 rvr2 rvr3 vss sky130_fd_pr__res_high_po w=0.69 l=26.5
+xrvr4 rvr3 vss vss sky130_fd_pr__res_high_po w=0.69 l=26.5
 
 * ---- current steering mirrors -------------------------------------------
-* I_ctrl to the divider diode, 1 : 1, unit of 5 uA
-xmc1    ictrl_d ictrl_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc2    g1 ictrl_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* I_ctrl to the divider diode, 1 : 1, unit of 5 uA. Wide diodes, because
+* their V_SG at ss and -40 C sets the follower's V_DS.
+xmc1    ictrl_d ictrl_d vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmc2    g1 ictrl_d vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * I_ref as a sink for pair 1, PMOS 1 : 1 then NMOS 1 : 1
-xmr1    iref_d iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmr2    iref_n iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr1    iref_d iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmr2    iref_n iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmr3    iref_n iref_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmr4    s1 iref_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * m I_P as a sink for pair 2, 4 : 4 units of 5 uA
@@ -83,32 +86,34 @@ xmt0    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 xmt1    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt2    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmt3    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* I_x into R1, 4 : 4 units of up to 5 uA
-xmx0    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmx1    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmx2    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmx3    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo0    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo1    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo2    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmo3    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* I_x into R1, 4 : 4 units of up to 5 uA. L = 1 keeps the diode's V_SG near
+* 1.15 V at ss and -40 C, so ix_d stays above the cascodes' sources.
+xmx0    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmx1    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmx2    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmx3    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmo0    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmo1    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmo2    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmo3    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * ---- current divider ------------------------------------------------------
 * Both pairs share their gates and run at equal current density in weak
 * inversion, so pair 2 splits m I_P in the ratio I_ctrl/I_ref. The fixed
-* gates sit at vref, which leaves the tails 0.3 V or more of V_DS.
+* gates sit at 0.875 vref (divider tap rdr1), which leaves the tails 0.2 V of
+* V_DS and the I_x diode enough room at ss and -40 C.
 * pair 1, tail I_ref
 xd1     x1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xd2     vdd vref s1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd2     vdd rdr1 s1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * pair 2, tail m I_P, four units per side
 xd3a    x3 g1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xd3b    x3 g1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xd3c    x3 g1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xd3d    x3 g1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xd4a    vdd vref s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xd4b    vdd vref s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xd4c    vdd vref s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xd4d    vdd vref s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd4a    vdd rdr1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd4b    vdd rdr1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd4c    vdd rdr1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd4d    vdd rdr1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * Cascodes gated from g1 hold the drains of xd1 and xd3 at one level, so
 * drain-induced barrier lowering does not skew the copied ratio. They are
 * lvt, which leaves xd1 and xd3 about 0.15 V of V_DS.
@@ -128,7 +133,7 @@ xel1    eq_m eq_m vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32
 xel2    vga eq_m vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * tail, a quarter of the 10 uA reference to keep the loop slow
 xet     eq_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcceq  vga vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcceq  vga vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * ---- emitter feeds and output mirrors --------------------------------------
 * Every unit below is one device, w = 8 l = 2, half a PTAT unit, so
@@ -192,15 +197,15 @@ xnco    ia_snk sn_top sn_out vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 
 cw_rdc1       rdc1 vss 4f
 cw_rdc2       rdc2 vss 4f
 cw_rdc3       rdc3 vss 4f
+cw_rdc4       rdc4 vss 4f
+cw_rdc5       rdc5 vss 4f
 cw_rdcl1      rdcl1 vss 4f
-cw_rdcl2      rdcl2 vss 4f
-cw_rdcl3      rdcl3 vss 4f
 cw_rdr1       rdr1 vss 4f
 cw_rdr2       rdr2 vss 4f
 cw_rdr3       rdr3 vss 4f
+cw_rdr4       rdr4 vss 4f
+cw_rdr5       rdr5 vss 4f
 cw_rdrl1      rdrl1 vss 4f
-cw_rdrl2      rdrl2 vss 4f
-cw_rdrl3      rdrl3 vss 4f
 cw_rvc1       rvc1 vss 4f
 cw_rvc2       rvc2 vss 4f
 cw_rvc3       rvc3 vss 4f
@@ -223,8 +228,8 @@ cw_m_out      m_out vss 10f
 cw_base_a     base_a vss 4f
 cw_ea         ea vss 4f
 cw_eb         eb vss 4f
-cw_ctrl_half  ctrl_half vss 4f
-cw_ref_half   ref_half vss 10f
+cw_ctrl_div   ctrl_div vss 4f
+cw_ref_div    ref_div vss 10f
 cw_ictrl_d    ictrl_d vss 4f
 cw_iref_d     iref_d vss 4f
 cw_iref_n     iref_n vss 4f

@@ -26,27 +26,44 @@ xpm9  m_out   vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 
 xpm10 m_out   vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ---- resistors, one unit of w = 1.41 ------------------------------------
-* R_P is 13 units and R1 is 2 units, so m ln(8) R1/R_P = 1.600
+* R_P is 25 units and R1 is 4 units, so m ln(8) R1/R_P = 1.66 and the chain
+* spans about 43 dB, which leaves a dB of margin at each end of 0 to 40 dB
 
-xrp1  rtop rp1 vss sky130_fd_pr__res_high_po w=1.41 l=4
-xrp2  rp1 rp2 vss sky130_fd_pr__res_high_po w=1.41 l=4
-xrp3  rp2 rp3 vss sky130_fd_pr__res_high_po w=1.41 l=4
-xrp4  rp3 rp4 vss sky130_fd_pr__res_high_po w=1.41 l=4
-xrp5  rp4 rp5 vss sky130_fd_pr__res_high_po w=1.41 l=4
-xrp6  rp5 rp6 vss sky130_fd_pr__res_high_po w=1.41 l=4
-xrp7  rp6 rp7 vss sky130_fd_pr__res_high_po w=1.41 l=4
-xrp8  rp7 rp8 vss sky130_fd_pr__res_high_po w=1.41 l=4
-xrp9  rp8 rp9 vss sky130_fd_pr__res_high_po w=1.41 l=4
-xrp10 rp9 rp10 vss sky130_fd_pr__res_high_po w=1.41 l=4
-xrp11 rp10 rp11 vss sky130_fd_pr__res_high_po w=1.41 l=4
-xrp12 rp11 rp12 vss sky130_fd_pr__res_high_po w=1.41 l=4
-xrp13 rp12 e8 vss sky130_fd_pr__res_high_po w=1.41 l=4
-xr1a  base_a r1_mid vss sky130_fd_pr__res_high_po w=1.41 l=4
-xr1b  r1_mid vss   vss sky130_fd_pr__res_high_po w=1.41 l=4
+xrp1  rtop  rp1   vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp2  rp1   rp2   vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp3  rp2   rp3   vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp4  rp3   rp4   vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp5  rp4   rp5   vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp6  rp5   rp6   vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp7  rp6   rp7   vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp8  rp7   rp8   vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp9  rp8   rp9   vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp10 rp9   rp10  vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp11 rp10  rp11  vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp12 rp11  rp12  vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp13 rp12  rp13  vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp14 rp13  rp14  vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp15 rp14  rp15  vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp16 rp15  rp16  vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp17 rp16  rp17  vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp18 rp17  rp18  vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp19 rp18  rp19  vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp20 rp19  rp20  vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp21 rp20  rp21  vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp22 rp21  rp22  vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp23 rp22  rp23  vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp24 rp23  rp24  vss sky130_fd_pr__res_high_po w=1.41 l=2
+xrp25 rp24  e8    vss sky130_fd_pr__res_high_po w=1.41 l=2
+xr1a  base_a r1_1   vss sky130_fd_pr__res_high_po w=1.41 l=2
+xr1b  r1_1   r1_2   vss sky130_fd_pr__res_high_po w=1.41 l=2
+xr1c  r1_2   r1_3   vss sky130_fd_pr__res_high_po w=1.41 l=2
+xr1d  r1_3   vss    vss sky130_fd_pr__res_high_po w=1.41 l=2
 * Copy of R1 in the base of QB. It carries QB's base current, so the base
 * currents (beta about 2.5) cancel at x = 0 instead of adding to the exponent.
-xr2a  base_b r2_mid vss sky130_fd_pr__res_high_po w=1.41 l=4
-xr2b  r2_mid vss   vss sky130_fd_pr__res_high_po w=1.41 l=4
+xr2a  base_b r2_1   vss sky130_fd_pr__res_high_po w=1.41 l=2
+xr2b  r2_1   r2_2   vss sky130_fd_pr__res_high_po w=1.41 l=2
+xr2c  r2_2   r2_3   vss sky130_fd_pr__res_high_po w=1.41 l=2
+xr2d  r2_3   vss    vss sky130_fd_pr__res_high_po w=1.41 l=2
 
 * ---- exponential pair, 2 + 2 units --------------------------------------
 xqa1  vss base_a ea sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -55,19 +72,35 @@ xqb2  vss base_b eb sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqa2  vss base_a ea sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * ---- wire loads ---------------------------------------------------------
-cw_rp1      rp1 vss 3f
-cw_rp2      rp2 vss 3f
-cw_rp3      rp3 vss 3f
-cw_rp4      rp4 vss 3f
-cw_rp5      rp5 vss 3f
-cw_rp6      rp6 vss 3f
-cw_rp7      rp7 vss 3f
-cw_rp8      rp8 vss 3f
-cw_rp9      rp9 vss 3f
-cw_rp10     rp10 vss 3f
-cw_rp11     rp11 vss 3f
-cw_rp12     rp12 vss 3f
-cw_r1_mid   r1_mid vss 3f
-cw_r2_mid   r2_mid vss 3f
+cw_rp1      rp1    vss 2f
+cw_rp2      rp2    vss 2f
+cw_rp3      rp3    vss 2f
+cw_rp4      rp4    vss 2f
+cw_rp5      rp5    vss 2f
+cw_rp6      rp6    vss 2f
+cw_rp7      rp7    vss 2f
+cw_rp8      rp8    vss 2f
+cw_rp9      rp9    vss 2f
+cw_rp10     rp10   vss 2f
+cw_rp11     rp11   vss 2f
+cw_rp12     rp12   vss 2f
+cw_rp13     rp13   vss 2f
+cw_rp14     rp14   vss 2f
+cw_rp15     rp15   vss 2f
+cw_rp16     rp16   vss 2f
+cw_rp17     rp17   vss 2f
+cw_rp18     rp18   vss 2f
+cw_rp19     rp19   vss 2f
+cw_rp20     rp20   vss 2f
+cw_rp21     rp21   vss 2f
+cw_rp22     rp22   vss 2f
+cw_rp23     rp23   vss 2f
+cw_rp24     rp24   vss 2f
+cw_r1_1     r1_1   vss 2f
+cw_r1_2     r1_2   vss 2f
+cw_r1_3     r1_3   vss 2f
+cw_r2_1     r2_1   vss 2f
+cw_r2_2     r2_2   vss 2f
+cw_r2_3     r2_3   vss 2f
 cw_base_b   base_b vss 5f
 .ends

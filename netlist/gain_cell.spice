@@ -18,18 +18,28 @@ xm4 outp vgain dp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=2
 * 16 bias units of 10 uA, V_DS,sat near 0.12 V
 xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8     w=64 l=1 ad=18.6 as=18.6 pd=129 ps=129
 
-* local load bias
-* one 10 uA bias unit into a diode, mirrored six times into each fixed load
-xm15 vbp_loc vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
-xm16 vbp_loc vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
-
 * fixed loads
-* 55 uA a side, so the CMFB branch trims the rest both ways
+* six times the local diode, about 50 uA a side at tt, set by the slow CMFB path
 xm6 outn vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6
 xm7 outp vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6
+xm16 vbp_loc vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
+
+* slow CMFB path
+* Half-size copies of the two CMFB branch currents meet on slw, which
+* integrates their difference on CS and sets the local diode current through
+* M15. At DC the CMFB pair is balanced, so the output common mode sits on vcm
+* whatever the loads' V_SD at 1.62 V. Long copies keep their V_SD difference
+* under 1 mV of output error.
+xm20 slw  pcm vdd vdd sky130_fd_pr__pfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xm21 cpy  cmd vdd vdd sky130_fd_pr__pfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xm22 cpy  cpy vss vss sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xm23 slw  cpy vss vss sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+* low gm, so the slow path hands over to the fast one near 7 MHz
+xm15 vbp_loc slw vss vss sky130_fd_pr__nfet_01v8  w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xcs  slw vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * common-mode loads
-* 30 uA a side, six times the CMFB output branch, range 0 to 60 uA
+* fast CMFB path, six times the CMFB output branch, 30 uA a side at balance
 xm8 outn pcm vdd vdd sky130_fd_pr__pfet_01v8     w=24 l=1 ad=7 as=7 pd=48.6 ps=48.6
 xm9 outp pcm vdd vdd sky130_fd_pr__pfet_01v8     w=24 l=1 ad=7 as=7 pd=48.6 ps=48.6
 
@@ -41,9 +51,10 @@ xr3 mid  midb vss sky130_fd_pr__res_high_po w=1.41 l=14
 xr4 midb outn vss sky130_fd_pr__res_high_po w=1.41 l=14
 
 * CMFB amplifier
-* 10 uA tail, so the loop crosses near 150 MHz on the output capacitance
-xm10 cmd  mid vcmt vss sky130_fd_pr__nfet_01v8  w=8 l=0.5 ad=2.3 as=2.3 pd=16.6 ps=16.6
-xm11 pcm  vcm vcmt vss sky130_fd_pr__nfet_01v8  w=8 l=0.5 ad=2.3 as=2.3 pd=16.6 ps=16.6
+* 10 uA tail. The narrow long pair drops vcmt to about 0.22 V, so it stays in
+* saturation at ss, -40 C, 1.62 V, where pcm sits near 0.39 V.
+xm10 cmd  mid vcmt vss sky130_fd_pr__nfet_01v8  w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xm11 pcm  vcm vcmt vss sky130_fd_pr__nfet_01v8  w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xm12 vcmt vbn vss vss sky130_fd_pr__nfet_01v8   w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xm13 cmd  cmd vdd vdd sky130_fd_pr__pfet_01v8   w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xm14 pcm  pcm vdd vdd sky130_fd_pr__pfet_01v8   w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
@@ -59,4 +70,6 @@ cw_pcm  pcm  vss 3f
 cw_cmd  cmd  vss 2f
 cw_vcmt vcmt vss 2f
 cw_vbp  vbp_loc vss 3f
+cw_slw  slw  vss 3f
+cw_cpy  cpy  vss 2f
 .ends gain_cell

@@ -2,7 +2,7 @@
 * ptat.spice   Delta-V_EB PTAT cell with amplifier and start-up
 * --------------------------------------------------------------------------
 * The PMOS mirror and R_P are drawn with R1 and sit in expgen_core. This cell
-* holds the 1 : 8 pnp cell, the branch amplifier and the start-up device.
+* holds the 1 : 8 pnp cell, the branch amplifier and the start-up.
 
 .subckt ptat vdd vss vbn vbp_ptat e1 rtop e8
 
@@ -31,13 +31,23 @@ xld2  vbp_ptat amp_m vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd
 xtail amp_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- start-up -----------------------------------------------------------
-* Pulls vbp_ptat down into e1 while the cell is off. Once e1 is up, the
-* source sits above vbn with body effect on top, so only leakage flows.
-* narrow and long, about 0.5 uA at turn-on
-xsu   vbp_ptat vbn e1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A PTAT unit copy against a small vbn sink senses the cell. While it is off,
+* su_det sits low and su_on high, and xsu pulls vbp_ptat down with tens of uA.
+* Once the cell runs, su_on sits at vss, so xsu is off with V_GS = 0.
+* sense, one PTAT unit, about 2 uA once running
+xss   su_det vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* sink, long copy of the vbn unit, about 0.3 uA, a sixth of the sense
+xsk   su_det vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* inverter, minimum current
+xsip  su_on su_det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsin  su_on su_det vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull-down, strong enough to move several pF in a few hundred ns
+xsu   vbp_ptat su_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- compensation and wire loads ----------------------------------------
 xcc   vbp_ptat vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 cw_amp_m    amp_m    vss 5f
 cw_amp_tail amp_tail vss 5f
+cw_su_det   su_det   vss 3f
+cw_su_on    su_on    vss 3f
 .ends

@@ -411,3 +411,18 @@ def test_settling_refuses_current_still_moving():
     current = 1e-4 * (1 + time / 1e-6)
     with pytest.raises(MeasureError, match="still outside"):
         measure.settling_time(time, {"bias": current}, 1e-6)
+
+
+def test_phase_margin_of_a_loop_with_a_zero_at_low_frequency():
+    # A slow path that cancels the loop at DC gives two zeros at 10 Hz, so the
+    # loop gain starts far below 0 dB with nearly 180 deg of lead, then has the same
+    # two poles as the reference loop. The margin must not move by a turn.
+    frequency = np.logspace(0, 10, 1001)
+    s = 1j * frequency
+    response = (1000.0 * (s / 10.0) ** 2 / (1 + s / 10.0) ** 2
+                / ((1 + s / 1e4) * (1 + s / 30e6)))
+    mag_db = 20 * np.log10(np.abs(response))
+    for start_turn in (0.0, 360.0, -360.0):
+        phase_deg = np.degrees(np.unwrap(np.angle(response))) + start_turn
+        margin, _ = measure.phase_margin(frequency, mag_db, phase_deg)
+        assert margin == pytest.approx(two_pole_margin(1000.0, 1e4, 30e6)[0], abs=0.5)

@@ -17,7 +17,8 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, read_table            # noqa: E402
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       "sky130A/libs.tech/combined/sky130.lib.spice")
 
 DEVICES = {
     "sky130_fd_pr__nfet_01v8":     (0.15, 0.5, 1.0),

@@ -229,14 +229,18 @@ def phase_margin(frequency, mag_db, phase_deg):
     """Phase margin and crossover frequency of one loop gain T.
 
     The phase curve is unwrapped and then shifted by whole turns so that it
-    starts in (-225, 135] deg. A negative-feedback loop starts near 0 deg
-    (or -90 for an integrator) and keeps its phase, while a loop that starts
-    near +-180 deg is positive feedback and lands near -180, so its margin
-    comes out near or below zero instead of near 360.
+    lies in (-225, 135] deg where the loop gain is largest. In band, a
+    negative-feedback loop sits near 0 deg (or -90 for an integrator), while
+    a loop near +-180 deg is positive feedback and lands near -180, so its
+    margin comes out near or below zero instead of near 360. The band is
+    taken at the peak, not at the first point, because a loop with a slow
+    path that cancels it at DC (a zero at low frequency) starts far below
+    0 dB with a phase lead of up to 180 deg.
     """
     frequency, mag_db = _check_sweep(frequency, mag_db)
     phase = np.unwrap(np.asarray(phase_deg, dtype=float), period=360.0)
-    turns = math.ceil((phase[0] - 135.0) / 360.0)
+    peak = int(np.argmax(mag_db))
+    turns = math.ceil((phase[peak] - 135.0) / 360.0)
     phase = phase - 360.0 * turns
 
     for index in range(1, len(frequency)):

@@ -10,3 +10,6 @@ loads were made six times the CMFB output branch at L = 1 (range 0 to 60 uA),
 and the CMFB pair was widened. The output common mode is now 1.23 V at tt
 (plain ngspice run of the cell alone, schematic). The remaining 20 mV comes from
 the finite gain of the CMFB amplifier and is shared by the replica.
+
+That remaining error was later removed by a slow CMFB path (see Gain cell
+CMFB out of range at ss, -40 C).

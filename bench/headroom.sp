@@ -1,0 +1,70 @@
+doogain operating-point headroom at both ends of the control range
+
+.include netlist/expgen.spice
+.include netlist/doogain.spice
+
+* supply and references
+vdd   vdd   0 {vdd}
+vref  vref  0 1.0
+vctrl vctrl 0 0
+
+* 200 ohm differential source at vcm
+ecm   cm    0 vcm 0 1
+vsp   sp    cm  dc 0
+vsn   cm    sn  dc 0
+rsp   sp    inp 100
+rsn   sn    inn 100
+
+* device and output loads
+xdut  vdd 0 inp inn outp outn vctrl vref vcm doogain
+clp   outp  0 0.5p
+cln   outn  0 0.5p
+
+.control
+
+* tails at x = 0
+op
+let tails = vector(8)
+let tails[0] = v(xdut.xrep.tail)
+let tails[1] = v(xdut.xs1.tail)
+let tails[2] = v(xdut.xs2a.tail)
+let tails[3] = v(xdut.xs2b.tail)
+let tails[4] = v(xdut.xs3a.tail)
+let tails[5] = v(xdut.xs3b.tail)
+let tails[6] = v(xdut.xs3c.tail)
+let tails[7] = v(xdut.xs3d.tail)
+let tail_vds_min_v = vecmin(tails)
+echo "tail_vds_min_v = $&tail_vds_min_v"
+
+* output common mode of every stage
+let errors = vector(4)
+let errors[0] = abs((v(xdut.s1p) + v(xdut.s1n)) / 2 - v(vcm))
+let errors[1] = abs((v(xdut.s2p) + v(xdut.s2n)) / 2 - v(vcm))
+let errors[2] = abs((v(outp) + v(outn)) / 2 - v(vcm))
+let errors[3] = abs((v(xdut.rep_outp) + v(xdut.rep_outn)) / 2 - v(vcm))
+let error_x0 = vecmax(errors)
+let vgain_x0_v = v(xdut.vgain)
+echo "vgain_x0_v = $&vgain_x0_v"
+
+* x = 1
+alter vctrl dc = 1.0
+op
+let errors = vector(4)
+let errors[0] = abs((v(xdut.s1p) + v(xdut.s1n)) / 2 - v(vcm))
+let errors[1] = abs((v(xdut.s2p) + v(xdut.s2n)) / 2 - v(vcm))
+let errors[2] = abs((v(outp) + v(outn)) / 2 - v(vcm))
+let errors[3] = abs((v(xdut.rep_outp) + v(xdut.rep_outn)) / 2 - v(vcm))
+let error_x1 = vecmax(errors)
+let cm_error_max_mv = 500 * (op1.error_x0 + error_x1 + abs(op1.error_x0 - error_x1))
+echo "cm_error_max_mv = $&cm_error_max_mv"
+let vgain_x1_v = v(xdut.vgain)
+echo "vgain_x1_v = $&vgain_x1_v"
+
+* V-to-I followers at x = 1
+let follower = vector(2)
+let follower[0] = v(xdut.xgen.ictrl_d) - v(xdut.xgen.vc_src)
+let follower[1] = v(xdut.xgen.iref_d) - v(xdut.xgen.vr_src)
+let follower_vds_min_v = vecmin(follower)
+echo "follower_vds_min_v = $&follower_vds_min_v"
+.endc
+.end

@@ -1,0 +1,49 @@
+* --------------------------------------------------------------------------
+* doogain.spice   Top level of the dB-linear variable-gain amplifier
+* --------------------------------------------------------------------------
+
+.subckt doogain vdd vss inp inn outp outn vctrl vref vcm
+
+* bias and gain law
+xbias  vdd vss vref vcm vbn vbp bias
+xgen   vdd vss vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 expgen
+
+* replica and servo
+xservo vdd vss vbn vbp vcm ia_src ia_snk ib_src1 ib_src2 rep_inp rep_inn rep_outp rep_outn vgain servo
+xrep   vdd vss vbn rep_inp rep_inn rep_outp rep_outn vgain vcm gain_cell
+
+* stage 1, one unit
+xs1    vdd vss vbn inp  inn  s1p  s1n  vgain vcm gain_cell
+
+* stage 2, two units
+xs2a   vdd vss vbn s1p  s1n  s2p  s2n  vgain vcm gain_cell
+xs2b   vdd vss vbn s1p  s1n  s2p  s2n  vgain vcm gain_cell
+
+* stage 3, four units
+xs3a   vdd vss vbn s2p  s2n  outp outn vgain vcm gain_cell
+xs3b   vdd vss vbn s2p  s2n  outp outn vgain vcm gain_cell
+xs3c   vdd vss vbn s2p  s2n  outp outn vgain vcm gain_cell
+xs3d   vdd vss vbn s2p  s2n  outp outn vgain vcm gain_cell
+
+* offset loop, senses the output and injects at stage 1
+xdcoc  vdd vss vbn vbp vcm outp outn s1p s1n dcoc
+
+* wire loads
+cw_s1p     s1p     vss 20f
+cw_s1n     s1n     vss 20f
+cw_s2p     s2p     vss 30f
+cw_s2n     s2n     vss 30f
+cw_outp    outp    vss 40f
+cw_outn    outn    vss 40f
+cw_vgain   vgain   vss 60f
+cw_vbn     vbn     vss 40f
+cw_vbp     vbp     vss 20f
+cw_rep_inp rep_inp vss 5f
+cw_rep_inn rep_inn vss 5f
+cw_repoutp rep_outp vss 5f
+cw_repoutn rep_outn vss 5f
+cw_ia_src  ia_src  vss 10f
+cw_ia_snk  ia_snk  vss 10f
+cw_ib_src1 ib_src1 vss 10f
+cw_ib_src2 ib_src2 vss 10f
+.ends doogain
