@@ -25,20 +25,35 @@ set wr_singlescale
 set wr_vecnames
 
 * nine control points at -40, 27 and 85 C
+* Temperature is the outer loop, so every operating point starts from a
+* neighbour at the same temperature.
 let xs    = vector(9) / 8
 let cold  = vector(9)
 let room  = vector(9)
 let hot   = vector(9)
+
+option temp = -40
 let k = 0
 while k < 9
   alter vctrl dc = xs[k]
-  option temp = -40
   ac lin 1 5e6 5e6
   let cold[k] = db(v(outp) - v(outn))
-  option temp = 27
+  let k = k + 1
+end
+
+option temp = 27
+let k = 0
+while k < 9
+  alter vctrl dc = xs[k]
   ac lin 1 5e6 5e6
   let room[k] = db(v(outp) - v(outn))
-  option temp = 85
+  let k = k + 1
+end
+
+option temp = 85
+let k = 0
+while k < 9
+  alter vctrl dc = xs[k]
   ac lin 1 5e6 5e6
   let hot[k] = db(v(outp) - v(outn))
   let k = k + 1

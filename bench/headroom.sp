@@ -20,6 +20,9 @@ xdut  vdd 0 inp inn outp outn vctrl vref vcm doogain
 clp   outp  0 0.5p
 cln   outn  0 0.5p
 
+* replica input bypass, off until the last operating point
+ilimit xdut.ia_src xdut.ia_snk dc 0
+
 .control
 
 * tails at x = 0
@@ -60,7 +63,18 @@ echo "cm_error_max_mv = $&cm_error_max_mv"
 let vgain_x1_v = v(xdut.vgain)
 echo "vgain_x1_v = $&vgain_x1_v"
 
+* servo output limit
+* A current from ia_src to ia_snk takes the replica input away, so no gain
+* reaches the target and vgain runs to its limit.
+alter ilimit dc = 20u
+op
+let vgain_limit_v = v(xdut.vgain)
+echo "vgain_limit_v = $&vgain_limit_v"
+let vgain_margin_mv = 1000 * (vgain_limit_v - op2.vgain_x1_v)
+echo "vgain_margin_mv = $&vgain_margin_mv"
+
 * V-to-I followers at x = 1
+setplot op2
 let follower = vector(2)
 let follower[0] = v(xdut.xgen.ictrl_d) - v(xdut.xgen.vc_src)
 let follower[1] = v(xdut.xgen.iref_d) - v(xdut.xgen.vr_src)

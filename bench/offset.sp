@@ -34,6 +34,11 @@ alter vsn dc = 5m
 op
 let vos_plus_mv = 1000 * (v(outp) - v(outn))
 echo "vos_plus_mv = $&vos_plus_mv"
+* back through zero, because a step of 20 mV at the input can leave the
+* operating point to the transient fallback
+alter vsp dc = 0
+alter vsn dc = 0
+op
 alter vsp dc = -5m
 alter vsn dc = -5m
 op

@@ -19,29 +19,34 @@ xm4 outp vgain dp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=2
 xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8     w=64 l=1 ad=18.6 as=18.6 pd=129 ps=129
 
 * fixed loads
-* six times the local diode, about 50 uA a side at tt, set by the slow CMFB path
-xm6 outn vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6
-xm7 outp vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=1 ad=13.9 as=13.9 pd=96.6 ps=96.6
+* 6.5 times the local diode, about 70 uA a side at tt, set by the slow CMFB path
+xm6 outn vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 ad=15.1 as=15.1 pd=104.6 ps=104.6
+xm7 outp vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 ad=15.1 as=15.1 pd=104.6 ps=104.6
 xm16 vbp_loc vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
 
 * slow CMFB path
-* Half-size copies of the two CMFB branch currents meet on slw, which
+* Copies of the two CMFB branch currents, 1/25 of each, meet on slw, which
 * integrates their difference on CS and sets the local diode current through
 * M15. At DC the CMFB pair is balanced, so the output common mode sits on vcm
-* whatever the loads' V_SD at 1.62 V. Long copies keep their V_SD difference
-* under 1 mV of output error.
-xm20 slw  pcm vdd vdd sky130_fd_pr__pfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xm21 cpy  cmd vdd vdd sky130_fd_pr__pfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xm22 cpy  cpy vss vss sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xm23 slw  cpy vss vss sky130_fd_pr__nfet_01v8     w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-* low gm, so the slow path hands over to the fast one near 7 MHz
+* whatever the loads' V_SD at 1.62 V. The copies are long and carry little
+* current, so the slow loop crosses over near 1 MHz, well under the fast one,
+* and the small mirror at cpy keeps its pole near 8 MHz. Their V_DS difference
+* leaves under 4 mV of output error.
+xm20 slw  pcm vdd vdd sky130_fd_pr__pfet_01v8     w=1 l=8 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xm21 cpy  cmd vdd vdd sky130_fd_pr__pfet_01v8     w=1 l=8 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xm22 cpy  cpy vss vss sky130_fd_pr__nfet_01v8     w=0.5 l=8 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xm23 slw  cpy vss vss sky130_fd_pr__nfet_01v8     w=0.5 l=8 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* low gm, 12 uA at tt
 xm15 vbp_loc slw vss vss sky130_fd_pr__nfet_01v8  w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xcs  slw vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 0.72 pF
+xcs  slw vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * common-mode loads
-* fast CMFB path, six times the CMFB output branch, 30 uA a side at balance
-xm8 outn pcm vdd vdd sky130_fd_pr__pfet_01v8     w=24 l=1 ad=7 as=7 pd=48.6 ps=48.6
-xm9 outp pcm vdd vdd sky130_fd_pr__pfet_01v8     w=24 l=1 ad=7 as=7 pd=48.6 ps=48.6
+* Fast CMFB path, three times the CMFB output branch, about 11 uA a side at tt.
+* The slow path sets the DC, so a small ratio is enough. It keeps the gate load
+* on pcm small, and that pole above the fast crossover.
+xm8 outn pcm vdd vdd sky130_fd_pr__pfet_01v8     w=12 l=1 ad=3.5 as=3.5 pd=24.6 ps=24.6
+xm9 outp pcm vdd vdd sky130_fd_pr__pfet_01v8     w=12 l=1 ad=3.5 as=3.5 pd=24.6 ps=24.6
 
 * split load
 * two units a side, the midpoint is the common-mode sense

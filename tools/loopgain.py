@@ -64,32 +64,37 @@ GENERATOR = BIAS + (
 
 CONTROL = {"x0": {"vctrl": 0.0}, "x1": {"vctrl": 1.0}}
 
-LOOPS = [
-    Loop("cmfb_stage1", "cells", "gain_cell", "pcm", ("xm8", "xm9"),
-         BIAS + CELL_INPUTS + (
-             "vgain vgain 0 {vgain}",
-             "x1 vdd 0 vbn inp inn o1p o1n vgain vcm drive return {cut}",
-             "x2a vdd 0 vbn o1p o1n o2p o2n vgain vcm gain_cell",
-             "x2b vdd 0 vbn o1p o1n o2p o2n vgain vcm gain_cell",
-             "x3a vdd 0 vbn o2p o2n o3p o3n vgain vcm gain_cell",
-             "x3b vdd 0 vbn o2p o2n o3p o3n vgain vcm gain_cell",
-             "x3c vdd 0 vbn o2p o2n o3p o3n vgain vcm gain_cell",
-             "x3d vdd 0 vbn o2p o2n o3p o3n vgain vcm gain_cell",
-             "clp o3p 0 0.5p",
-             "cln o3n 0 0.5p"),
-         GAIN),
+# stage 1 drives stage 2, the four cells of stage 3 share one break
+# because their common mode moves as one
+STAGE1 = BIAS + CELL_INPUTS + (
+    "vgain vgain 0 {vgain}",
+    "x1 vdd 0 vbn inp inn o1p o1n vgain vcm drive return {cut}",
+    "x2a vdd 0 vbn o1p o1n o2p o2n vgain vcm gain_cell",
+    "x2b vdd 0 vbn o1p o1n o2p o2n vgain vcm gain_cell",
+    "x3a vdd 0 vbn o2p o2n o3p o3n vgain vcm gain_cell",
+    "x3b vdd 0 vbn o2p o2n o3p o3n vgain vcm gain_cell",
+    "x3c vdd 0 vbn o2p o2n o3p o3n vgain vcm gain_cell",
+    "x3d vdd 0 vbn o2p o2n o3p o3n vgain vcm gain_cell",
+    "clp o3p 0 0.5p",
+    "cln o3n 0 0.5p")
 
-    # the four cells share one break, because their common mode moves as one
-    Loop("cmfb_stage3", "cells", "gain_cell", "pcm", ("xm8", "xm9"),
-         BIAS + CELL_INPUTS + (
-             "vgain vgain 0 {vgain}",
-             "x3a vdd 0 vbn inp inn o3p o3n vgain vcm drive return {cut}",
-             "x3b vdd 0 vbn inp inn o3p o3n vgain vcm drive return {cut}",
-             "x3c vdd 0 vbn inp inn o3p o3n vgain vcm drive return {cut}",
-             "x3d vdd 0 vbn inp inn o3p o3n vgain vcm drive return {cut}",
-             "clp o3p 0 0.5p",
-             "cln o3n 0 0.5p"),
-         GAIN),
+STAGE3 = BIAS + CELL_INPUTS + (
+    "vgain vgain 0 {vgain}",
+    "x3a vdd 0 vbn inp inn o3p o3n vgain vcm drive return {cut}",
+    "x3b vdd 0 vbn inp inn o3p o3n vgain vcm drive return {cut}",
+    "x3c vdd 0 vbn inp inn o3p o3n vgain vcm drive return {cut}",
+    "x3d vdd 0 vbn inp inn o3p o3n vgain vcm drive return {cut}",
+    "clp o3p 0 0.5p",
+    "cln o3n 0 0.5p")
+
+LOOPS = [
+    # fast CMFB path, cut at the trimmed loads with the slow path closed
+    Loop("cmfb_stage1", "cells", "gain_cell", "pcm", ("xm8", "xm9"), STAGE1, GAIN),
+    Loop("cmfb_stage3", "cells", "gain_cell", "pcm", ("xm8", "xm9"), STAGE3, GAIN),
+
+    # slow CMFB path, cut at the integrator output with the fast path closed
+    Loop("cmfb_slow_stage1", "cells", "gain_cell", "slw", ("xm15",), STAGE1, GAIN),
+    Loop("cmfb_slow_stage3", "cells", "gain_cell", "slw", ("xm15",), STAGE3, GAIN),
 
     Loop("vcm_buffer", "cells", "bias", "fb", ("xmb2",),
          ("vref vref 0 1.0",
@@ -115,7 +120,10 @@ LOOPS = [
 
 # bench: figure name to the loops whose lowest margin it prints
 BENCHES = {
-    "cmfb":      {"phase_margin_deg": ("cmfb_stage1", "cmfb_stage3")},
+    "cmfb":      {"phase_margin_deg": ("cmfb_stage1", "cmfb_stage3",
+                                      "cmfb_slow_stage1", "cmfb_slow_stage3"),
+                  "fast_pm_deg":      ("cmfb_stage1", "cmfb_stage3"),
+                  "slow_pm_deg":      ("cmfb_slow_stage1", "cmfb_slow_stage3")},
     "vcm":       {"phase_margin_deg": ("vcm_buffer",)},
     "generator": {"phase_margin_deg": ("ptat", "vtoi_ctrl", "vtoi_ref", "equalizer"),
                   "ptat_pm_deg":      ("ptat",),

@@ -64,3 +64,5 @@ ff_hot     57 deg         21 to 39 MHz
 
 The margin at ff, -40 C is at the 45 deg limit, and the margin at tt is below
 the 60 deg target.
+
+Both margins were raised later (see Gain cell CMFB phase margin at ff, -40 C).
