@@ -43,9 +43,9 @@ def test_table_reads_values_and_marks_status(tmp_path):
     lines = results.table({"idle": MAX_ROW, "bw": MIN_ROW, "offset": BAND_ROW},
                           results.read_values(path))
     text = "\n".join(lines)
-    assert "     - 58\n     - MHz\n     - ss_hot\n     - schematic\n     - missed" in text
-    assert "     - 1.5\n     - mA\n     - tt\n     - schematic\n     - met" in text
-    assert "   * - offset\n     - -25 to 25\n     - not measured" in text
+    assert "     - 90\n     - 58\n     - MHz\n     - ss_hot\n     - schematic\n     - missed" in text
+    assert "     - 1.5\n     - 1.5\n     - mA\n     - tt\n     - schematic\n     - met" in text
+    assert "   * - offset\n     - -25 to 25\n     -\n     - not measured" in text
 
 
 def test_missing_file_fails(tmp_path):
@@ -63,3 +63,11 @@ def test_garbled_value_fails(tmp_path):
 def test_readme_without_markers_fails():
     with pytest.raises(ResultsError):
         results.replace_block("no table here", ["x"])
+
+
+def test_included_rows_come_first(tmp_path, monkeypatch):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "locked"\nmax = 1\n')
+    (tmp_path / "config.toml").write_text('include = "limits.toml"\n'
+                                          '[[spec]]\nname = "own"\nmin = 0\n')
+    monkeypatch.setattr(results, "ROOT", str(tmp_path))
+    assert list(results.read_rows(str(tmp_path / "config.toml"))) == ["locked", "own"]
