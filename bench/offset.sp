@@ -6,12 +6,13 @@ doogain output offset at 40 dB with the offset loop closed
 * supply and references
 vdd   vdd   0 {vdd}
 vref  vref  0 1.0
-vctrl vctrl 0 0.5
+vctrl vctrl 0 1.0
 
 * 200 ohm differential source at vcm
+* Driver offset of +10 mV from 1 us and -10 mV from 81 us, 1 us edges
 ecm   cm    0 vcm 0 1
-vsp   sp    cm  dc 0 ac 0.5 sin(0 0 5e6)
-vsn   cm    sn  dc 0 ac 0.5 sin(0 0 5e6)
+vsp   sp    cm  pwl(0 0 1u 0 2u 5m 81u 5m 82u -5m)
+vsn   cm    sn  pwl(0 0 1u 0 2u 5m 81u 5m 82u -5m)
 rsp   sp    inp 100
 rsn   sn    inn 100
 
@@ -21,28 +22,19 @@ clp   outp  0 0.5p
 cln   outn  0 0.5p
 
 .control
-alter vctrl dc = 1.0
 
 * no driver offset
 op
 let vos_mv = 1000 * (v(outp) - v(outn))
 echo "vos_mv = $&vos_mv"
 
-* driver offset of +10 mV and -10 mV
-alter vsp dc = 5m
-alter vsn dc = 5m
-op
-let vos_plus_mv = 1000 * (v(outp) - v(outn))
-echo "vos_plus_mv = $&vos_plus_mv"
-* back through zero, because a step of 20 mV at the input can leave the
-* operating point to the transient fallback
-alter vsp dc = 0
-alter vsn dc = 0
-op
-alter vsp dc = -5m
-alter vsn dc = -5m
-op
-let vos_minus_mv = 1000 * (v(outp) - v(outn))
-echo "vos_minus_mv = $&vos_minus_mv"
+* driver offset of both signs, from a settled transient
+* An operating point with the driver offset applied can fail to converge in
+* some mismatch samples and fall back to an unsettled transient one, so the
+* loop is left to settle for 79 us after each step instead.
+tran 50n 161u
+let vos = 1000 * (v(outp) - v(outn))
+meas tran vos_plus_mv  avg vos from=79u  to=81u
+meas tran vos_minus_mv avg vos from=159u to=161u
 .endc
 .end
