@@ -2,12 +2,14 @@
 # Makefile   Build, simulate and sign off doogain
 # --------------------------------------------------------------------------
 
-PYTHON ?= python3
-CONFIG := signoff/doogain.toml
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
+CONFIG     := signoff/doogain.toml
+CORE       := signoff/expgen_core.toml
 BENCHES := law drift bandwidth highpass hd3 idle powerup headroom noise span \
            servo_loop cmfb_loop dcoc_loop generator_loop vcm_loop startup
 
-.PHONY: all gmid signoff pending typical corners mismatch readme test clean
+.PHONY: all gmid layout layout-picture signoff pending typical corners mismatch readme test clean
 
 all: gmid signoff
 
@@ -15,8 +17,17 @@ all: gmid signoff
 gmid:
 	$(PYTHON) tools/gmid.py
 
-# whole sign-off run, then the open items
-signoff:
+# drawn generator core
+layout:
+	$(PYTHON) layout/expgen_core.py build/gds/expgen_core.gds
+
+# picture of the drawn core, needs the klayout module
+layout-picture: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/expgen_core.gds doc/expgen_core_layout.png
+
+# whole sign-off runs, then the open items
+signoff: layout
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 

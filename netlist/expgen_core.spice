@@ -71,36 +71,4 @@ xqb1  vss base_b eb sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqb2  vss base_b eb sky130_fd_pr__pnp_05v5_W3p40L3p40
 xqa2  vss base_a ea sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* ---- wire loads ---------------------------------------------------------
-cw_rp1      rp1    vss 2f
-cw_rp2      rp2    vss 2f
-cw_rp3      rp3    vss 2f
-cw_rp4      rp4    vss 2f
-cw_rp5      rp5    vss 2f
-cw_rp6      rp6    vss 2f
-cw_rp7      rp7    vss 2f
-cw_rp8      rp8    vss 2f
-cw_rp9      rp9    vss 2f
-cw_rp10     rp10   vss 2f
-cw_rp11     rp11   vss 2f
-cw_rp12     rp12   vss 2f
-cw_rp13     rp13   vss 2f
-cw_rp14     rp14   vss 2f
-cw_rp15     rp15   vss 2f
-cw_rp16     rp16   vss 2f
-cw_rp17     rp17   vss 2f
-cw_rp18     rp18   vss 2f
-cw_rp19     rp19   vss 2f
-cw_rp20     rp20   vss 2f
-cw_rp21     rp21   vss 2f
-cw_rp22     rp22   vss 2f
-cw_rp23     rp23   vss 2f
-cw_rp24     rp24   vss 2f
-cw_r1_1     r1_1   vss 2f
-cw_r1_2     r1_2   vss 2f
-cw_r1_3     r1_3   vss 2f
-cw_r2_1     r2_1   vss 2f
-cw_r2_2     r2_2   vss 2f
-cw_r2_3     r2_3   vss 2f
-cw_base_b   base_b vss 5f
 .ends
