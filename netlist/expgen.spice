@@ -34,10 +34,10 @@ xtc     vc_tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=1
 * input pair, weak inversion for gain, W L = 80 um2 for matching at 0.25 V
 xic1    vc_m ctrl_div vc_tail vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xic2    vc_gate vc_src vc_tail vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* load mirror, 5 uA per side, long L for gain, because the follower's gate
-* swings 0.35 V and the systematic offset must stay below 0.25 mV
-xlc1    vc_m vc_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlc2    vc_gate vc_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Load mirror, 5 uA per side, V_DS,sat near 0.2 V. The follower's gate sits
+* at 0.33 V near x = 0, and a narrower mirror ran its output in triode there.
+xlc1    vc_m vc_m vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlc2    vc_gate vc_m vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Follower, standard threshold. An lvt device leaks 0.25 uA at 85 C with
 * its gate at ground, which reads as an offset of 25 mV at x = 0.
 xfc     ictrl_d vc_gate vc_src vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -54,10 +54,10 @@ xtr     vr_tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=1
 * input pair, weak inversion for gain, W L = 80 um2 for matching at 0.25 V
 xir1    vr_m ref_div vr_tail vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xir2    vr_gate vr_src vr_tail vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* load mirror, 5 uA per side, long L for gain, because the follower's gate
-* swings 0.35 V and the systematic offset must stay below 0.25 mV
-xlr1    vr_m vr_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlr2    vr_gate vr_m vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Load mirror, 5 uA per side, V_DS,sat near 0.2 V. The follower's gate sits
+* at 0.33 V near x = 0, and a narrower mirror ran its output in triode there.
+xlr1    vr_m vr_m vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlr2    vr_gate vr_m vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Follower, standard threshold. An lvt device leaks 0.25 uA at 85 C with
 * its gate at ground, which reads as an offset of 25 mV at x = 0.
 xfr     iref_d vr_gate vr_src vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -69,33 +69,35 @@ xrvr4 rvr3 vss vss sky130_fd_pr__res_high_po w=0.69 l=26.5
 
 * ---- current steering mirrors -------------------------------------------
 * I_ctrl to the divider diode, 1 : 1, unit of 5 uA. Wide diodes, because
-* their V_SG at ss and -40 C sets the follower's V_DS.
-xmc1    ictrl_d ictrl_d vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmc2    g1 ictrl_d vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* their V_SG at ss and -40 C sets the follower's V_DS. W L = 192 um2, because
+* a 1 mV offset in these mirrors moves the chain by 0.5 dB at x = 1.
+xmc1    ictrl_d ictrl_d vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmc2    g1 ictrl_d vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 * I_ref as a sink for pair 1, PMOS 1 : 1 then NMOS 1 : 1
-xmr1    iref_d iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmr2    iref_n iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmr3    iref_n iref_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmr4    s1 iref_n vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* m I_P as a sink for pair 2, 4 : 4 units of 5 uA
-xmn0    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn1    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn2    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmn3    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt0    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt1    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt2    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt3    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr1    iref_d iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmr2    iref_n iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xmr3    iref_n iref_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmr4    s1 iref_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* m I_P as a sink for pair 2, 4 : 4 units of 5 uA, W L = 64 um2 for matching
+xmn0    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn1    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn2    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn3    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt0    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt1    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt2    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmt3    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * I_x into R1, 4 : 4 units of up to 5 uA. L = 1 keeps the diode's V_SG near
-* 1.15 V at ss and -40 C, so ix_d stays above the cascodes' sources.
-xmx0    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmx1    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmx2    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmx3    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmo0    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmo1    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmo2    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xmo3    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* 1.15 V at ss and -40 C, so ix_d stays above the cascodes' sources, and keeps
+* the output conductance that the slope of the law was set with.
+xmx0    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmx1    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmx2    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmx3    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmo0    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmo1    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmo2    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmo3    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ---- current divider ------------------------------------------------------
 * Both pairs share their gates and run at equal current density in weak
@@ -124,74 +126,83 @@ xc3c    ix_d g1 x3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=8
 xc3d    ix_d g1 x3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * ---- emitter equalizer -----------------------------------------------------
-* input pair, lvt for headroom at 0.8 V, W L = 80 um2 for matching
-xe1     eq_m ea eq_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xe2     vga eb eq_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* load mirror at the density of the QA feed, so the diode sits at the
-* output's level and the systematic offset is small
-xel1    eq_m eq_m vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xel2    vga eq_m vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Input pair, lvt for headroom at 0.8 V, W L = 320 um2 for matching. Its
+* offset adds to the base voltage of QA, 1 dB on the chain per mV. A larger
+* pair loads the QA emitter, whose pole at 0.15 uA (x = 1) then cuts the
+* loop's phase margin (35 deg at w=60 l=12).
+xe1     eq_m ea eq_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xe2     vga eb eq_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* load mirror near the density of the QA feed, so the diode sits at the
+* output's level and the systematic offset is small, W L = 256 um2
+xel1    eq_m eq_m vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xel2    vga eq_m vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * tail, a quarter of the 10 uA reference to keep the loop slow
 xet     eq_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcceq  vga vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * ---- emitter feeds and output mirrors --------------------------------------
-* Every unit below is one device, w = 8 l = 2, half a PTAT unit, so
-* about 1 uA at vbp_ptat in weak inversion for 0.17 V of compliance.
+* Every unit below is one device, w = 31 l = 6, which carries what half a
+* PTAT unit does (0.79 uA at vbp_ptat at tt, within 1 % at ss and -40 C and at
+* ff and 85 C) in weak inversion for 0.17 V of compliance. The units work in
+* weak inversion, where the current error is sigma(V_T)/(n U_T), so they are
+* large: 0.43 mV of sigma(V_T), 1.2 % of current. At w = 8 l = 2 the QA and
+* QB feeds alone spread the chain by 0.96 dB at one sigma.
 * QA feed and QB feed
-xpa     ea vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpb     eb vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa     ea vga vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xpb     eb vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
 * ia_src, ib_src1 and ib_src2, 10 units each
-xoa0    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoa1    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoa2    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoa3    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoa4    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoa5    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoa6    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoa7    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoa8    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xoa9    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob1_0  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob1_1  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob1_2  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob1_3  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob1_4  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob1_5  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob1_6  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob1_7  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob1_8  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob1_9  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob2_0  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob2_1  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob2_2  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob2_3  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob2_4  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob2_5  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob2_6  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob2_7  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob2_8  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xob2_9  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoa0    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xoa1    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xoa2    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xoa3    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xoa4    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xoa5    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xoa6    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xoa7    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xoa8    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xoa9    ia_src vga vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob1_0  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob1_1  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob1_2  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob1_3  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob1_4  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob1_5  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob1_6  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob1_7  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob1_8  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob1_9  ib_src1 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob2_0  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob2_1  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob2_2  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob2_3  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob2_4  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob2_5  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob2_6  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob2_7  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob2_8  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
+xob2_9  ib_src2 vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
 * ia_snk feed
-xpn     sn_top vga vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpn     sn_top vga vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
 
 * ---- ia_snk cascode mirror, 1 : 10 ------------------------------------------
 * The stacked diodes keep the lower devices at equal V_DS.
-* lower units, w = 1 l = 4, long L for matching at up to 1 uA
-xnr     sn_low sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xno0    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xno1    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xno2    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xno3    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xno4    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xno5    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xno6    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xno7    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xno8    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xno9    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cascodes at the same density
-xncr    sn_top sn_top sn_low vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnco    ia_snk sn_top sn_out vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* lower units, w = 3 l = 12, long L for matching at up to 1 uA
+xnr     sn_low sn_low vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xno0    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xno1    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xno2    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xno3    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xno4    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xno5    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xno6    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xno7    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xno8    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xno9    sn_out sn_low vss vss sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Cascodes at the same density, lvt. With standard devices the stack held
+* sn_top at 1.57 V at ss, -40 C and x = 0, which left xpn 50 mV of V_SD and
+* took 17 % off ia_snk.
+xncr    sn_top sn_top sn_low vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnco    ia_snk sn_top sn_out vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ---- wire loads -------------------------------------------------------------
 cw_rdc1       rdc1 vss 4f

@@ -69,6 +69,31 @@ def test_missing_device_fails():
         loopgain.cut(lines, "fb", ("xg9",), "copy")
 
 
+NUMBERED = """.subckt mirror vdd g a b c
+X1 a g vdd vdd pmos_unit w=16 l=2
+X2 b g vdd vdd pmos_unit w=16 l=2
+X3 c g vdd vdd pmos_unit w=16 l=2
+X4 g g vdd vdd pmos_unit w=16 l=2
+.ends
+"""
+
+
+def test_cut_by_drain_takes_numbered_devices():
+    lines = loopgain.subcircuit(NUMBERED, "mirror", "numbered")
+    copy, added = loopgain.cut(lines, "g", ("drain=a", "drain=b"), "mirror_cut")
+    assert added == ["g_drive"]
+    assert "X1 a g_drive vdd vdd pmos_unit w=16 l=2" in copy
+    assert "X2 b g_drive vdd vdd pmos_unit w=16 l=2" in copy
+    assert "X3 c g vdd vdd pmos_unit w=16 l=2" in copy
+    assert "X4 g g vdd vdd pmos_unit w=16 l=2" in copy
+
+
+def test_cut_by_absent_drain_fails():
+    lines = loopgain.subcircuit(NUMBERED, "mirror", "numbered")
+    with pytest.raises(LoopError, match="no device drain=d"):
+        loopgain.cut(lines, "g", ("drain=a", "drain=d"), "mirror_cut")
+
+
 def test_every_loop_of_the_table_cuts(tmp_path, project_root):
     cells = tmp_path / "cells.spice"
     cells.write_text("".join(open(os.path.join(project_root, "netlist", f"{name}.spice")).read()

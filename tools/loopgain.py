@@ -105,7 +105,9 @@ LOOPS = [
           for c in (0, 20)
           for load, current in (("open", "0"), ("sink", "10u"), ("source", "-10u"))}),
 
-    Loop("ptat", "cells", "expgen_core", "vbp_ptat", ("xpe1", "xpe2", "xpr1", "xpr2"),
+    # The core is simulated from its extraction, whose devices are numbered,
+    # so the mirror units are found by their drains.
+    Loop("ptat", "cells", "expgen_core", "vbp_ptat", ("drain=e1", "drain=rtop"),
          GENERATOR, CONTROL, parent=("netlist/expgen.spice", "expgen", "xcore")),
 
     Loop("vtoi_ctrl", "netlist/expgen.spice", "expgen", "vc_gate", ("xfc",),
@@ -183,15 +185,30 @@ def instance_nodes(words):
     return words[1:last], words[last]
 
 
+def on_drain(words, net, drains, found):
+    """True for a MOS instance with its gate on net and its drain in drains."""
+    if not drains or not words[0].lower().startswith("x"):
+        return False
+    nodes, _ = instance_nodes(words)
+    if len(nodes) != 4 or nodes[1].lower() != net or nodes[0].lower() not in drains:
+        return False
+    found.add(f"drain={nodes[0].lower()}")
+    return True
+
+
 def cut(lines, net, gates, new_name):
     """Copy of a subcircuit with the gates of the named devices moved from
-    net to net_drive. Returns the lines and the ports added."""
+    net to net_drive. A gate given as drain=NODE takes every device with its
+    gate on net and its drain on NODE, which an extraction's numbered devices
+    need. Returns the lines and the ports added."""
     net = net.lower()
     drive = f"{net}_drive"
     header = lines[0].split()
     old_name = header[1]
     ports = [port.lower() for port in header[2:]]
-    wanted = {gate.lower() for gate in gates}
+    wanted = {gate.lower() for gate in gates if not gate.lower().startswith("drain=")}
+    drains = {gate.lower().split("=", 1)[1] for gate in gates
+              if gate.lower().startswith("drain=")}
     found = set()
     body = []
 
@@ -203,7 +220,7 @@ def cut(lines, net, gates, new_name):
     for line in lines[1:-1]:
         words = line.split()
         name = words[0].lower()
-        if name not in wanted:
+        if name not in wanted and not on_drain(words, net, drains, found):
             body.append(line)
             continue
 
@@ -229,7 +246,7 @@ def cut(lines, net, gates, new_name):
         body.append(" ".join([f"{name}_load", copies[0], net, copies[1], copies[2], model]
                              + parameters))
 
-    missing = wanted - found
+    missing = (wanted | {f"drain={drain}" for drain in drains}) - found
     if missing:
         raise LoopError(f"{old_name}: no device {', '.join(sorted(missing))}")
 

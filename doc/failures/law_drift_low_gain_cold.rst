@@ -35,3 +35,13 @@ between the replica and a signal cell at ``x = 0`` and -40 C remains and is
 not yet found. Both attempts were undone, because a smaller target voltage
 makes the servo and replica offsets a larger share of the gain. The row stays
 open in ``signoff/pending``.
+
+Resolution
+----------
+
+The second difference was in the generator, not in the replica. The I_A sink
+that feeds the lower half of R_a ran short of headroom at ss and -40 C, so
+the replica's input fell at cold, and the control V-to-I lost its gain near
+``x = 0`` when hot (see the notes on the I_A sink and on the V-to-I load).
+With both repaired and the replica resistors at full length, the drift bench
+gives 0.19 dB at ss and 1.62 V.
