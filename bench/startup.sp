@@ -36,6 +36,11 @@ xgen_dc  dc_vdd_gen  0 dc_vctrl dc_vref dc_vbn dc_vbp src snk src src expgen
 xprobe_dc dc_probe dc_vbp dc_vdd dc_vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
 vprobe_dc dc_probe 0 0
 
+* Gear integration, because the trapezoidal rule left a 1 uA step-to-step
+* ringing on the generator's supply current at ss_cold while every node was
+* settled to a few uV.
+.option method=gear
+
 .control
 set wr_singlescale
 set wr_vecnames

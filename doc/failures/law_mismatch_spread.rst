@@ -177,3 +177,18 @@ w=32 l=4 for ``xpe*``, ``xpr*`` and ``xpm*`` (same W/L, four times the area)
 and a PTAT pair of w=40 l=8 with loads of w=32 l=8 would halve that. The
 generator's feed units would then need their width set again against the new
 PTAT unit.
+
+6. Reach of the replica
+-----------------------
+
+The replica's offset acts on V_a, which is only 31 mV at ``x = 1`` because
+V_b is held near 150 mV by the servo's swing. Its spread falls only with the
+square root of its device area at the same current density, so an eightfold
+cut needs about 64 cells' worth of replica, or 10 mA against the
+specification's 2.5 mA. A replica of scaled-up devices at the same W/L would
+leave the short-channel behaviour of the signal cells (input pair
+l=0.15, cascodes l=0.35) and break the tracking over corners that the servo
+relies on. The three rows therefore stay open with the best figures of
+attempt 2, and closing them needs a change of the replica arrangement, such
+as trimming or a larger V_a, that the specification's untrimmed offset row and
+the servo's swing do not allow in the present plan.

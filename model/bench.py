@@ -1,0 +1,555 @@
+#!/usr/bin/env python3
+# --------------------------------------------------------------------------
+# bench.py   Block simulations of the gain model against the chain
+# --------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+sys.path.insert(0, ROOT)
+
+import measure                                          # noqa: E402
+from measure import MeasureError, read_table            # noqa: E402
+from model import gain                                  # noqa: E402
+from model.gain import ModelError                       # noqa: E402
+
+POINTS       = 9
+FREQUENCY    = 5e6
+VREF         = 1.0
+SOURCE_OHM   = 200.0
+# The servo's vgain spans 1.01 V to 1.27 V over the corners. A target
+# outside this sweep fails the bench.
+VGAIN_STEP   = 0.02
+VGAIN_LOW    = 0.85
+VGAIN_HIGH   = 1.55
+
+ERROR_LINE = re.compile(r"\s*(error|.*fatal|.*aborted|.*failed)", re.IGNORECASE)
+GMIN_LINE  = re.compile(r"\s*warning: (dynamic|true) gmin stepping failed", re.IGNORECASE)
+INCLUDE    = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Run:
+    name: str
+    deck: str
+    log: object
+    process: subprocess.Popen
+    began: float
+
+
+# --------------------------------------------------------------------------
+# Runs
+# --------------------------------------------------------------------------
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def log_errors(output):
+    """Lines of an ngspice log that void a run. A gmin-stepping warning is
+    followed by the next method, so it does not count."""
+    return [line for line in output.splitlines()
+            if ERROR_LINE.match(line) and not GMIN_LINE.match(line)]
+
+
+def start(folder, name, text):
+    """Write one deck and start ngspice on it in batch mode."""
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    log = open(os.path.join(folder, f"{name}.log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log,
+                               stderr=subprocess.STDOUT)
+    return Run(name, deck, log, process, time.monotonic())
+
+
+def finish(run):
+    """Wait for a run and fail on its exit code or any error in its log."""
+    code = run.process.wait()
+    run.log.close()
+    with open(run.log.name) as handle:
+        errors = log_errors(handle.read())
+    if code != 0 or errors:
+        first = errors[0].strip() if errors else f"exit code {code}"
+        raise BenchError(f"ngspice failed on {run.deck}: {first} (see {run.log.name})")
+    print(f"{run.name}: {time.monotonic() - run.began:.1f} s", file=sys.stderr)
+
+
+def stop(run):
+    run.process.kill()
+    run.process.wait()
+    run.log.close()
+
+
+def simulate(folder, name, text):
+    finish(start(folder, name, text))
+
+
+def table(folder, name, columns, rows=None):
+    """A wrdata table with its columns, and exactly rows rows when given."""
+    data = read_table(os.path.join(folder, name), columns, min_rows=1)
+    count = len(next(iter(data.values())))
+    if rows is not None and count != rows:
+        raise BenchError(f"{name}: {count} rows, {rows} expected")
+    return data
+
+
+def values(folder, name, names):
+    """name = value lines written by echo, each name exactly once."""
+    path = os.path.join(folder, name)
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise BenchError(f"{path}: file not found") from None
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(rf"\s*(\w+)\s*=\s*({NUMBER})\s*", line)
+        if not match:
+            raise BenchError(f"{path}: unparsable line '{line.strip()}'")
+        if match.group(1) in found:
+            raise BenchError(f"{path}: {match.group(1)} appears twice")
+        found[match.group(1)] = float(match.group(2))
+    for key in names:
+        if key not in found:
+            raise BenchError(f"{path}: no value for {key}")
+        if not np.isfinite(found[key]):
+            raise BenchError(f"{path}: {key} is not finite")
+    return found
+
+
+# --------------------------------------------------------------------------
+# Decks
+# --------------------------------------------------------------------------
+
+def deck(title, setup, circuit, control):
+    lines = [title, *setup, "", *circuit, "", ".control", "set num_threads=1",
+             "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def setup(header, cells, *netlists):
+    return [f".include {header}", f".include {cells}"] + \
+           [f".include {os.path.join(ROOT, path)}" for path in netlists]
+
+
+SUPPLY = ["vdd   vdd  0 {vdd}",
+          f"vref  vref 0 {VREF}",
+          "xbias vdd 0 vref vcm vbn vbp bias"]
+
+
+def generator_deck(paths):
+    """I_A and I_B at the nine control points, loaded by the servo's R_a and
+    R_b with the replica outputs held at the servo's balance about vcm."""
+    circuit = SUPPLY + [
+        "vctrl vctrl 0 0",
+        "xgen  vdd 0 vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 expgen",
+        "",
+        "* current sense",
+        "vsa   ia_src  a_src  0",
+        "vsn   a_snk   ia_snk 0",
+        "vsb1  ib_src1 b_src1 0",
+        "vsb2  ib_src2 b_src2 0",
+        "",
+        "* servo networks, replica outputs at balance",
+        "xservo vdd 0 vbn vbp vcm a_src a_snk b_src1 b_src2 rep_inp rep_inn rep_outp rep_outn"
+        " vgain servo",
+        "brepp rep_outp 0 v = v(b_src1)",
+        "brepn rep_outn 0 v = 2 * v(vcm) - v(b_src1)",
+        "vgain vgain 0 1.2"]
+    control = [f"dc vctrl 0 {VREF} {VREF / (POINTS - 1)}",
+               "let i_a_src = i(vsa)",
+               "let i_a_snk = i(vsn)",
+               "let i_b1 = i(vsb1)",
+               "let i_b2 = i(vsb2)",
+               "let v_a = v(a_src) - v(a_snk)",
+               "let v_b = v(b_src1) - v(rep_outn)",
+               "wrdata generator.dat i_a_src i_a_snk i_b1 i_b2 v_a v_b"]
+    return deck("doogain model: generator currents", setup(*paths, "netlist/expgen.spice"),
+                circuit, control)
+
+
+def replica_deck(paths, V_a, I_B1, I_B2):
+    """The replica cell's large-signal gain against vgain at each V_a, its
+    outputs taking I_B from the target networks."""
+    circuit = SUPPLY + [
+        "vgain vgain 0 1.0",
+        "vva   va    0 0.1",
+        "brinp rep_inp 0 v = v(vcm) + v(va) / 2",
+        "brinn rep_inn 0 v = v(vcm) - v(va) / 2",
+        "xrep  vdd 0 vbn rep_inp rep_inn rep_outp rep_outn vgain vcm gain_cell",
+        "ibp   0 rep_outp dc 10u",
+        "ibn   0 rep_outn dc 10u"]
+    control = []
+    for k in range(len(V_a)):
+        control += [f"alter vva dc = {V_a[k]:.9g}",
+                    f"alter ibp dc = {I_B2[k]:.9g}",
+                    f"alter ibn dc = {I_B1[k]:.9g}",
+                    f"dc vgain {VGAIN_LOW} {VGAIN_HIGH} {VGAIN_STEP}",
+                    f"let gain = (v(rep_outp) - v(rep_outn)) / {V_a[k]:.9g}",
+                    f"wrdata replica_{k}.dat gain",
+                    "destroy all"]
+    return deck("doogain model: replica gain", setup(*paths), circuit, control)
+
+
+# Every stage is driven on its own, stage 1 through the 200 ohm source, and
+# loaded as in the chain. The gain moves by about 0.08 dB per mV of input
+# common mode, so stages 2 and 3 take theirs from the stage ahead, and the
+# offset loop senses at the stage 3 output level. Its integrator sees no
+# differential input, so it rests at its symmetric point as in the chain.
+STAGES = [
+    "vgain vgain 0 1.0",
+    "ecm   cm    0 vcm 0 1",
+    "",
+    "* stage 1, source and two cells of load, offset loop injection",
+    "v1p   sp1  cm  dc 0 ac 0.5",
+    "v1n   cm   sn1 dc 0 ac 0.5",
+    "r1p   sp1  i1p 100 noisy=0",
+    "r1n   sn1  i1n 100 noisy=0",
+    "x1    vdd 0 vbn i1p i1n s1p s1n vgain vcm gain_cell",
+    "x1la  vdd 0 vbn s1p s1n l1p l1n vgain vcm gain_cell",
+    "x1lb  vdd 0 vbn s1p s1n l1p l1n vgain vcm gain_cell",
+    "bsen1 sen1 0 v = (v(s3p) + v(s3n)) / 2",
+    "xdc1  vdd 0 vbn vbp vcm sen1 sen1 s1p s1n dcoc",
+    "c1p   s1p 0 20f",
+    "c1n   s1n 0 20f",
+    "c1lp  l1p 0 30f",
+    "c1ln  l1n 0 30f",
+    "",
+    "* stage 2, four cells of load",
+    "bcm2  cm2  0   v = (v(s1p) + v(s1n)) / 2",
+    "v2p   i2p  cm2 dc 0 ac 0.5",
+    "v2n   cm2  i2n dc 0 ac 0.5",
+    "x2a   vdd 0 vbn i2p i2n s2p s2n vgain vcm gain_cell",
+    "x2b   vdd 0 vbn i2p i2n s2p s2n vgain vcm gain_cell",
+    "x2la  vdd 0 vbn s2p s2n l2p l2n vgain vcm gain_cell",
+    "x2lb  vdd 0 vbn s2p s2n l2p l2n vgain vcm gain_cell",
+    "x2lc  vdd 0 vbn s2p s2n l2p l2n vgain vcm gain_cell",
+    "x2ld  vdd 0 vbn s2p s2n l2p l2n vgain vcm gain_cell",
+    "c2p   s2p 0 30f",
+    "c2n   s2n 0 30f",
+    "c2lp  l2p 0 40f",
+    "c2ln  l2n 0 40f",
+    "",
+    "* stage 3, 0.5 pF a side and the offset loop's sense",
+    "bcm3  cm3  0   v = (v(s2p) + v(s2n)) / 2",
+    "v3p   i3p  cm3 dc 0 ac 0.5",
+    "v3n   cm3  i3n dc 0 ac 0.5",
+    "x3a   vdd 0 vbn i3p i3n s3p s3n vgain vcm gain_cell",
+    "x3b   vdd 0 vbn i3p i3n s3p s3n vgain vcm gain_cell",
+    "x3c   vdd 0 vbn i3p i3n s3p s3n vgain vcm gain_cell",
+    "x3d   vdd 0 vbn i3p i3n s3p s3n vgain vcm gain_cell",
+    "ej3   j3  0 vcm 0 1",
+    "xdc3  vdd 0 vbn vbp vcm s3p s3n j3 j3 dcoc",
+    "c3p   s3p 0 540f",
+    "c3n   s3n 0 540f",
+    "",
+    "* offset loop path, from the output level to a quiet stage 1",
+    "r4p   cm   i4p 100 noisy=0",
+    "r4n   cm   i4n 100 noisy=0",
+    "x4    vdd 0 vbn i4p i4n s4p s4n vgain vcm gain_cell",
+    "x4la  vdd 0 vbn s4p s4n l4p l4n vgain vcm gain_cell",
+    "x4lb  vdd 0 vbn s4p s4n l4p l4n vgain vcm gain_cell",
+    "v4p   sen4p sen1 dc 0 ac 0.5",
+    "v4n   sen1 sen4n dc 0 ac 0.5",
+    "xdc4  vdd 0 vbn vbp vcm sen4p sen4n s4p s4n dcoc",
+    "c4p   s4p 0 20f",
+    "c4n   s4n 0 20f",
+    "c4lp  l4p 0 30f",
+    "c4ln  l4n 0 30f"]
+
+STAGE_GAINS = ["let network_db = db(v(i1p) - v(i1n))",
+               "let stage1_db = db((v(s1p) - v(s1n)) / (v(i1p) - v(i1n)))",
+               "let stage2_db = db(v(s2p) - v(s2n))",
+               "let stage3_db = db(v(s3p) - v(s3n))",
+               "let loop_re = real(v(s4p) - v(s4n))",
+               "let loop_im = imag(v(s4p) - v(s4n))"]
+
+
+def stage_deck(paths, vgains, vgain_noise):
+    """Gain sweep of the three stages against vgain, then each stage's input
+    noise at vgain_noise."""
+    control = []
+    for j, vgain in enumerate(vgains):
+        control += [f"alter vgain dc = {vgain:.6f}",
+                    f"ac dec 20 {FREQUENCY / 10:g} {FREQUENCY * 1000:g}",
+                    *STAGE_GAINS,
+                    f"wrdata stage_{j}.dat network_db stage1_db stage2_db stage3_db "
+                    "loop_re loop_im",
+                    "destroy all"]
+    control.append(f"alter vgain dc = {vgain_noise:.6f}")
+    for stage, (output, source) in enumerate((("s1p, s1n", "v1p"), ("s2p, s2n", "v2p"),
+                                              ("s3p, s3n", "v3p")), start=1):
+        control += [f"noise v({output}) {source} lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                    f"wrdata noise_{stage}.dat inoise_spectrum",
+                    "destroy all"]
+    return deck("doogain model: stage gains", setup(*paths), SUPPLY + STAGES, control)
+
+
+def offset_deck(paths):
+    """Operating point of the offset loop's integrator for its input offset."""
+    circuit = SUPPLY + [
+        "einj  inj 0 vcm 0 1",
+        "xdcoc vdd 0 vbn vbp vcm vcm vcm inj inj dcoc",
+        "vavtn avtn 0 {sw_mm_vth0_sky130_fd_pr__nfet_01v8 * mismatch_factor}",
+        "vavtp avtp 0 {sw_mm_vth0_sky130_fd_pr__pfet_01v8 * mismatch_factor}"]
+    control = ["op",
+               "let gm_pair = @m.xdcoc.xm1.msky130_fd_pr__nfet_01v8[gm]",
+               "let gm_load = @m.xdcoc.xm4.msky130_fd_pr__pfet_01v8[gm]",
+               "let avt_n = v(avtn)",
+               "let avt_p = v(avtp)",
+               'echo "gm_pair = $&gm_pair" > offset.txt',
+               'echo "gm_load = $&gm_load" >> offset.txt',
+               'echo "avt_n = $&avt_n" >> offset.txt',
+               'echo "avt_p = $&avt_p" >> offset.txt']
+    return deck("doogain model: integrator operating point", setup(*paths), circuit,
+                control)
+
+
+def chain_harness():
+    """bench/chain.inc with its includes made absolute."""
+    path = os.path.join(ROOT, "bench", "chain.inc")
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise BenchError(f"{path}: file not found") from None
+    harness = []
+    for line in lines:
+        match = INCLUDE.match(line)
+        harness.append(f".include {os.path.join(ROOT, match.group(1))}" if match else line)
+    return harness
+
+
+def chain_deck(paths):
+    """The transistor chain at the nine control points, as the law bench."""
+    control = [f"let gains = vector({POINTS})",
+               "let k = 0",
+               f"while k < {POINTS}",
+               f"  alter vctrl dc = {VREF / (POINTS - 1)} * k",
+               f"  ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+               "  let gains[k] = db(v(outp) - v(outn))",
+               "  let k = k + 1",
+               "end",
+               f"dc vctrl 0 {VREF} {VREF / (POINTS - 1)}",
+               "let gain_db = const.gains",
+               "let vgain = v(xdut.vgain)",
+               "wrdata chain.dat gain_db vgain"]
+    return deck("doogain model: transistor chain", setup(*paths), chain_harness(), control)
+
+
+# --------------------------------------------------------------------------
+# Cell sizes
+# --------------------------------------------------------------------------
+
+def device_area(cells, subcircuit, device):
+    """W and L of one device of a subcircuit in the cell netlist."""
+    try:
+        with open(cells) as handle:
+            text = handle.read()
+    except FileNotFoundError:
+        raise BenchError(f"{cells}: file not found") from None
+    body = re.search(rf"^\.subckt\s+{subcircuit}\b.*?^\.ends", text,
+                     re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise BenchError(f"{cells}: no subcircuit {subcircuit}")
+    line = re.search(rf"^{device}\s.*$", body.group(0), re.IGNORECASE | re.MULTILINE)
+    if not line:
+        raise BenchError(f"{cells}: no device {device} in {subcircuit}")
+    size = {}
+    for key in ("w", "l"):
+        match = re.search(rf"\b{key}\s*=\s*({NUMBER})", line.group(0))
+        if not match:
+            raise BenchError(f"{cells}: {subcircuit}.{device} has no {key}")
+        size[key] = float(match.group(1))
+    return size["w"], size["l"]
+
+
+# --------------------------------------------------------------------------
+# Model
+# --------------------------------------------------------------------------
+
+def generator(folder):
+    """x, I_A, I_B at both outputs, and R_a from the generator run."""
+    data = table(folder, "generator.dat",
+                 ["i_a_src", "i_a_snk", "i_b1", "i_b2", "v_a", "v_b"], rows=POINTS)
+    x = gain.control(next(iter(data.values())), VREF)
+    if not np.allclose(x, np.arange(POINTS) / (POINTS - 1), atol=1e-6):
+        raise BenchError(f"generator.dat: control points {x} are not k/{POINTS - 1}")
+    I_A = (data["i_a_src"] + data["i_a_snk"]) / 2
+    R_a = float(np.mean(data["v_a"] / I_A))
+    return x, I_A, data["i_b1"], data["i_b2"], R_a
+
+
+def servo_solution(folder, targets):
+    """vgain of the servo at each control point."""
+    vgains = []
+    for k, target in enumerate(targets):
+        data = table(folder, f"replica_{k}.dat", ["gain"])
+        sweep = next(iter(data.values()))
+        try:
+            vgains.append(gain.servo_vgain(sweep, data["gain"], target))
+        except ModelError as error:
+            raise ModelError(f"control point {k}: {error}") from None
+    return np.array(vgains)
+
+
+def stage_tables(folder, grid):
+    """At every vgain of the sweep: the input network's gain and the offset
+    loop's path at 5 MHz, and A0 in dB and the pole of each stage."""
+    stages = ["stage1_db", "stage2_db", "stage3_db"]
+    network = []
+    loop = []
+    A0 = {name: [] for name in stages}
+    poles = {name: [] for name in stages}
+    for j in range(len(grid)):
+        data = table(folder, f"stage_{j}.dat",
+                     ["network_db", "loop_re", "loop_im"] + stages)
+        frequency = next(iter(data.values()))
+        network.append(measure.value_at(frequency, data["network_db"], FREQUENCY))
+        loop.append(complex(measure.value_at(frequency, data["loop_re"], FREQUENCY),
+                            measure.value_at(frequency, data["loop_im"], FREQUENCY)))
+        for name in stages:
+            A0[name].append(data[name][0])
+            poles[name].append(measure.upper_corner(frequency, data[name], frequency[0]))
+    return (np.array(network), np.array(loop),
+            {name: np.array(value) for name, value in A0.items()},
+            {name: np.array(value) for name, value in poles.items()})
+
+
+def model_gain(vgains, grid, network, loop, A0, poles):
+    """Chain gain in dB at each servoed vgain."""
+    gains = []
+    for vgain in vgains:
+        stages = [gain.stage_gain(gain.A(vgain, grid, A0[name]),
+                                  float(np.interp(vgain, grid, poles[name])), FREQUENCY)
+                  for name in ("stage1_db", "stage2_db", "stage3_db")]
+        H = complex(gain.A(vgain, grid, loop.real), gain.A(vgain, grid, loop.imag))
+        gains.append(gain.chain_gain_db(float(np.interp(vgain, grid, network)), stages, H))
+    return np.array(gains)
+
+
+def input_noise(folder, vgain, grid, A0, temp):
+    """Input noise density at full gain, in nV/rtHz."""
+    densities = []
+    for stage in (1, 2, 3):
+        data = table(folder, f"noise_{stage}.dat", ["inoise_spectrum"], rows=1)
+        densities.append(float(data["inoise_spectrum"][0]))
+    stage_db = [gain.A(vgain, grid, A0[name]) for name in ("stage1_db", "stage2_db",
+                                                           "stage3_db")]
+    source = gain.source_noise(SOURCE_OHM, temp)
+    return 1e9 * gain.input_noise(source, densities, stage_db)
+
+
+def output_offset(folder, cells):
+    """3 sigma of the residual output offset, in mV."""
+    found = values(folder, "offset.txt", ["gm_pair", "gm_load", "avt_n", "avt_p"])
+    sigma_pair = gain.pair_mismatch(found["avt_n"], *device_area(cells, "dcoc", "xm1"))
+    sigma_load = gain.pair_mismatch(found["avt_p"], *device_area(cells, "dcoc", "xm4"))
+    V_os = gain.integrator_offset(sigma_pair, sigma_load, found["gm_pair"],
+                                  found["gm_load"])
+    return 3e3 * gain.residual_offset(V_os)
+
+
+# --------------------------------------------------------------------------
+# Command line
+# --------------------------------------------------------------------------
+
+def run(folder, header, cells, temp):
+    paths = (header, cells)
+
+    # The chain runs beside the block decks, in its own folder, because it
+    # takes as long as all of them together.
+    chain_folder = os.path.join(folder, "chain")
+    chain_run = start(chain_folder, "chain", chain_deck(paths))
+    try:
+        blocks = block_model(folder, paths, temp)
+    except BaseException:
+        stop(chain_run)
+        raise
+    finish(chain_run)
+    chain = table(chain_folder, "chain.dat", ["gain_db", "vgain"], rows=POINTS)
+    x, I_A, I_B, vgains, model_db, noise, offset = blocks
+    V_T = gain.thermal_voltage(temp)
+
+    for k in range(POINTS):
+        print(f"x = {x[k]:.3f}: I_B/I_A {I_B[k] / I_A[k]:7.3f}  "
+              f"dV {1e3 * gain.veb_difference(I_A[k], I_B[k], V_T):6.2f} mV  "
+              f"vgain {vgains[k]:.4f} V "
+              f"(chain {chain['vgain'][k]:.4f} V)  model {model_db[k]:7.3f} dB  "
+              f"chain {chain['gain_db'][k]:7.3f} dB", file=sys.stderr)
+
+    return [("gain_error_db", gain.gain_error_db(model_db, chain["gain_db"])),
+            ("model_gain_0_db", model_db[0]),
+            ("chain_gain_0_db", chain["gain_db"][0]),
+            ("model_gain_8_db", model_db[-1]),
+            ("chain_gain_8_db", chain["gain_db"][-1]),
+            ("delta_veb_8_mv", 1e3 * float(gain.veb_difference(I_A[-1], I_B[-1], V_T))),
+            ("vgain_error_max_mv", 1e3 * float(np.max(np.abs(vgains - chain["vgain"])))),
+            ("input_noise_nv_rthz", noise),
+            ("offset_3sigma_mv", offset)]
+
+
+def block_model(folder, paths, temp):
+    """The model's gain at the nine points from the block decks, and its
+    noise and offset."""
+    simulate(folder, "generator", generator_deck(paths))
+    x, I_A, I_B1, I_B2, R_a = generator(folder)
+    V_a = gain.replica_input(I_A, R_a)
+    targets = gain.target_gain(I_A, I_B1)
+
+    simulate(folder, "replica", replica_deck(paths, V_a, I_B1, I_B2))
+    vgains = servo_solution(folder, targets)
+
+    grid = np.arange(vgains.min() - 2 * VGAIN_STEP, vgains.max() + 3 * VGAIN_STEP,
+                     VGAIN_STEP)
+    simulate(folder, "stages", stage_deck(paths, grid, vgains[-1]))
+    network, loop, A0, poles = stage_tables(folder, grid)
+    model_db = model_gain(vgains, grid, network, loop, A0, poles)
+    noise = input_noise(folder, vgains[-1], grid, A0, temp)
+
+    simulate(folder, "offset", offset_deck(paths))
+    offset = output_offset(folder, paths[1])
+    return x, I_A, I_B1, vgains, model_db, noise, offset
+
+
+def main():
+    try:
+        figures = run(environment("SIGNOFF_DIR"),
+                      os.path.abspath(environment("SIGNOFF_HEADER")),
+                      os.path.abspath(environment("SIGNOFF_NETLIST")),
+                      float(environment("SIGNOFF_TEMP")))
+    except (BenchError, ModelError, MeasureError, OSError, ValueError,
+            np.linalg.LinAlgError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        if not np.isfinite(value):
+            print(f"model: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,224 @@
+# --------------------------------------------------------------------------
+# test_model.py   Known answers of the gain model and its bench
+# --------------------------------------------------------------------------
+
+import math
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, write_dat
+
+sys.path.insert(0, ROOT)
+
+from measure import MeasureError                        # noqa: E402
+from model import bench, gain                           # noqa: E402
+from model.gain import ModelError                       # noqa: E402
+
+
+# --------------------------------------------------------------------------
+# Generator and servo
+# --------------------------------------------------------------------------
+
+def test_veb_difference_of_a_known_ratio():
+    # 18 mV at V_T = 25.865 mV is a ratio of exp(0.6959) = 2.0056, and the
+    # ratio taken the other way round is -18 mV
+    V_T = gain.thermal_voltage(27.0)
+    assert V_T == pytest.approx(25.865e-3, rel=1e-4)
+    assert gain.veb_difference(1e-6, 2.0056e-6, V_T) == pytest.approx(18e-3, rel=1e-3)
+    assert gain.veb_difference(2.0056e-6, 1e-6, V_T) == pytest.approx(-18e-3, rel=1e-3)
+
+
+def test_ratio_and_target():
+    assert gain.ratio(2e-6, 10e-6) == pytest.approx(5.0)
+    assert gain.target_gain(2e-6, 10e-6) == pytest.approx(5.0 * 24 / 26)
+    assert gain.replica_input(2e-6, 16.6e3) == pytest.approx(33.2e-3)
+
+
+def test_ratio_rejects_zero_and_nan():
+    with pytest.raises(ModelError):
+        gain.ratio(0.0, 1e-6)
+    with pytest.raises(ModelError):
+        gain.ratio(float("nan"), 1e-6)
+
+
+def test_servo_on_made_up_replica_curve():
+    # A = 2 vgain^2 meets a target of 2 at vgain = 1 exactly, on the cubic
+    vgain = np.linspace(0.5, 1.5, 11)
+    assert gain.servo_vgain(vgain, 2 * vgain ** 2, 2.0) == pytest.approx(1.0, abs=1e-9)
+    assert gain.servo_vgain(vgain, 2 * vgain ** 2, 3.0) == pytest.approx(math.sqrt(1.5),
+                                                                          abs=1e-6)
+
+
+def test_servo_target_out_of_range_fails():
+    vgain = np.linspace(0.5, 1.5, 11)
+    with pytest.raises(ModelError, match="outside the replica's range"):
+        gain.servo_vgain(vgain, vgain, 2.0)
+    with pytest.raises(ModelError, match="outside the replica's range"):
+        gain.servo_vgain(vgain, vgain, 0.1)
+
+
+def test_servo_takes_the_first_crossing():
+    # rises through 2 at vgain = 0.8, falls back, and crosses again at 1.4
+    vgain = np.linspace(0.5, 1.5, 11)
+    curve = np.array([0.5, 1.0, 1.5, 2.5, 3.0, 1.0, 1.2, 1.4, 1.6, 2.4, 2.8])
+    assert gain.servo_vgain(vgain, curve, 2.0) == pytest.approx(0.75, abs=0.02)
+
+
+# --------------------------------------------------------------------------
+# Cells and chain
+# --------------------------------------------------------------------------
+
+def test_cell_gain_interpolates_a_cubic_exactly():
+    grid = np.linspace(1.0, 1.2, 6)
+    curve = 100 * (grid - 1.1) ** 3 + 40 * grid - 45
+    vgain = 1.137
+    assert gain.A(vgain, grid, curve) == pytest.approx(
+        100 * (vgain - 1.1) ** 3 + 40 * vgain - 45, abs=1e-9)
+    with pytest.raises(ModelError, match="outside the cell sweep"):
+        gain.A(1.3, grid, curve)
+
+
+def test_chain_from_three_known_cell_gains():
+    # 2, 3 and 4 in amplitude is 27.60 dB, with no pole and no loop
+    stages = [gain.stage_gain(20 * math.log10(value), 1e30, 5e6) for value in (2, 3, 4)]
+    assert gain.chain_gain_db(0.0, stages) == pytest.approx(20 * math.log10(24), abs=1e-9)
+    assert gain.chain_gain_db(-6.0206, stages) == pytest.approx(20 * math.log10(12),
+                                                                abs=1e-3)
+
+
+def test_stage_pole_takes_3_db_at_the_pole():
+    A = gain.stage_gain(10.0, 5e6, 5e6)
+    assert 20 * math.log10(abs(A)) == pytest.approx(10.0 - 3.0103, abs=1e-4)
+    assert math.degrees(np.angle(A)) == pytest.approx(-45.0)
+
+
+def test_offset_loop_path_sign():
+    # H A_2 A_3 = -1 is negative feedback and halves the gain, +0.5 doubles it
+    stages = [gain.stage_gain(0.0, 1e30, 5e6)] * 3
+    assert gain.chain_gain_db(0.0, stages, -1.0) == pytest.approx(-6.0206, abs=1e-4)
+    assert gain.chain_gain_db(0.0, stages, 0.5) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_gain_error_in_both_orders():
+    model = np.array([3.0, 1.0, 2.0, 2.0])
+    first = np.array([2.0, 1.1, 2.0, 2.05])
+    assert gain.gain_error_db(model, first) == pytest.approx(1.0)
+    model_last = np.array([1.0, 2.0, 2.0, -4.0])
+    last = np.array([1.1, 2.0, 2.05, -3.0])
+    assert gain.gain_error_db(model_last, last) == pytest.approx(1.0)
+    assert gain.gain_error_db(last, model_last) == pytest.approx(1.0)
+
+
+def test_gain_error_rejects_bad_lists():
+    with pytest.raises(ModelError):
+        gain.gain_error_db([1.0, 2.0], [1.0])
+    with pytest.raises(ModelError):
+        gain.gain_error_db([1.0, float("nan")], [1.0, 2.0])
+    with pytest.raises(ModelError):
+        gain.gain_error_db([], [])
+
+
+# --------------------------------------------------------------------------
+# Offset and noise
+# --------------------------------------------------------------------------
+
+def test_offset_from_pair_and_load():
+    # 5 mV um over 20 um2 is 1.58 mV a pair; a load of equal sigma at half
+    # the pair's gm adds a quarter in power
+    sigma = gain.pair_mismatch(5e-3, 10, 2)
+    assert sigma == pytest.approx(math.sqrt(2) * 5e-3 / math.sqrt(20))
+    assert gain.integrator_offset(sigma, sigma, 2e-4, 1e-4) == pytest.approx(
+        sigma * math.sqrt(1.25))
+    assert gain.residual_offset(1e-3) == pytest.approx(1e-3)
+
+
+def test_input_noise_refers_later_stages_through_the_gain_ahead():
+    # 4 k T R of 200 ohm at 27 C is 1.82 nV/rtHz
+    source = gain.source_noise(200.0, 27.0)
+    assert source == pytest.approx(1.8203e-9, rel=1e-3)
+    total = gain.input_noise(3e-9, [4e-9, 20e-9, 40e-9], [20.0, 20.0, 20.0])
+    assert total == pytest.approx(math.sqrt(9 + 16 + 4 + 0.16) * 1e-9)
+
+
+# --------------------------------------------------------------------------
+# Bench inputs
+# --------------------------------------------------------------------------
+
+def generator_columns():
+    x = np.arange(9) / 8
+    I_A = 10e-6 * np.exp(-1.6 * x)
+    return {"v-sweep": x, "i_a_src": I_A, "i_a_snk": I_A, "i_b1": np.full(9, 10e-6),
+            "i_b2": np.full(9, 10e-6), "v_a": I_A * 16.6e3, "v_b": np.full(9, 0.154)}
+
+
+def test_generator_table_read(tmp_path):
+    write_dat(tmp_path / "generator.dat", generator_columns())
+    x, I_A, I_B1, I_B2, R_a = bench.generator(str(tmp_path))
+    assert R_a == pytest.approx(16.6e3)
+    assert gain.ratio(I_A, I_B1)[-1] == pytest.approx(math.exp(1.6))
+
+
+def test_generator_table_missing_column_fails(tmp_path):
+    columns = generator_columns()
+    del columns["i_b1"]
+    write_dat(tmp_path / "generator.dat", columns)
+    with pytest.raises(MeasureError, match="no column 'i_b1'"):
+        bench.generator(str(tmp_path))
+
+
+def test_generator_table_nan_fails(tmp_path):
+    columns = generator_columns()
+    columns["i_a_src"][3] = float("nan")
+    write_dat(tmp_path / "generator.dat", columns)
+    with pytest.raises(MeasureError, match="non-finite"):
+        bench.generator(str(tmp_path))
+
+
+def test_generator_table_short_or_empty_fails(tmp_path):
+    columns = {name: values[:8] for name, values in generator_columns().items()}
+    write_dat(tmp_path / "generator.dat", columns)
+    with pytest.raises(bench.BenchError, match="8 rows"):
+        bench.generator(str(tmp_path))
+    (tmp_path / "generator.dat").write_text("")
+    with pytest.raises(MeasureError, match="empty"):
+        bench.generator(str(tmp_path))
+
+
+def test_echoed_values(tmp_path):
+    path = tmp_path / "offset.txt"
+    path.write_text("gm_pair = 1.2e-04\ngm_load = 5e-05\n")
+    assert bench.values(str(tmp_path), "offset.txt", ["gm_pair"])["gm_load"] == 5e-5
+    with pytest.raises(bench.BenchError, match="no value for avt_n"):
+        bench.values(str(tmp_path), "offset.txt", ["avt_n"])
+    path.write_text("gm_pair = nan\n")
+    with pytest.raises(bench.BenchError, match="unparsable"):
+        bench.values(str(tmp_path), "offset.txt", ["gm_pair"])
+    with pytest.raises(bench.BenchError, match="not found"):
+        bench.values(str(tmp_path), "absent.txt", ["gm_pair"])
+
+
+def test_log_errors():
+    log = ("Warning: Dynamic gmin stepping failed\n"
+           "Note: Starting true gmin stepping\n"
+           "Error: no such vector gain\n")
+    assert bench.log_errors(log) == ["Error: no such vector gain"]
+    assert bench.log_errors("doAnalyses: TRAN:  Timestep too small\nrun simulation(s) aborted\n")
+
+
+def test_bench_without_environment_exits_non_zero(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                 "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main() == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_device_area_from_cell_netlist(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt dcoc a b\nxm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2\n"
+                     ".ends dcoc\n")
+    assert bench.device_area(str(cells), "dcoc", "xm1") == (10.0, 2.0)
+    with pytest.raises(bench.BenchError, match="no device xm4"):
+        bench.device_area(str(cells), "dcoc", "xm4")
