@@ -283,6 +283,28 @@ and the ``headroom`` testbench gives 6.2 mV of error at this crossing (limit
 20 mV). The testbench counts a loop without a crossover as out of
 regulation, so the figure is missed.
 
+3.3 Reruns after the generator repairs
+--------------------------------------
+
+The I_A sink was repaired after these runs (lvt cascodes in the sink and
+longer feed units, see ``doc/failures/expgen_sink_headroom.rst``), and the
+core is now simulated from its extraction. The ``law`` and ``headroom``
+testbenches were run again at both crossings with low passives, at commit
+``0fac86f``, with the same command and the scratch configuration extended by
+the core's ``[[cell]]`` entry. The table below gives their figures. Both law
+misses are closed.
+
+================  ==========  ============  =============  ==============
+Crossing          law error   gain x = 0    gain x = 1     follower V_DS
+================  ==========  ============  =============  ==============
+ss_cold_lowrc     0.71 dB     -3.56 dB      41.82 dB       0.120 V
+ss_hot_lowrc      0.38 dB     -3.33 dB      42.19 dB       0.313 V
+================  ==========  ============  =============  ==============
+
+The gain cell was not changed, so the fast CMFB path at ss_hot_lowrc was not
+run again and stays a listed miss in ``signoff/pending``. The other figures of
+section 2 were not rerun after the repairs.
+
 4. Scope
 ========
 

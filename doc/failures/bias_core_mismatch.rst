@@ -36,14 +36,14 @@ The changes are listed below.
 The results of the bias testbench are given in the table below (``signoff sim``
 at tt with ``--samples 30``, and at each corner without mismatch, schematic).
 
-=================  ==============  ================  =====================
-Figure             tt, 30 samples  sigma             Corners, no mismatch
-=================  ==============  ================  =====================
-reference current  9.53 to 9.85 uA 0.072 uA (0.74 %) 6.72 to 13.7 uA
-``vbn``            713 to 718 mV   1.2 mV            707 to 740 mV
-``vbp``            609 to 621 mV   2.6 mV            363 to 845 mV
-bias supply        91 to 95 uA                       66 to 129 uA
-=================  ==============  ================  =====================
+=================  ===============  =================  ====================
+Figure             tt, 30 samples   sigma              Corners, no mismatch
+=================  ===============  =================  ====================
+reference current  9.53 to 9.85 uA  0.072 uA (0.74 %)  6.72 to 13.7 uA
+``vbn``            713 to 718 mV    1.2 mV             707 to 740 mV
+``vbp``            609 to 621 mV    2.6 mV             363 to 845 mV
+bias supply        91 to 95 uA                         66 to 129 uA
+=================  ===============  =================  ====================
 
 The reference current spreads by 2.2 % at 3 sigma. The core starts on a 10 us
 supply ramp at all five corners, and settles within the ramp. The chain gain

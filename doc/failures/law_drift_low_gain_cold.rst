@@ -22,13 +22,13 @@ Attempts
 The replica input and target were scaled down together, keeping R_b/R_a, to
 see how much of the drift the large-signal effect carries.
 
-============================== =============== =============== ================
-Replica resistors              drift, ss 1.62 V law error, tt  gain at x = 0, tt
-============================== =============== =============== ================
-full length (plan, 125 mV in)  2.25 dB         0.44 dB         -3.66 dB
-half length                    1.80 dB         0.29 dB         -2.51 dB
-quarter length                 1.59 dB         0.25 dB         -2.14 dB
-============================== =============== =============== ================
+=============================  ================  =============  =================
+Replica resistors              drift, ss 1.62 V  law error, tt  gain at x = 0, tt
+=============================  ================  =============  =================
+full length (plan, 125 mV in)  2.25 dB           0.44 dB        -3.66 dB
+half length                    1.80 dB           0.29 dB        -2.51 dB
+quarter length                 1.59 dB           0.25 dB        -2.14 dB
+=============================  ================  =============  =================
 
 Even at a quarter of the input the row is missed, so a second difference
 between the replica and a signal cell at ``x = 0`` and -40 C remains and is
