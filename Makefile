@@ -7,9 +7,10 @@ PYTHON_EXE ?= python3
 CONFIG     := signoff/doogain.toml
 CORE       := signoff/expgen_core.toml
 BENCHES := law drift bandwidth highpass hd3 idle powerup headroom noise span \
-           servo_loop cmfb_loop dcoc_loop generator_loop vcm_loop startup
+           servo_loop cmfb_loop dcoc_loop generator_loop vcm_loop startup model
 
-.PHONY: all gmid layout layout-picture signoff pending typical corners mismatch readme test clean
+.PHONY: all gmid layout layout-picture signoff pending typical corners mismatch records readme plots \
+        test clean
 
 all: gmid signoff
 
@@ -49,9 +50,20 @@ mismatch:
 	signoff sim $(CONFIG) offset --corner tt --samples 50
 	signoff sim $(CONFIG) law_mismatch --corner tt --samples 30
 
-# results table of the last whole run into the README
+# long records outside CI, written up in doc/records.rst
+records: layout
+	signoff sim bench/records/records.toml noise_spectrum --corner tt
+	signoff sim $(CONFIG) noise
+	signoff sim $(CONFIG) span
+
+# results table of the last whole runs into the README and the datasheet
 readme:
-	$(PYTHON) tools/results.py build/signoff/doogain/spec/values.csv README.rst
+	$(PYTHON) tools/results.py build/signoff/doogain/spec/values.csv README.rst doc/datasheet.rst \
+	    --core build/signoff/expgen_core/spec/values.csv --run $$(git rev-parse --short HEAD)
+
+# datasheet plots of the last whole run
+plots:
+	$(PYTHON) tools/plots.py build/signoff/doogain --run $$(git rev-parse --short HEAD)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -71,3 +71,95 @@ def test_included_rows_come_first(tmp_path, monkeypatch):
                                           '[[spec]]\nname = "own"\nmin = 0\n')
     monkeypatch.setattr(results, "ROOT", str(tmp_path))
     assert list(results.read_rows(str(tmp_path / "config.toml"))) == ["locked", "own"]
+
+
+def write_run(folder, benches):
+    """A run folder whose benches hold one cells.spice each, extracted or not."""
+    for bench, extracted in benches.items():
+        case = folder / "spec" / bench / "tt"
+        case.mkdir(parents=True)
+        text = "* The cells\n* expgen_core, extracted by Magic\n" if extracted else "* The cells\n"
+        (case / "cells.spice").write_text(text)
+
+
+def test_sources_come_from_the_run_netlists(tmp_path):
+    write_run(tmp_path, {"law": True, "cmfb_loop": False})
+    rows = {"gain_law": {"name": "gain_law", "figure": "law.error_db", "max": 1.0},
+            "cmfb_stability": {"name": "cmfb_stability", "figure": "cmfb_loop.phase_margin_deg",
+                               "min": 45}}
+    values = {"gain_law": [("tt", 0.4, "schematic")],
+              "cmfb_stability": [("tt", 70.0, "schematic")]}
+    marked = results.with_sources(rows, values, str(tmp_path))
+    assert marked["gain_law"] == [("tt", 0.4, "schematic, extracted core")]
+    assert marked["cmfb_stability"] == [("tt", 70.0, "schematic")]
+
+
+def test_bench_missing_from_the_run_fails(tmp_path):
+    write_run(tmp_path, {"law": True})
+    with pytest.raises(ResultsError):
+        results.netlist_source(str(tmp_path), "bandwidth")
+
+
+def test_core_rows_and_run_name(tmp_path, monkeypatch):
+    write_run(tmp_path / "chain", {"law": True})
+    (tmp_path / "chain" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\ngain_law,tt,0.4,dB,schematic\n"
+        "gain_law,ss_cold,0.7,dB,schematic\n")
+    (tmp_path / "core").mkdir()
+    (tmp_path / "core" / "values.csv").write_text(
+        "row,where,value,unit,netlist\ncore_span,tt,43.0,dB,layout\n"
+        "core_span,ff_hot,41.7,dB,layout\n")
+    (tmp_path / "chain.toml").write_text(
+        '[[spec]]\nname = "gain_law"\nfigure = "law.error_db"\nmax = 1.0\nunit = "dB"\n')
+    (tmp_path / "core.toml").write_text(
+        '[[spec]]\nname = "core_span"\nfigure = "core.span_db"\nmin = 40.0\nunit = "dB"\n')
+    monkeypatch.setattr(results, "ROOT", str(tmp_path))
+    lines = results.run_table(str(tmp_path / "chain.toml"),
+                              str(tmp_path / "chain" / "spec" / "values.csv"), "0fac86f",
+                              str(tmp_path / "core.toml"), str(tmp_path / "core" / "values.csv"),
+                              "d3f5e3d")
+    text = "\n".join(lines)
+    words = " ".join(lines)
+    assert "run at commit 0fac86f of ``signoff/doogain.toml``" in words
+    assert "the one at commit d3f5e3d of ``signoff/expgen_core.toml``" in words
+    assert ("   * - gain_law\n     - at most 1\n     - 0.4\n     - 0.7\n     - dB\n"
+            "     - ss_cold\n     - schematic, extracted core\n     - met") in text
+    assert ("   * - core_span\n     - at least 40\n     - 43\n     - 41.7\n     - dB\n"
+            "     - ff_hot\n     - extracted core\n     - met") in text
+    assert text.index("gain_law\n") < text.index("core_span\n")
+
+
+def test_missing_core_values_fail(tmp_path):
+    write_run(tmp_path / "chain", {"law": True})
+    (tmp_path / "chain" / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\ngain_law,tt,0.4,dB,schematic\n")
+    (tmp_path / "chain.toml").write_text(
+        '[[spec]]\nname = "gain_law"\nfigure = "law.error_db"\nmax = 1.0\n')
+    (tmp_path / "core.toml").write_text(
+        '[[spec]]\nname = "core_span"\nfigure = "core.span_db"\nmin = 40.0\n')
+    with pytest.raises(ResultsError):
+        results.run_table(str(tmp_path / "chain.toml"),
+                          str(tmp_path / "chain" / "spec" / "values.csv"), "0fac86f",
+                          str(tmp_path / "core.toml"), str(tmp_path / "none.csv"))
+
+
+def test_every_document_gets_the_table_or_none_does(tmp_path):
+    write_run(tmp_path / "chain", {"law": True})
+    values = tmp_path / "chain" / "spec" / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ngain_law,tt,0.4,dB,schematic\n")
+    config = tmp_path / "chain.toml"
+    config.write_text('[[spec]]\nname = "gain_law"\nfigure = "law.error_db"\nmax = 1.0\n')
+    marked = f"head\n{results.START}\nstale table\n{results.END}\ntail\n"
+    readme, datasheet = tmp_path / "README.rst", tmp_path / "datasheet.rst"
+    readme.write_text(marked)
+    datasheet.write_text(marked)
+    assert results.main([str(values), str(readme), str(datasheet),
+                         "--config", str(config), "--run", "0fac86f"]) == 0
+    assert readme.read_text() == datasheet.read_text()
+    assert "0fac86f" in readme.read_text() and "stale table" not in readme.read_text()
+
+    readme.write_text(marked)
+    datasheet.write_text("no markers\n")
+    assert results.main([str(values), str(readme), str(datasheet),
+                         "--config", str(config)]) == 1
+    assert readme.read_text() == marked

@@ -1,0 +1,566 @@
+=================
+doogain datasheet
+=================
+
+1. Description
+==============
+
+doogain is a differential dB-linear variable-gain amplifier for the IF strip
+of a low-IF receiver on SKY130. One analog pin, ``vctrl``, read as the
+fraction ``x = vctrl/vref`` of the system reference, sets the gain from 0 dB to
+40 dB. The gain in dB is meant to be linear in ``x`` and to hold from -40 C to
+85 C, with at least 60 MHz of bandwidth at every gain.
+
+The gain law comes from a temperature-compensated exponential generator. A
+PTAT current from a 1 : 8 pnp_05v5 delta-V_EB cell is scaled by ``x`` in a
+current divider of weak-inversion MOS pairs and drops across R1, which sets the
+V_EB difference of a matched pnp_05v5 pair (QA and QB). The thermal voltage
+appears both in the PTAT current and in the pair's exponent, so it cancels from
+the current ratio ``I_B/I_A``. Mirrors of ``I_A`` and ``I_B`` set the input
+``V_a = I_A R_a`` and the target ``V_b = I_B R_b`` of a replica gain cell. A
+two-stage Miller op-amp servo drives the replica's cascode gate voltage
+``vgain`` until the replica's gain equals ``V_b/V_a``. The same ``vgain`` sets
+the cascode gates of three cascaded gain cells of one, two and four units, so
+each stage has the replica's gain and the chain gain in dB is three times the
+replica's. R1, R_P and the servo's R_a and R_b are units of matched res_high_po
+arrays, so the law rests on resistor ratios (``R_b/R_a = 24/26``) and on the
+mirror ratio ``m = 5`` of the PTAT mirror.
+
+Each gain cell is an NMOS input pair whose devices move from saturation into
+triode as ``vgain`` falls, under nfet_01v8_lvt cascodes, with PMOS loads, a
+split res_high_po load and its own common-mode feedback (a fast path and a slow
+integrating path). The stages are DC-coupled. A fully differential Miller
+integrator senses ``outp/outn`` and injects a correction at the stage 1 output
+through a res_high_po degenerated transconductor, so the chain's own offset
+lies inside the loop. Every tail and amplifier current comes from a
+constant-gm reference built on a unit of the gain cells' load array, and a
+single-stage buffer derives ``vcm`` from ``vref``.
+
+The blocks are listed below. Each is one hand-written SPICE subcircuit under
+``netlist/``.
+
+================ ===========================================================
+Block            Contents
+================ ===========================================================
+``ptat``         1 : 8 pnp_05v5 delta-V_EB cell, branch amplifier, start-up
+``expgen_core``  matched pnp pair QA/QB, R1 and R_P unit arrays, PTAT
+                 mirror (the drawn core)
+``expgen``       V-to-I converters, weak-inversion ratio divider, emitter
+                 equalizer, output mirrors
+``gain_cell``    NMOS pair, lvt cascodes on ``vgain``, PMOS loads, split
+                 res_high_po load, own common-mode feedback
+``servo``        two-stage Miller op-amp with output clamp, replica input
+                 and target resistors
+``dcoc``         fully differential Miller integrator, degenerated injection
+                 transconductor
+``bias``         constant-gm reference on load-array units, start-up,
+                 ``vcm`` buffer
+``doogain``      top level
+================ ===========================================================
+
+The IP has no logic, so there is no logic testbench, reset test or digital
+flow.
+
+2. Ports
+========
+
+The ports of the top cell ``doogain`` are listed below.
+
+============ ========= =====================================================
+Port         Direction Description
+============ ========= =====================================================
+vdd, vss     supply    1.62 V to 1.98 V
+inp, inn     input     differential, DC-coupled, common mode at ``vcm``, from
+                       a 200 ohm differential source with up to 10 mV of DC
+                       offset
+outp, outn   output    differential, common mode ``vcm``, 0.5 pF per side
+vctrl        input     gain control, 0 V to ``vref``, 200 kohm to ground
+vref         input     system reference, 1.00 V nominal
+vcm          output    1.25 V, load 0 to 20 pF and up to 10 uA either way
+============ ========= =====================================================
+
+3. Operating conditions
+=======================
+
+The rows of section 4 are judged under the conditions below.
+
+======================== ==================================================
+Condition                Value
+======================== ==================================================
+Supply ``vdd``           1.62 V to 1.98 V
+Temperature              -40 C to 85 C
+``vref``                 1.00 V
+``vctrl``                0 V to ``vref``, nine control points
+                         ``vctrl = k vref / 8`` (k = 0 to 8)
+Signal source            200 ohm differential, common mode ``vcm``
+Output load              0.5 pF per output side
+``vcm`` load             0 to 20 pF, up to 10 uA sourced or sunk
+======================== ==================================================
+
+The sign-off corners are listed below. The drift testbench sets its own
+temperatures (-40 C, 27 C and 85 C) and runs each process at both supply
+limits, so the cold and hot corners of one process give the same drift
+figures.
+
+========== ======= ======= ======= ============= ============
+Corner     Process Supply  Temp    Resistors     Capacitors
+========== ======= ======= ======= ============= ============
+tt         tt      1.80 V  27 C    typical       typical
+ss_cold    ss      1.62 V  -40 C   high          high
+ss_hot     ss      1.62 V  85 C    high          high
+ff_cold    ff      1.98 V  -40 C   low           low
+ff_hot     ff      1.98 V  85 C    low           low
+========== ======= ======= ======= ============= ============
+
+4. Characteristics
+==================
+
+Every chain testbench of ``signoff/doogain.toml`` simulates the schematics
+with junction areas and estimated wire loads, except the generator core
+``expgen_core``, which is taken from its C-only extraction of the drawn layout
+(the core's ``[[cell]]`` entry). The loop-gain testbenches of the common-mode
+feedback, the offset loop and the ``vcm`` buffer hold no generator and run on
+the schematic alone. The row ``model_agreement`` compares the behavioural
+model in ``model/`` with that chain. ``core_span`` is the row of the drawn
+core's own configuration, ``signoff/expgen_core.toml``.
+
+.. results table start
+
+The table below is generated by ``make readme`` (``tools/results.py``) from
+the values of the whole sign-off run at commit 0fac86f of
+``signoff/doogain.toml`` and the one at commit d3f5e3d of
+``signoff/expgen_core.toml``. Each figure is the worst over the corners,
+supplies and samples that its row was run at. The Source column names what
+was simulated: the schematic, the schematic with the generator core taken
+from its extraction (schematic, extracted core), or the model. The column at
+tt holds the figure of the typical corner where the row has a single one
+there. Rows from ``law_mismatch_error`` to ``follower_headroom`` are the
+project's own. The last row (``core_span``) comes from the configuration of
+the drawn core, which simulates its extraction with the rest of the
+generator as schematic (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - At tt
+     - Worst
+     - Unit
+     - Where
+     - Source
+     - Status
+   * - gain_law
+     - at most 1
+     - 0.4119
+     - 0.7328
+     - dB
+     - ss_cold
+     - schematic, extracted core
+     - met
+   * - gain_range_low
+     - at most 0
+     - -4.08
+     - -3.801
+     - dB
+     - ff_hot
+     - schematic, extracted core
+     - met
+   * - gain_range_high
+     - at least 40
+     - 41.8
+     - 41.26
+     - dB
+     - ss_cold
+     - schematic, extracted core
+     - met
+   * - gain_drift
+     - at most 1.5
+     - 
+     - 0.5648
+     - dB
+     - ff_cold vdd=1.62
+     - schematic, extracted core
+     - met
+   * - bandwidth
+     - at least 60
+     - 89.21
+     - 77.85
+     - MHz
+     - ss_hot
+     - schematic, extracted core
+     - met
+   * - hd3
+     - at most -40
+     - -50.04
+     - -43.55
+     - dBc
+     - ff_cold
+     - schematic, extracted core
+     - met
+   * - offset
+     - -25 to 25
+     - 
+     - -6.204
+     - mV
+     - tt, 3sigma of 50 samples
+     - schematic, extracted core
+     - met
+   * - dcoc_corner
+     - at most 200
+     - 101.7
+     - 141.4
+     - kHz
+     - ff_cold
+     - schematic, extracted core
+     - met
+   * - supply_current
+     - at most 2.5
+     - 1.729
+     - 1.729
+     - mA
+     - tt
+     - schematic, extracted core
+     - met
+   * - function_typical
+     - 19 to 21
+     - 19.55
+     - 19.55
+     - dB
+     - tt
+     - schematic, extracted core
+     - met
+   * - function
+     - 18 to 22
+     - 19.55
+     - 19.54
+     - dB
+     - ss_hot
+     - schematic, extracted core
+     - met
+   * - servo_stability
+     - at least 45
+     - 81.89
+     - 78.28
+     - deg
+     - ff_hot
+     - schematic, extracted core
+     - met
+   * - cmfb_stability
+     - at least 45
+     - 72.61
+     - 68.29
+     - deg
+     - ff_hot
+     - schematic
+     - met
+   * - dcoc_stability
+     - at least 45
+     - 84.95
+     - 84.64
+     - deg
+     - ss_cold
+     - schematic
+     - met
+   * - generator_stability
+     - at least 45
+     - 62.19
+     - 60.3
+     - deg
+     - ff_cold
+     - schematic, extracted core
+     - met
+   * - startup
+     - at most 20
+     - 3.774
+     - 6.609
+     - us
+     - ss_cold
+     - schematic, extracted core
+     - met
+   * - model_agreement
+     - at most 0.5
+     - 0.02273
+     - 0.0802
+     - dB
+     - ss_cold
+     - model against schematic, extracted core
+     - met
+   * - noise
+     - at most 15
+     - 23.33
+     - 24.62
+     - nV/rtHz
+     - ss_hot
+     - schematic, extracted core
+     - missed, stretch
+   * - span
+     - at least 50
+     - 45.88
+     - 45.18
+     - dB
+     - ss_cold
+     - schematic, extracted core
+     - missed, stretch
+   * - law_mismatch_error
+     - at most 1
+     - 
+     - 3.344
+     - dB
+     - tt, 3sigma of 30 samples
+     - schematic, extracted core
+     - missed
+   * - law_mismatch_low
+     - at most 0
+     - 
+     - 10.17
+     - dB
+     - tt, 3sigma of 30 samples
+     - schematic, extracted core
+     - missed
+   * - law_mismatch_high
+     - at least 40
+     - 
+     - 21.66
+     - dB
+     - tt, 3sigma of 30 samples
+     - schematic, extracted core
+     - missed
+   * - offset_driver_plus
+     - -25 to 25
+     - 
+     - 7.167
+     - mV
+     - tt, 3sigma of 50 samples
+     - schematic, extracted core
+     - met
+   * - offset_driver_minus
+     - -25 to 25
+     - 
+     - -7.076
+     - mV
+     - tt, 3sigma of 50 samples
+     - schematic, extracted core
+     - met
+   * - vcm_stability
+     - at least 45
+     - 51.64
+     - 48.39
+     - deg
+     - ff_hot
+     - schematic
+     - met
+   * - tail_headroom
+     - at least 0.15
+     - 0.295
+     - 0.2623
+     - V
+     - ss_cold
+     - schematic, extracted core
+     - met
+   * - vgain_margin
+     - at least 100
+     - 472.4
+     - 330.2
+     - mV
+     - ss_hot
+     - schematic, extracted core
+     - met
+   * - cell_common_mode
+     - at most 20
+     - 2.052
+     - 3.735
+     - mV
+     - ss_hot
+     - schematic, extracted core
+     - met
+   * - follower_headroom
+     - at least 0.1
+     - 0.4247
+     - 0.1372
+     - V
+     - ss_cold
+     - schematic, extracted core
+     - met
+   * - core_span
+     - at least 40
+     - 43.78
+     - 43.43
+     - dB
+     - ss_hot
+     - extracted core
+     - met
+
+.. results table end
+
+5. Typical performance curves
+=============================
+
+The curves below are drawn by ``make plots`` (``tools/plots.py``) from the
+tables of the whole sign-off run at commit 0fac86f. Each one names its source
+and run in its footnote.
+
+.. figure:: plots/law.png
+
+   Gain at 5 MHz against ``vctrl`` at the five corners (``law`` testbench,
+   schematic with the extracted generator core, whole sign-off run 0fac86f).
+
+.. figure:: plots/law_error.png
+
+   Gain error from each corner's own least-squares dB-linear line through the
+   nine control points, the figure that the gain_law row judges (``law``
+   testbench, schematic with the extracted generator core, whole sign-off run
+   0fac86f).
+
+.. figure:: plots/drift.png
+
+   Gain at -40 C and at 85 C minus its 27 C value at each control point, for
+   each process at both supply limits (``drift`` testbench, schematic with the
+   extracted generator core, whole sign-off run 0fac86f).
+
+.. figure:: plots/bandwidth.png
+
+   Frequency response at tt at ``x = 0``, ``1/2`` and ``1``, labelled with the
+   gain at 5 MHz (``bandwidth`` testbench, schematic with the extracted
+   generator core, whole sign-off run 0fac86f).
+
+HD3 is measured at one output level only (300 mVppd at 20 dB gain, the hd3
+row). A curve of HD3 against output level needs a testbench that sweeps the
+input amplitude, and none exists, so no such curve is given.
+
+6. Generator core layout
+========================
+
+The core ``expgen_core`` is drawn by ``layout/expgen_core.py`` with gdstk and
+holds the matched pnp pair QA/QB as kit pnp_05v5 cells, referenced and never
+copied, in an ABBA row with a dummy at each end. R1 and R_P are interleaved
+res_high_po units of one width (w = 1.41, R_P of 25 units and R1 of 4), and
+the PTAT mirror is common-centroid under one n-well. The sign-off run of
+``signoff/expgen_core.toml`` checks it with Magic DRC and netgen LVS and
+extracts it with wiring capacitance only. The picture below is rendered by
+``make layout-picture`` (``layout/plot.py``) from the GDS that
+``make layout`` writes.
+
+.. figure:: expgen_core_layout.png
+
+   Drawn generator core ``expgen_core``: the PTAT mirror (top), the R1 and R_P
+   resistor array (middle) and the pnp row (bottom).
+
+7. Open rows
+============
+
+The rows below are not met, or not yet run in full. Each is listed in
+``signoff/pending`` with its figure, so that the sign-off run reports OPEN
+rather than FAIL.
+
+``law_mismatch_error``, ``law_mismatch_low`` and ``law_mismatch_high``
+   The gain law over 30 mismatch samples at tt misses the gain_law and range
+   limits at 3 sigma (section 4). The replica cell carries most of the spread.
+   Its cascodes and input pair act on ``V_a`` alone, are not seen by the
+   signal cells, and give about 4.4 dB sigma on the chain, followed by the
+   PTAT mirror units and amplifier with 1.2 dB at ``x = 1`` (threshold
+   sensitivities of a nominal chain at tt, schematic). Three recorded attempts
+   in the generator (larger feeds, outputs, equalizer and mirrors) cut the
+   generator's own spread from 1.13, 1.44 and 1.97 dB sigma to 0.43, 0.97 and
+   1.64 dB sigma at ``x = 0``, ``1/2`` and ``1``, but left the law error at
+   3.20 to 3.50 dB at 3 sigma (``signoff sim`` over 30 samples at tt,
+   schematic). Closing the rows needs a replica with a smaller offset relative
+   to ``V_a``. The attempts are described in the note on the gain-law spread
+   under ``doc/failures/``.
+
+``noise`` (stretch)
+   The input-referred noise at 5 MHz and full gain, an estimate from
+   ``.noise``, misses 15 nV/rtHz at every corner. The row gates nothing.
+
+``span`` (stretch)
+   The widest span within 1 dB of a dB-linear line misses 50 dB at every
+   corner. The cell's saturated gain caps it, as the plan expected, because
+   50 dB needs a cell gain of 7.2 against ``gm_sat R_L`` of 6.5. The row gates
+   nothing.
+
+Crossing corners
+   Each block's shortest testbench was run once, outside CI, at seven
+   crossings of process, supply, temperature and passives (described in
+   "doogain crossing corners"). The fast common-mode feedback path of the
+   gain cell has no loop-gain crossover at ss_hot_lowrc (peak -0.1 dB), which
+   the cmfb_loop testbench counts as a miss. The slow path holds the common
+   mode within 6.2 mV there (``signoff sim`` of the ``cmfb_loop`` and
+   ``headroom`` testbenches at commit 17e081b, schematic), and the cell is not
+   yet mended for this case.
+   The two gain-law misses at ss_cold_lowrc and ss_hot_lowrc closed after the
+   ``I_A`` sink repair (0.71 dB and 0.38 dB, ``signoff sim`` of the ``law``
+   testbench at commit 0fac86f, schematic with the extracted generator core).
+
+Device comments
+   ``tools/gmid.py`` writes the gm/ID tables, but the per-device sizing
+   comments in ``netlist/`` are first estimates and are not yet checked
+   against those tables.
+
+Long records
+   The law at fine steps of ``x`` over -40 C to 85 C and the law over 300
+   mismatch samples, both to come from the model, are not built yet
+   (described in "doogain long records").
+
+8. Planted faults
+=================
+
+Each configuration carries planted faults, each a slip that a designer could
+make. The sign-off run applies each patch to a copy of the project, redraws
+the core in that copy for the layout fault, and requires the named row to
+fail. The faults are listed below.
+
+============== ================================= =============== ===============
+Fault          Slip                              Configuration   Caught by
+============== ================================= =============== ===============
+divider_bias   tail of divider pair 2 mirrored   doogain         gain_drift
+               from the constant-gm bias instead
+               of the PTAT current, so the law
+               no longer cancels the thermal
+               voltage
+stage3_load    res_high_po across the stage 3    doogain         model_agreement
+               output that the replica does not
+               share, so the servo cannot
+               correct it
+r1_short       metal1 strap across the first R1  expgen_core     core_span
+               unit of the drawn core, so R1 is
+               three units instead of four
+============== ================================= =============== ===============
+
+Every fault was caught in the runs of section 9. The figures of the faulty
+copies are listed below.
+
+============== ============================= ==================================
+Fault          Row, worst figure             Run
+============== ============================= ==================================
+divider_bias   gain_drift, 2.56 dB at        0fac86f, schematic with the
+               ff_cold and 1.98 V (limit     extracted generator core
+               1.5 dB)
+stage3_load    model_agreement, 1.73 dB at   0fac86f, model against the
+               ff_hot (limit 0.5 dB)         schematic with the extracted
+                                             generator core
+r1_short       core_span, 32.6 dB at ss_hot  d3f5e3d, extracted core
+               (limit 40 dB)
+============== ============================= ==================================
+
+9. What was run
+===============
+
+The figures of section 4 and the curves of section 5 come from the whole run
+of ``signoff run signoff/doogain.toml`` at commit 0fac86f, at the five
+corners, with the drift testbench at both supply limits, 50 mismatch samples
+for the three offset rows and 30 for the law over mismatch, all at tt. Its
+specification check ended OPEN, with 24 of 27 items passed and the three rows
+of the law over mismatch missed as listed. In that run one operating point of
+the law over mismatch converged only through ngspice's transient fallback.
+Both planted faults of the chain were caught, and the run ended
+``SIGNOFF OPEN``. ``core_span`` comes from the whole run of ``signoff run
+signoff/expgen_core.toml`` at commit d3f5e3d, whose netlists and layout
+script are those of 0fac86f. That run found no DRC violation, matched 51
+devices and 10 ports in LVS, extracted 399 fF of wiring capacitance on
+4835 um2 of core, caught its planted fault and ended ``SIGNOFF PASS``.
+
+The following were not run: a curve of HD3 against output level (no
+testbench sweeps the level), the law and the other rows on a layout of any
+block but the generator core (no other block is drawn), the testbenches other
+than the shortest of each block at the crossing corners, and the long records
+from the model.
