@@ -53,6 +53,9 @@ mismatch:
 # long records outside CI, written up in doc/records.rst
 records: layout
 	signoff sim bench/records/records.toml noise_spectrum --corner tt
+	signoff sim bench/records/records.toml hd3_level --corner tt
+	$(PYTHON) tools/hd3_level.py build/signoff/records.sim.hd3_level/spec/hd3_level/tt \
+	    --run $$(git rev-parse --short HEAD)
 	signoff sim $(CONFIG) noise
 	signoff sim $(CONFIG) span
 

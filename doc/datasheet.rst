@@ -424,9 +424,13 @@ and run in its footnote.
    gain at 5 MHz (``bandwidth`` testbench, schematic with the extracted
    generator core, whole sign-off run 0fac86f).
 
-HD3 is measured at one output level only (300 mVppd at 20 dB gain, the hd3
-row). A curve of HD3 against output level needs a testbench that sweeps the
-input amplitude, and none exists, so no such curve is given.
+.. figure:: plots/hd3_level.png
+
+   HD3 at 5 MHz against output level at ``x = 1/2`` (19.4 dB), at tt
+   (``hd3_level`` record of ``bench/records/records.toml``, drawn by
+   ``tools/hd3_level.py``, schematic with the extracted generator core, record
+   run at commit 50724d3). HD3 rises by about 12 dB for each doubling of the
+   level, as a third-order term does, and reaches -40 dBc near 640 mVppd.
 
 6. Generator core layout
 ========================
@@ -559,8 +563,8 @@ script are those of 0fac86f. That run found no DRC violation, matched 51
 devices and 10 ports in LVS, extracted 399 fF of wiring capacitance on
 4835 um2 of core, caught its planted fault and ended ``SIGNOFF PASS``.
 
-The following were not run: a curve of HD3 against output level (no
-testbench sweeps the level), the law and the other rows on a layout of any
+The HD3 curve of section 5 comes from a separate record run outside CI. The
+following were not run: the law and the other rows on a layout of any
 block but the generator core (no other block is drawn), the testbenches other
 than the shortest of each block at the crossing corners, and the long records
 from the model.

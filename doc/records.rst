@@ -22,6 +22,13 @@ below with the run that made it and its result, failures included.
        tt`` at commit 0fac86f, schematic with the
        extracted generator core
      - 23.3 nV/rtHz at 5 MHz, against 15 nV/rtHz of the stretch row (missed)
+   * - HD3 against output level at 20 dB, 100 to 800 mVppd
+     - ``make records``
+     - ``signoff sim bench/records/records.toml hd3_level --corner tt`` at
+       commit 50724d3, schematic with the extracted generator core, then
+       ``tools/hd3_level.py``
+     - -68.4, -56.7, -50.0, -45.5, -40.2 and -38.6 dBc at 100, 202, 305,
+       412, 638 and 881 mVppd (``doc/plots/hd3_level.png``)
    * - Stretch rows ``noise`` and ``span`` at every corner
      - ``make signoff``
      - every whole sign-off run prints them
