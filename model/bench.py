@@ -17,6 +17,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, ROOT)
 
 import measure                                          # noqa: E402
+from loopgain import log_errors                         # noqa: E402
 from measure import MeasureError, read_table            # noqa: E402
 from model import gain                                  # noqa: E402
 from model.gain import ModelError                       # noqa: E402
@@ -31,8 +32,6 @@ VGAIN_STEP   = 0.02
 VGAIN_LOW    = 0.85
 VGAIN_HIGH   = 1.55
 
-ERROR_LINE = re.compile(r"\s*(error|.*fatal|.*aborted|.*failed)", re.IGNORECASE)
-GMIN_LINE  = re.compile(r"\s*warning: (dynamic|true) gmin stepping failed", re.IGNORECASE)
 INCLUDE    = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -59,13 +58,6 @@ def environment(name):
     if not value:
         raise BenchError(f"{name} is not set")
     return value
-
-
-def log_errors(output):
-    """Lines of an ngspice log that void a run. A gmin-stepping warning is
-    followed by the next method, so it does not count."""
-    return [line for line in output.splitlines()
-            if ERROR_LINE.match(line) and not GMIN_LINE.match(line)]
 
 
 def start(folder, name, text):
@@ -492,7 +484,7 @@ def run(folder, header, cells, temp):
     V_T = gain.thermal_voltage(temp)
 
     for k in range(POINTS):
-        print(f"x = {x[k]:.3f}: I_B/I_A {I_B[k] / I_A[k]:7.3f}  "
+        print(f"point x {x[k]:.3f}: I_B/I_A {I_B[k] / I_A[k]:7.3f}  "
               f"dV {1e3 * gain.veb_difference(I_A[k], I_B[k], V_T):6.2f} mV  "
               f"vgain {vgains[k]:.4f} V "
               f"(chain {chain['vgain'][k]:.4f} V)  model {model_db[k]:7.3f} dB  "
