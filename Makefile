@@ -10,6 +10,7 @@ BENCHES := law drift bandwidth highpass hd3 idle powerup headroom noise span \
            servo_loop cmfb_loop dcoc_loop generator_loop vcm_loop startup model
 
 .PHONY: all gmid layout layout-picture signoff pending typical corners mismatch records readme plots \
+        records-noise records-hd3 records-law-temperature records-law-mismatch records-stretch \
         test clean
 
 all: gmid signoff
@@ -51,11 +52,33 @@ mismatch:
 	signoff sim $(CONFIG) law_mismatch --corner tt --samples 30
 
 # long records outside CI, written up in doc/records.rst
-records: layout
-	signoff sim bench/records/records.toml noise_spectrum --corner tt
-	signoff sim bench/records/records.toml hd3_level --corner tt
+RECORDS      := bench/records/records.toml
+RECORD_TEMPS := -40,-15,10,27,35,60,85
+
+records: records-noise records-hd3 records-law-temperature records-law-mismatch \
+         records-stretch
+
+records-noise: layout
+	signoff sim $(RECORDS) noise_spectrum --corner tt
+
+records-hd3: layout
+	signoff sim $(RECORDS) hd3_level --corner tt
 	$(PYTHON) tools/hd3_level.py build/signoff/records.sim.hd3_level/spec/hd3_level/tt \
 	    --run $$(git rev-parse --short HEAD)
+
+records-law-temperature: layout
+	signoff sim $(RECORDS) model_law --corner tt,ss_cold,ff_hot --at temp=$(RECORD_TEMPS) \
+	    -j 6 --out build/signoff/records_law_temperature
+	$(PYTHON) tools/law_records.py temperature build/signoff/records_law_temperature \
+	    --run $$(git rev-parse --short HEAD)
+
+records-law-mismatch: layout
+	signoff sim $(RECORDS) model_law_mismatch --corner tt -j 6 \
+	    --out build/signoff/records_law_mismatch
+	$(PYTHON) tools/law_records.py mismatch build/signoff/records_law_mismatch \
+	    --run $$(git rev-parse --short HEAD)
+
+records-stretch: layout
 	signoff sim $(CONFIG) noise
 	signoff sim $(CONFIG) span
 

@@ -3,6 +3,7 @@
 # bench.py   Block simulations of the gain model against the chain
 # --------------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import subprocess
@@ -149,9 +150,9 @@ SUPPLY = ["vdd   vdd  0 {vdd}",
           "xbias vdd 0 vref vcm vbn vbp bias"]
 
 
-def generator_deck(paths):
-    """I_A and I_B at the nine control points, loaded by the servo's R_a and
-    R_b with the replica outputs held at the servo's balance about vcm."""
+def generator_deck(paths, points=POINTS):
+    """I_A and I_B at each control point into the servo's R_a and R_b, and the
+    servo's balance with a linear stand-in for the replica."""
     circuit = SUPPLY + [
         "vctrl vctrl 0 0",
         "xgen  vdd 0 vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 expgen",
@@ -162,20 +163,22 @@ def generator_deck(paths):
         "vsb1  ib_src1 b_src1 0",
         "vsb2  ib_src2 b_src2 0",
         "",
-        "* servo networks, replica outputs at balance",
+        "* servo networks and amplifier",
         "xservo vdd 0 vbn vbp vcm a_src a_snk b_src1 b_src2 rep_inp rep_inn rep_outp rep_outn"
         " vgain servo",
-        "brepp rep_outp 0 v = v(b_src1)",
+        "",
+        "* replica stand-in, its output rising 1 V/V with vgain as the cell's does",
         "brepn rep_outn 0 v = 2 * v(vcm) - v(b_src1)",
-        "vgain vgain 0 1.2"]
-    control = [f"dc vctrl 0 {VREF} {VREF / (POINTS - 1)}",
+        "brepp rep_outp 0 v = v(rep_outn) + v(vgain) - 1.0"]
+    control = [f"dc vctrl 0 {VREF} {VREF / (points - 1)}",
                "let i_a_src = i(vsa)",
                "let i_a_snk = i(vsn)",
                "let i_b1 = i(vsb1)",
                "let i_b2 = i(vsb2)",
                "let v_a = v(a_src) - v(a_snk)",
                "let v_b = v(b_src1) - v(rep_outn)",
-               "wrdata generator.dat i_a_src i_a_snk i_b1 i_b2 v_a v_b"]
+               "let v_os = v(b_src1) - v(rep_outp)",
+               "wrdata generator.dat i_a_src i_a_snk i_b1 i_b2 v_a v_b v_os"]
     return deck("doogain model: generator currents", setup(*paths, "netlist/expgen.spice"),
                 circuit, control)
 
@@ -277,9 +280,9 @@ STAGE_GAINS = ["let network_db = db(v(i1p) - v(i1n))",
                "let loop_im = imag(v(s4p) - v(s4n))"]
 
 
-def stage_deck(paths, vgains, vgain_noise):
+def stage_deck(paths, vgains, vgain_noise=None):
     """Gain sweep of the three stages against vgain, then each stage's input
-    noise at vgain_noise."""
+    noise at vgain_noise when it is given."""
     control = []
     for j, vgain in enumerate(vgains):
         control += [f"alter vgain dc = {vgain:.6f}",
@@ -288,6 +291,9 @@ def stage_deck(paths, vgains, vgain_noise):
                     f"wrdata stage_{j}.dat network_db stage1_db stage2_db stage3_db "
                     "loop_re loop_im",
                     "destroy all"]
+    if vgain_noise is None:
+        return deck("doogain model: stage gains", setup(*paths), SUPPLY + STAGES, control)
+
     control.append(f"alter vgain dc = {vgain_noise:.6f}")
     for stage, (output, source) in enumerate((("s1p, s1n", "v1p"), ("s2p, s2n", "v2p"),
                                               ("s3p, s3n", "v3p")), start=1):
@@ -380,16 +386,15 @@ def device_area(cells, subcircuit, device):
 # Model
 # --------------------------------------------------------------------------
 
-def generator(folder):
-    """x, I_A, I_B at both outputs, and R_a from the generator run."""
+def generator(folder, points=POINTS):
+    """x, I_A, I_B at both outputs, V_a, V_b and the servo's offset."""
     data = table(folder, "generator.dat",
-                 ["i_a_src", "i_a_snk", "i_b1", "i_b2", "v_a", "v_b"], rows=POINTS)
+                 ["i_a_src", "i_a_snk", "i_b1", "i_b2", "v_a", "v_b", "v_os"], rows=points)
     x = gain.control(next(iter(data.values())), VREF)
-    if not np.allclose(x, np.arange(POINTS) / (POINTS - 1), atol=1e-6):
-        raise BenchError(f"generator.dat: control points {x} are not k/{POINTS - 1}")
+    if not np.allclose(x, np.arange(points) / (points - 1), atol=1e-6):
+        raise BenchError(f"generator.dat: control points are not k/{points - 1}")
     I_A = (data["i_a_src"] + data["i_a_snk"]) / 2
-    R_a = float(np.mean(data["v_a"] / I_A))
-    return x, I_A, data["i_b1"], data["i_b2"], R_a
+    return x, I_A, data["i_b1"], data["i_b2"], data["v_a"], data["v_b"], data["v_os"]
 
 
 def servo_solution(folder, targets):
@@ -474,62 +479,101 @@ def run(folder, header, cells, temp):
     chain_folder = os.path.join(folder, "chain")
     chain_run = start(chain_folder, "chain", chain_deck(paths))
     try:
-        blocks = block_model(folder, paths, temp)
+        law = law_model(folder, paths, POINTS, noise=True)
+        noise = input_noise(folder, law.vgain[-1], law.grid, law.A0, temp)
+        simulate(folder, "offset", offset_deck(paths))
+        offset = output_offset(folder, cells)
     except BaseException:
         stop(chain_run)
         raise
     finish(chain_run)
     chain = table(chain_folder, "chain.dat", ["gain_db", "vgain"], rows=POINTS)
-    x, I_A, I_B, vgains, model_db, noise, offset = blocks
     V_T = gain.thermal_voltage(temp)
 
     for k in range(POINTS):
-        print(f"point x {x[k]:.3f}: I_B/I_A {I_B[k] / I_A[k]:7.3f}  "
-              f"dV {1e3 * gain.veb_difference(I_A[k], I_B[k], V_T):6.2f} mV  "
-              f"vgain {vgains[k]:.4f} V "
-              f"(chain {chain['vgain'][k]:.4f} V)  model {model_db[k]:7.3f} dB  "
+        print(f"point x {law.x[k]:.3f}: I_B/I_A {law.I_B[k] / law.I_A[k]:7.3f}  "
+              f"dV {1e3 * gain.veb_difference(law.I_A[k], law.I_B[k], V_T):6.2f} mV  "
+              f"vgain {law.vgain[k]:.4f} V "
+              f"(chain {chain['vgain'][k]:.4f} V)  model {law.gain_db[k]:7.3f} dB  "
               f"chain {chain['gain_db'][k]:7.3f} dB", file=sys.stderr)
 
-    return [("gain_error_db", gain.gain_error_db(model_db, chain["gain_db"])),
-            ("model_gain_0_db", model_db[0]),
+    return [("gain_error_db", gain.gain_error_db(law.gain_db, chain["gain_db"])),
+            ("model_gain_0_db", law.gain_db[0]),
             ("chain_gain_0_db", chain["gain_db"][0]),
-            ("model_gain_8_db", model_db[-1]),
+            ("model_gain_8_db", law.gain_db[-1]),
             ("chain_gain_8_db", chain["gain_db"][-1]),
-            ("delta_veb_8_mv", 1e3 * float(gain.veb_difference(I_A[-1], I_B[-1], V_T))),
-            ("vgain_error_max_mv", 1e3 * float(np.max(np.abs(vgains - chain["vgain"])))),
+            ("delta_veb_8_mv",
+             1e3 * float(gain.veb_difference(law.I_A[-1], law.I_B[-1], V_T))),
+            ("servo_offset_mv", 1e3 * float(np.mean(law.V_os))),
+            ("vgain_error_max_mv",
+             1e3 * float(np.max(np.abs(law.vgain - chain["vgain"])))),
             ("input_noise_nv_rthz", noise),
             ("offset_3sigma_mv", offset)]
 
 
-def block_model(folder, paths, temp):
-    """The model's gain at the nine points from the block decks, and its
-    noise and offset."""
-    simulate(folder, "generator", generator_deck(paths))
-    x, I_A, I_B1, I_B2, R_a = generator(folder)
-    V_a = gain.replica_input(I_A, R_a)
-    targets = gain.target_gain(I_A, I_B1)
+@dataclass
+class Law:
+    x: np.ndarray
+    I_A: np.ndarray
+    I_B: np.ndarray
+    V_os: np.ndarray
+    vgain: np.ndarray
+    gain_db: np.ndarray
+    grid: np.ndarray
+    A0: dict
+
+
+def law_model(folder, paths, points, noise=False):
+    """The model's gain at each control point from the block decks."""
+    simulate(folder, "generator", generator_deck(paths, points))
+    x, I_A, I_B1, I_B2, V_a, V_b, V_os = generator(folder, points)
+    targets = gain.servo_target(V_a, V_b, V_os)
 
     simulate(folder, "replica", replica_deck(paths, V_a, I_B1, I_B2))
     vgains = servo_solution(folder, targets)
 
     grid = np.arange(vgains.min() - 2 * VGAIN_STEP, vgains.max() + 3 * VGAIN_STEP,
                      VGAIN_STEP)
-    simulate(folder, "stages", stage_deck(paths, grid, vgains[-1]))
+    simulate(folder, "stages", stage_deck(paths, grid, vgains[-1] if noise else None))
     network, loop, A0, poles = stage_tables(folder, grid)
     model_db = model_gain(vgains, grid, network, loop, A0, poles)
-    noise = input_noise(folder, vgains[-1], grid, A0, temp)
-
-    simulate(folder, "offset", offset_deck(paths))
-    offset = output_offset(folder, paths[1])
-    return x, I_A, I_B1, vgains, model_db, noise, offset
+    return Law(x, I_A, I_B1, V_os, vgains, model_db, grid, A0)
 
 
-def main():
+def law_record(folder, header, cells, points):
+    """The model's law at fine steps of x, without the chain."""
+    law = law_model(folder, (header, cells), points)
+    with open(os.path.join(folder, "law.dat"), "w") as handle:
+        handle.write("x gain_db vgain ratio\n")
+        for k in range(points):
+            handle.write(f"{law.x[k]:.6f} {law.gain_db[k]:.6f} {law.vgain[k]:.6f} "
+                         f"{law.I_B[k] / law.I_A[k]:.6f}\n")
+
+    figures = measure.gain_law(law.x, law.gain_db)
+    nine = np.isclose(law.x * (POINTS - 1), np.round(law.x * (POINTS - 1)), atol=1e-6)
+    if np.count_nonzero(nine) != POINTS:
+        raise BenchError(f"{points} points do not hold the nine control points")
+    figures["error_nine_db"] = measure.gain_law(law.x[nine], law.gain_db[nine])["error_db"]
+    return list(figures.items())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="gain model against the chain")
+    parser.add_argument("--law", type=int, metavar="POINTS",
+                        help="print the model's law at this many control points, "
+                             "without the chain")
+    arguments = parser.parse_args(argv)
+
     try:
-        figures = run(environment("SIGNOFF_DIR"),
-                      os.path.abspath(environment("SIGNOFF_HEADER")),
-                      os.path.abspath(environment("SIGNOFF_NETLIST")),
-                      float(environment("SIGNOFF_TEMP")))
+        folder = environment("SIGNOFF_DIR")
+        header = os.path.abspath(environment("SIGNOFF_HEADER"))
+        cells = os.path.abspath(environment("SIGNOFF_NETLIST"))
+        if arguments.law is not None:
+            if arguments.law < 2 or (arguments.law - 1) % (POINTS - 1):
+                raise BenchError(f"--law {arguments.law}: the points must be 8 k + 1")
+            figures = law_record(folder, header, cells, arguments.law)
+        else:
+            figures = run(folder, header, cells, float(environment("SIGNOFF_TEMP")))
     except (BenchError, ModelError, MeasureError, OSError, ValueError,
             np.linalg.LinAlgError) as error:
         print(f"model: {error}", file=sys.stderr)

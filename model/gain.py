@@ -10,8 +10,6 @@ BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
 KELVIN    = 273.15
 
-R_B_OVER_R_A = 24 / 26
-
 
 class ModelError(Exception):
     pass
@@ -61,14 +59,19 @@ def veb_difference(I_A, I_B, V_T):
 # Replica and servo
 # --------------------------------------------------------------------------
 
-def replica_input(I_A, R_a):
-    """V_a = I_A R_a."""
-    return np.asarray(I_A, dtype=float) * R_a
+def servo_target(V_a, V_b, V_os):
+    """A = (V_b - V_os) / V_a, the replica gain at which the servo balances.
 
-
-def target_gain(I_A, I_B, r_b_over_r_a=R_B_OVER_R_A):
-    """V_b / V_a = (R_b / R_a) (I_B / I_A)."""
-    return r_b_over_r_a * ratio(I_A, I_B)
+    V_a = R_a I_A and V_b = R_b I_B are taken from the resistor networks
+    themselves, so their mismatch is kept. V_os is the servo's input offset,
+    which the replica's output has to make up.
+    """
+    V_a = _finite(V_a, "V_a")
+    V_b = _finite(V_b, "V_b")
+    V_os = _finite(V_os, "V_os")
+    if np.any(V_a <= 0):
+        raise ModelError("V_a must be positive")
+    return (V_b - V_os) / V_a
 
 
 def _local_cubic(grid, values, k):

@@ -32,8 +32,18 @@ def test_veb_difference_of_a_known_ratio():
 
 def test_ratio_and_target():
     assert gain.ratio(2e-6, 10e-6) == pytest.approx(5.0)
-    assert gain.target_gain(2e-6, 10e-6) == pytest.approx(5.0 * 24 / 26)
-    assert gain.replica_input(2e-6, 16.6e3) == pytest.approx(33.2e-3)
+    # V_b = 0.12 V over V_a = 0.03 V is 4, and a servo offset of +1 mV
+    # lowers it by 1/30 where -1 mV raises it as much
+    assert gain.servo_target(0.03, 0.12, 0.0) == pytest.approx(4.0)
+    assert gain.servo_target(0.03, 0.12, 1e-3) == pytest.approx(3.9667, abs=1e-4)
+    assert gain.servo_target(0.03, 0.12, -1e-3) == pytest.approx(4.0333, abs=1e-4)
+
+
+def test_servo_target_rejects_bad_inputs():
+    with pytest.raises(ModelError, match="V_a must be positive"):
+        gain.servo_target(0.0, 0.12, 0.0)
+    with pytest.raises(ModelError, match="V_os holds a value that is not finite"):
+        gain.servo_target(0.03, 0.12, float("nan"))
 
 
 def test_ratio_rejects_zero_and_nan():
@@ -150,14 +160,26 @@ def generator_columns():
     x = np.arange(9) / 8
     I_A = 10e-6 * np.exp(-1.6 * x)
     return {"v-sweep": x, "i_a_src": I_A, "i_a_snk": I_A, "i_b1": np.full(9, 10e-6),
-            "i_b2": np.full(9, 10e-6), "v_a": I_A * 16.6e3, "v_b": np.full(9, 0.154)}
+            "i_b2": np.full(9, 10e-6), "v_a": I_A * 16.6e3, "v_b": np.full(9, 0.154),
+            "v_os": np.full(9, 2e-4)}
 
 
 def test_generator_table_read(tmp_path):
     write_dat(tmp_path / "generator.dat", generator_columns())
-    x, I_A, I_B1, I_B2, R_a = bench.generator(str(tmp_path))
-    assert R_a == pytest.approx(16.6e3)
+    x, I_A, I_B1, I_B2, V_a, V_b, V_os = bench.generator(str(tmp_path))
+    assert V_a[0] == pytest.approx(0.166)
+    assert V_os[4] == pytest.approx(2e-4)
     assert gain.ratio(I_A, I_B1)[-1] == pytest.approx(math.exp(1.6))
+
+
+def test_generator_table_at_fine_steps(tmp_path):
+    x = np.arange(17) / 16
+    columns = {name: np.interp(x, np.arange(9) / 8, values)
+               for name, values in generator_columns().items()}
+    write_dat(tmp_path / "generator.dat", columns)
+    assert bench.generator(str(tmp_path), points=17)[0][1] == pytest.approx(1 / 16)
+    with pytest.raises(bench.BenchError, match="17 rows, 9 expected"):
+        bench.generator(str(tmp_path))
 
 
 def test_generator_table_missing_column_fails(tmp_path):
@@ -211,8 +233,15 @@ def test_bench_without_environment_exits_non_zero(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
                  "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
-    assert bench.main() == 1
+    assert bench.main([]) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_law_record_needs_the_nine_control_points(monkeypatch, capsys, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    assert bench.main(["--law", "12"]) == 1
+    assert "the points must be 8 k + 1" in capsys.readouterr().err
 
 
 def test_device_area_from_cell_netlist(tmp_path):

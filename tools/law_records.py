@@ -1,0 +1,254 @@
+#!/usr/bin/env python3
+# --------------------------------------------------------------------------
+# law_records.py   Model law records over temperature and mismatch
+# --------------------------------------------------------------------------
+
+import argparse
+import glob
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import measure                                          # noqa: E402
+import plots                                            # noqa: E402
+from measure import MeasureError, read_table            # noqa: E402
+
+ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ROOM_C    = 27.0
+CASE      = re.compile(r"^(?P<corner>\w+?)_(?P<kind>temp|sample)_(?P<value>-?\d+(?:\.\d+)?)$")
+DOCUMENT  = os.path.join(ROOT, "doc", "records.rst")
+PLOTS     = os.path.join(ROOT, "doc", "plots")
+
+
+# --------------------------------------------------------------------------
+# Run folders
+# --------------------------------------------------------------------------
+
+def read_cases(folder, bench, kind):
+    """{corner: {value: (x, gain_db)}} of every <corner>_<kind>_<value>
+    folder of a bench, value being the temperature or the sample."""
+    top = os.path.join(folder, "spec", bench)
+    if not os.path.isdir(top):
+        raise MeasureError(f"{top}: folder not found")
+    cases = {}
+    for path in sorted(glob.glob(os.path.join(top, "*"))):
+        match = CASE.match(os.path.basename(path))
+        if not match or match.group("kind") != kind:
+            raise MeasureError(f"{path}: not a {kind} case of {bench}")
+        table = read_table(os.path.join(path, "law.dat"), ["x", "gain_db"], min_rows=3)
+        cases.setdefault(match.group("corner"), {})[float(match.group("value"))] = \
+            (table["x"], table["gain_db"])
+    if not cases:
+        raise MeasureError(f"{top}: no {kind} cases")
+    return cases
+
+
+def stack(laws):
+    """One x for every law, and their gains as rows."""
+    x = None
+    rows = []
+    for key in sorted(laws):
+        law_x, gain_db = laws[key]
+        if x is None:
+            x = law_x
+        elif len(law_x) != len(x) or not np.allclose(law_x, x, atol=1e-9):
+            raise MeasureError(f"case {key:g} has other control points than the first")
+        rows.append(gain_db)
+    return x, np.array(rows)
+
+
+# --------------------------------------------------------------------------
+# Temperature
+# --------------------------------------------------------------------------
+
+def drift(laws, reference=ROOM_C):
+    """gain(T) - gain(reference) at every x, for every other temperature."""
+    if reference not in laws:
+        raise MeasureError(f"no law at the reference temperature {reference:g} C")
+    x, _ = stack(laws)
+    room = laws[reference][1]
+    return x, {temp: gain_db - room for temp, (_, gain_db) in sorted(laws.items())
+               if temp != reference}
+
+
+def temperature_figures(laws):
+    """Per temperature: law error, gain at x = 0 and 1, largest drift."""
+    x, drifts = drift(laws)
+    rows = []
+    for temp, (law_x, gain_db) in sorted(laws.items()):
+        law = measure.gain_law(law_x, gain_db)
+        moved = float(np.max(np.abs(drifts[temp]))) if temp in drifts else 0.0
+        rows.append((temp, law["error_db"], law["gain_0_db"], law["gain_1_db"], moved))
+    return rows
+
+
+# --------------------------------------------------------------------------
+# Mismatch
+# --------------------------------------------------------------------------
+
+def spread(laws):
+    """x, mean and sigma of the gain at every x over the samples."""
+    x, gains = stack(laws)
+    if len(gains) < 2:
+        raise MeasureError("a spread needs at least two samples")
+    return x, gains.mean(axis=0), gains.std(axis=0, ddof=1)
+
+
+def mismatch_figures(laws):
+    """Per sample law error, gain low and high, and their 3 sigma bounds
+    about the mean: the error and low gain upward, the high gain downward."""
+    errors, lows, highs = [], [], []
+    for key in sorted(laws):
+        law = measure.gain_law(*laws[key])
+        errors.append(law["error_db"])
+        lows.append(law["gain_low_db"])
+        highs.append(law["gain_high_db"])
+
+    def bound(values, sign):
+        values = np.asarray(values)
+        return float(values.mean() + sign * 3 * values.std(ddof=1))
+
+    return {"samples": len(errors),
+            "error_db": bound(errors, +1),
+            "gain_low_db": bound(lows, +1),
+            "gain_high_db": bound(highs, -1)}
+
+
+# --------------------------------------------------------------------------
+# Document
+# --------------------------------------------------------------------------
+
+def replace_block(text, name, lines):
+    start = f".. {name} start"
+    end = f".. {name} end"
+    first = text.find(start)
+    last = text.find(end)
+    if first < 0 or last < first:
+        raise MeasureError(f"no '{start}' and '{end}' markers")
+    return text[:first + len(start)] + "\n\n" + "\n".join(lines) + "\n\n" + text[last:]
+
+
+def temperature_block(cases, run):
+    lines = [f"Generated by ``tools/law_records.py`` from the record run at commit {run}.",
+             "",
+             "The model's law at 81 points of x is given below for each process corner",
+             "and temperature. Drift is the largest move of the gain from its own law",
+             "at 27 C, over every x.",
+             "",
+             ".. list-table::",
+             "   :header-rows: 1",
+             "",
+             "   * - Corner",
+             "     - Temperature",
+             "     - Law error",
+             "     - Gain at x = 0",
+             "     - Gain at x = 1",
+             "     - Drift from 27 C"]
+    for corner in sorted(cases, key=lambda name: (name != "tt", name)):
+        for temp, error, low, high, moved in temperature_figures(cases[corner]):
+            lines += [f"   * - {corner}",
+                      f"     - {temp:g} C",
+                      f"     - {error:.2f} dB",
+                      f"     - {low:.2f} dB",
+                      f"     - {high:.2f} dB",
+                      f"     - {moved:.2f} dB" if temp != ROOM_C else "     - reference"]
+    return lines
+
+
+def mismatch_block(cases, run):
+    lines = [f"Generated by ``tools/law_records.py`` from the record run at commit {run}.",
+             ""]
+    for corner, laws in sorted(cases.items()):
+        x, mean, sigma = spread(laws)
+        figures = mismatch_figures(laws)
+        picks = [k for k, value in enumerate(x) if np.isclose(value * 8, round(value * 8))]
+        lines += [f"The table below gives the model's gain spread at {corner} over "
+                  f"{figures['samples']} samples.",
+                  "",
+                  ".. list-table::",
+                  "   :header-rows: 1",
+                  "",
+                  "   * - x",
+                  "     - Mean gain",
+                  "     - Sigma"]
+        for k in picks:
+            lines += [f"   * - {x[k]:.3f}",
+                      f"     - {mean[k]:.2f} dB",
+                      f"     - {sigma[k]:.2f} dB"]
+        lines += ["",
+                  f"At 3 sigma the law error is {figures['error_db']:.2f} dB (limit 1.0), "
+                  f"the gain at x = 0 is {figures['gain_low_db']:+.2f} dB (limit 0) and the "
+                  f"gain at x = 1 is {figures['gain_high_db']:.2f} dB (limit 40).",
+                  ""]
+    return lines[:-1]
+
+
+def plot_temperature(cases, path, run):
+    corner = "tt" if "tt" in cases else sorted(cases)[0]
+    x, drifts = drift(cases[corner])
+    figure, axes = plots.new_figure(f"Model gain drift from 27 C at {corner}")
+    for temp, moved in sorted(drifts.items()):
+        axes.plot(x, moved, label=f"{temp:g} C")
+    axes.set_xlabel("x = vctrl / vref")
+    axes.set_ylabel("gain(T) - gain(27 C) (dB)")
+    axes.legend(fontsize=7, ncol=3)
+    plots.save(figure, path, f"Source: model, from block simulations with the extracted "
+               f"core, record run {run}.\nDrawn by tools/law_records.py.")
+
+
+def plot_mismatch(cases, path, run):
+    figure, axes = plots.new_figure("Model gain spread over mismatch")
+    for corner, laws in sorted(cases.items()):
+        x, _, sigma = spread(laws)
+        axes.plot(x, sigma, marker="o", label=f"{corner}, {len(laws)} samples")
+    axes.set_xlabel("x = vctrl / vref")
+    axes.set_ylabel("gain sigma (dB)")
+    axes.legend(fontsize=7)
+    plots.save(figure, path, f"Source: model, from block simulations with the extracted "
+               f"core, record run {run}.\nDrawn by tools/law_records.py.")
+
+
+# --------------------------------------------------------------------------
+# Command line
+# --------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model law records into the records page")
+    parser.add_argument("kind", choices=["temperature", "mismatch"])
+    parser.add_argument("folder", help="output folder of the record's signoff sim")
+    parser.add_argument("--run", dest="commit", required=True)
+    parser.add_argument("--document", default=DOCUMENT)
+    parser.add_argument("--plots", default=PLOTS)
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.kind == "temperature":
+            cases = read_cases(arguments.folder, "model_law", "temp")
+            block = temperature_block(cases, arguments.commit)
+            plot_temperature(cases, os.path.join(arguments.plots, "law_temperature.png"),
+                             arguments.commit)
+            name = "law temperature"
+        else:
+            cases = read_cases(arguments.folder, "model_law_mismatch", "sample")
+            block = mismatch_block(cases, arguments.commit)
+            plot_mismatch(cases, os.path.join(arguments.plots, "law_mismatch.png"),
+                          arguments.commit)
+            name = "law mismatch"
+        with open(arguments.document) as handle:
+            text = handle.read()
+        text = replace_block(text, name, block)
+        with open(arguments.document, "w") as handle:
+            handle.write(text)
+    except (MeasureError, OSError) as error:
+        print(f"law_records: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(block))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
