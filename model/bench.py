@@ -4,6 +4,7 @@
 # --------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -27,11 +28,7 @@ POINTS       = 9
 FREQUENCY    = 5e6
 VREF         = 1.0
 SOURCE_OHM   = 200.0
-# The servo's vgain spans 1.01 V to 1.27 V over the corners. A target
-# outside this sweep fails the bench.
 VGAIN_STEP   = 0.02
-VGAIN_LOW    = 0.85
-VGAIN_HIGH   = 1.55
 
 INCLUDE    = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -169,7 +166,8 @@ def generator_deck(paths, points=POINTS):
         "",
         "* replica stand-in, its output rising 1 V/V with vgain as the cell's does",
         "brepn rep_outn 0 v = 2 * v(vcm) - v(b_src1)",
-        "brepp rep_outp 0 v = v(rep_outn) + v(vgain) - 1.0"]
+        "brepp rep_outp 0 v = v(rep_outn) + v(vgain) - 1.0 + v(push)",
+        "vpush push 0 0"]
     control = [f"dc vctrl 0 {VREF} {VREF / (points - 1)}",
                "let i_a_src = i(vsa)",
                "let i_a_snk = i(vsn)",
@@ -178,14 +176,26 @@ def generator_deck(paths, points=POINTS):
                "let v_a = v(a_src) - v(a_snk)",
                "let v_b = v(b_src1) - v(rep_outn)",
                "let v_os = v(b_src1) - v(rep_outp)",
-               "wrdata generator.dat i_a_src i_a_snk i_b1 i_b2 v_a v_b v_os"]
+               "wrdata generator.dat i_a_src i_a_snk i_b1 i_b2 v_a v_b v_os",
+               "",
+               "* servo clamps, the stand-in pushed 1 V each way",
+               "alter vpush dc = 1",
+               "op",
+               "let clamp = v(vgain)",
+               'echo "clamp_low = $&clamp" > clamps.txt',
+               "alter vpush dc = -1",
+               "op",
+               "let clamp = v(vgain)",
+               'echo "clamp_high = $&clamp" >> clamps.txt']
     return deck("doogain model: generator currents", setup(*paths, "netlist/expgen.spice"),
                 circuit, control)
 
 
-def replica_deck(paths, V_a, I_B1, I_B2):
+def replica_deck(paths, V_a, I_B1, I_B2, clamps):
     """The replica cell's large-signal gain against vgain at each V_a, its
-    outputs taking I_B from the target networks."""
+    outputs taking I_B from the target networks, from clamp to clamp."""
+    low = VGAIN_STEP * (math.floor(clamps[0] / VGAIN_STEP) - 2)
+    high = VGAIN_STEP * (math.ceil(clamps[1] / VGAIN_STEP) + 2)
     circuit = SUPPLY + [
         "vgain vgain 0 1.0",
         "vva   va    0 0.1",
@@ -199,7 +209,7 @@ def replica_deck(paths, V_a, I_B1, I_B2):
         control += [f"alter vva dc = {V_a[k]:.9g}",
                     f"alter ibp dc = {I_B2[k]:.9g}",
                     f"alter ibn dc = {I_B1[k]:.9g}",
-                    f"dc vgain {VGAIN_LOW} {VGAIN_HIGH} {VGAIN_STEP}",
+                    f"dc vgain {low:.4f} {high:.4f} {VGAIN_STEP}",
                     f"let gain = (v(rep_outp) - v(rep_outn)) / {V_a[k]:.9g}",
                     f"wrdata replica_{k}.dat gain",
                     "destroy all"]
@@ -397,14 +407,23 @@ def generator(folder, points=POINTS):
     return x, I_A, data["i_b1"], data["i_b2"], data["v_a"], data["v_b"], data["v_os"]
 
 
-def servo_solution(folder, targets):
+def servo_clamps(folder):
+    """The servo output's lower and upper clamp."""
+    found = values(folder, "clamps.txt", ["clamp_low", "clamp_high"])
+    if not found["clamp_low"] < found["clamp_high"]:
+        raise BenchError(f"clamps.txt: lower clamp {found['clamp_low']:.4g} V is not "
+                         f"below the upper {found['clamp_high']:.4g} V")
+    return found["clamp_low"], found["clamp_high"]
+
+
+def servo_solution(folder, targets, clamps):
     """vgain of the servo at each control point."""
     vgains = []
     for k, target in enumerate(targets):
         data = table(folder, f"replica_{k}.dat", ["gain"])
         sweep = next(iter(data.values()))
         try:
-            vgains.append(gain.servo_vgain(sweep, data["gain"], target))
+            vgains.append(gain.servo_vgain(sweep, data["gain"], target, *clamps))
         except ModelError as error:
             raise ModelError(f"control point {k}: {error}") from None
     return np.array(vgains)
@@ -504,7 +523,7 @@ def run(folder, header, cells, temp):
             ("chain_gain_8_db", chain["gain_db"][-1]),
             ("delta_veb_8_mv",
              1e3 * float(gain.veb_difference(law.I_A[-1], law.I_B[-1], V_T))),
-            ("servo_offset_mv", 1e3 * float(np.mean(law.V_os))),
+            ("servo_offset_uv", 1e6 * float(np.mean(law.V_os))),
             ("vgain_error_max_mv",
              1e3 * float(np.max(np.abs(law.vgain - chain["vgain"])))),
             ("input_noise_nv_rthz", noise),
@@ -518,6 +537,7 @@ class Law:
     I_B: np.ndarray
     V_os: np.ndarray
     vgain: np.ndarray
+    clamps: tuple
     gain_db: np.ndarray
     grid: np.ndarray
     A0: dict
@@ -527,17 +547,18 @@ def law_model(folder, paths, points, noise=False):
     """The model's gain at each control point from the block decks."""
     simulate(folder, "generator", generator_deck(paths, points))
     x, I_A, I_B1, I_B2, V_a, V_b, V_os = generator(folder, points)
+    clamps = servo_clamps(folder)
     targets = gain.servo_target(V_a, V_b, V_os)
 
-    simulate(folder, "replica", replica_deck(paths, V_a, I_B1, I_B2))
-    vgains = servo_solution(folder, targets)
+    simulate(folder, "replica", replica_deck(paths, V_a, I_B1, I_B2, clamps))
+    vgains = servo_solution(folder, targets, clamps)
 
     grid = np.arange(vgains.min() - 2 * VGAIN_STEP, vgains.max() + 3 * VGAIN_STEP,
                      VGAIN_STEP)
     simulate(folder, "stages", stage_deck(paths, grid, vgains[-1] if noise else None))
     network, loop, A0, poles = stage_tables(folder, grid)
     model_db = model_gain(vgains, grid, network, loop, A0, poles)
-    return Law(x, I_A, I_B1, V_os, vgains, model_db, grid, A0)
+    return Law(x, I_A, I_B1, V_os, vgains, clamps, model_db, grid, A0)
 
 
 def law_record(folder, header, cells, points):
@@ -554,6 +575,7 @@ def law_record(folder, header, cells, points):
     if np.count_nonzero(nine) != POINTS:
         raise BenchError(f"{points} points do not hold the nine control points")
     figures["error_nine_db"] = measure.gain_law(law.x[nine], law.gain_db[nine])["error_db"]
+    figures["clamped_points"] = int(np.count_nonzero(np.isin(law.vgain, law.clamps)))
     return list(figures.items())
 
 

@@ -92,30 +92,48 @@ def _increasing_sweep(grid, values, what):
     return grid, values
 
 
-def servo_vgain(vgain, replica_gain, target):
+def _value_at(grid, values, point):
+    """A sweep's value at a point on the cubic of the segment holding it."""
+    k = min(int(np.searchsorted(grid, point, side="right")) - 1, len(grid) - 2)
+    coefficients, origin = _local_cubic(grid, values, k)
+    return float(np.polyval(coefficients, point - origin)), k
+
+
+def servo_vgain(vgain, replica_gain, target, clamp_low, clamp_high):
     """vgain at which the replica's gain A(vgain) meets the target.
 
     vgain starts at ground at power-up and the servo drives it upward, so
-    the first crossing is the servo's solution. It is found on a cubic
-    through the four nearest sweep points. A target outside the sweep means
-    that the servo would sit on a clamp, which the model does not cover.
+    the first crossing above the lower clamp is the servo's solution. It is
+    found on a cubic through the four nearest sweep points. A replica whose
+    gain is above the target already at the lower clamp leaves vgain there,
+    and one that never reaches it leaves vgain on the upper clamp.
     """
     vgain, gain = _increasing_sweep(vgain, replica_gain, "replica gain")
-    above = np.flatnonzero(gain >= target)
-    if len(above) == 0 or above[0] == 0:
-        raise ModelError(f"target gain {target:.4g} is outside the replica's range "
-                         f"{gain.min():.4g} to {gain.max():.4g}")
-    k = above[0] - 1
+    if not vgain[0] <= clamp_low < clamp_high <= vgain[-1]:
+        raise ModelError(f"clamps {clamp_low:.4g} V and {clamp_high:.4g} V are not "
+                         f"inside the sweep {vgain[0]:.4g} to {vgain[-1]:.4g} V")
 
+    inside = vgain[(vgain > clamp_low) & (vgain < clamp_high)]
+    points = np.concatenate(([clamp_low], inside, [clamp_high]))
+    gains = np.array([_value_at(vgain, gain, point)[0] for point in points])
+    above = np.flatnonzero(gains >= target)
+    if len(above) == 0:
+        return float(clamp_high)
+    if above[0] == 0:
+        return float(clamp_low)
+
+    first, last = points[above[0] - 1], points[above[0]]
+    _, k = _value_at(vgain, gain, first)
     coefficients, origin = _local_cubic(vgain, gain, k)
     coefficients[-1] -= target
-    width = vgain[k + 1] - origin
-    roots = [root.real for root in np.roots(coefficients)
-             if abs(root.imag) < 1e-12 and -1e-9 * width <= root.real <= width * (1 + 1e-9)]
-    if len(roots) != 1:
-        raise ModelError(f"no single crossing of the target between {vgain[k]:.4g} V "
-                         f"and {vgain[k + 1]:.4g} V")
-    return origin + roots[0]
+    width = last - first
+    roots = [root.real + origin for root in np.roots(coefficients)
+             if abs(root.imag) < 1e-12
+             and first - 1e-9 * width <= root.real + origin <= last + 1e-9 * width]
+    if not roots:
+        raise ModelError(f"no crossing of the target between {first:.4g} V "
+                         f"and {last:.4g} V")
+    return float(min(roots))
 
 
 # --------------------------------------------------------------------------

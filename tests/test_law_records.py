@@ -113,3 +113,13 @@ def test_replace_block_needs_its_markers():
     assert "old" not in law_records.replace_block(text, "law mismatch", ["new"])
     with pytest.raises(MeasureError, match="markers"):
         law_records.replace_block(text, "law temperature", ["new"])
+
+
+def test_temperature_table_needs_the_same_temperatures_at_every_corner():
+    cases = {"tt": {27.0: line(), 85.0: line(0.1)},
+             "ss_cold": {27.0: line(), -40.0: line(0.2)}}
+    with pytest.raises(MeasureError, match="other temperatures"):
+        law_records.temperature_block(cases, "0000000")
+    cases["ss_cold"] = {27.0: line(), 85.0: line(-0.4)}
+    text = "\n".join(law_records.temperature_block(cases, "0000000"))
+    assert "0.40 dB" in text and "0.10 dB" in text

@@ -56,24 +56,38 @@ def test_ratio_rejects_zero_and_nan():
 def test_servo_on_made_up_replica_curve():
     # A = 2 vgain^2 meets a target of 2 at vgain = 1 exactly, on the cubic
     vgain = np.linspace(0.5, 1.5, 11)
-    assert gain.servo_vgain(vgain, 2 * vgain ** 2, 2.0) == pytest.approx(1.0, abs=1e-9)
-    assert gain.servo_vgain(vgain, 2 * vgain ** 2, 3.0) == pytest.approx(math.sqrt(1.5),
-                                                                          abs=1e-6)
+    assert gain.servo_vgain(vgain, 2 * vgain ** 2, 2.0, 0.5, 1.5) == \
+        pytest.approx(1.0, abs=1e-9)
+    assert gain.servo_vgain(vgain, 2 * vgain ** 2, 3.0, 0.55, 1.45) == \
+        pytest.approx(math.sqrt(1.5), abs=1e-6)
 
 
-def test_servo_target_out_of_range_fails():
+def test_servo_rests_on_its_clamps():
+    # A = vgain runs from 0.5 to 1.5, so a target of 2 leaves the servo on
+    # its upper clamp and 0.1 leaves it on its lower clamp
     vgain = np.linspace(0.5, 1.5, 11)
-    with pytest.raises(ModelError, match="outside the replica's range"):
-        gain.servo_vgain(vgain, vgain, 2.0)
-    with pytest.raises(ModelError, match="outside the replica's range"):
-        gain.servo_vgain(vgain, vgain, 0.1)
+    assert gain.servo_vgain(vgain, vgain, 2.0, 0.63, 1.37) == pytest.approx(1.37)
+    assert gain.servo_vgain(vgain, vgain, 0.1, 0.63, 1.37) == pytest.approx(0.63)
+    # a crossing between a clamp and the next sweep point
+    assert gain.servo_vgain(vgain, vgain, 0.65, 0.63, 1.37) == pytest.approx(0.65)
+    assert gain.servo_vgain(vgain, vgain, 1.36, 0.63, 1.37) == pytest.approx(1.36)
+
+
+def test_servo_clamps_outside_the_sweep_fail():
+    vgain = np.linspace(0.5, 1.5, 11)
+    with pytest.raises(ModelError, match="not inside the sweep"):
+        gain.servo_vgain(vgain, vgain, 1.0, 0.4, 1.4)
+    with pytest.raises(ModelError, match="not inside the sweep"):
+        gain.servo_vgain(vgain, vgain, 1.0, 1.4, 1.2)
 
 
 def test_servo_takes_the_first_crossing():
     # rises through 2 at vgain = 0.8, falls back, and crosses again at 1.4
     vgain = np.linspace(0.5, 1.5, 11)
     curve = np.array([0.5, 1.0, 1.5, 2.5, 3.0, 1.0, 1.2, 1.4, 1.6, 2.4, 2.8])
-    assert gain.servo_vgain(vgain, curve, 2.0) == pytest.approx(0.75, abs=0.02)
+    assert gain.servo_vgain(vgain, curve, 2.0, 0.5, 1.5) == pytest.approx(0.75, abs=0.02)
+    # and above the lower clamp, the crossing after it
+    assert gain.servo_vgain(vgain, curve, 2.0, 1.05, 1.5) == pytest.approx(1.35, abs=0.05)
 
 
 # --------------------------------------------------------------------------
