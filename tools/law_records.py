@@ -15,7 +15,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure                                          # noqa: E402
 import plots                                            # noqa: E402
-from measure import MeasureError, read_table            # noqa: E402
+import results                                          # noqa: E402
+from measure import MeasureError                        # noqa: E402
+from results import ResultsError                        # noqa: E402
 
 ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ROOM_C    = 27.0
@@ -41,7 +43,7 @@ def read_cases(folder, bench, kind):
         match = CASE.match(os.path.basename(path))
         if not match or match.group("kind") != kind:
             raise MeasureError(f"{path}: not a {kind} case of {bench}")
-        table = read_table(os.path.join(path, "law.dat"), ["x", "gain_db"], min_rows=3)
+        table = plots.read_law(os.path.join(path, "law.dat"))
         cases.setdefault(match.group("corner"), {})[float(match.group("value"))] = \
             (table["x"], table["gain_db"])
     if not cases:
@@ -125,13 +127,10 @@ def mismatch_figures(laws):
 # --------------------------------------------------------------------------
 
 def replace_block(text, name, lines):
-    start = f".. {name} start"
-    end = f".. {name} end"
-    first = text.find(start)
-    last = text.find(end)
-    if first < 0 or last < first:
-        raise MeasureError(f"no '{start}' and '{end}' markers")
-    return text[:first + len(start)] + "\n\n" + "\n".join(lines) + "\n\n" + text[last:]
+    try:
+        return results.replace_block(text, lines, f".. {name} start", f".. {name} end")
+    except ResultsError as error:
+        raise MeasureError(str(error)) from None
 
 
 def temperature_block(cases, run):

@@ -199,12 +199,12 @@ def table(rows, values):
     return lines
 
 
-def replace_block(text, lines):
-    start = text.find(START)
-    end = text.find(END)
+def replace_block(text, lines, start_marker=START, end_marker=END):
+    start = text.find(start_marker)
+    end = text.find(end_marker)
     if start < 0 or end < start:
-        raise ResultsError("no results table markers")
-    head = text[:start + len(START)]
+        raise ResultsError(f"no '{start_marker}' and '{end_marker}' markers")
+    head = text[:start + len(start_marker)]
     return head + "\n\n" + "\n".join(lines) + "\n\n" + text[end:]
 
 
