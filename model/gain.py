@@ -147,9 +147,7 @@ def A(vgain, vgain_grid, gain_db_grid):
     if not grid[0] <= vgain <= grid[-1]:
         raise ModelError(f"vgain {vgain:.4g} V is outside the cell sweep "
                          f"{grid[0]:.4g} to {grid[-1]:.4g} V")
-    k = min(int(np.searchsorted(grid, vgain, side="right")) - 1, len(grid) - 2)
-    coefficients, origin = _local_cubic(grid, gain_db, k)
-    return float(np.polyval(coefficients, vgain - origin))
+    return _value_at(grid, gain_db, vgain)[0]
 
 
 def stage_gain(A0_db, pole_hz, frequency):
