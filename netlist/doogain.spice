@@ -10,20 +10,24 @@ xgen   vdd vss vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 expgen
 
 * replica and servo
 xservo vdd vss vbn vbp vcm ia_src ia_snk ib_src1 ib_src2 rep_inp rep_inn rep_outp rep_outn vgain servo
-xrep   vdd vss vbn rep_inp rep_inn rep_outp rep_outn vgain vcm gain_cell
+xrep   vdd vss vbn rep_inp rep_inn rep_outp rep_outn vgain vcm rep_mid rep_slw gain_cell
+xcmr   vdd vss vbn vcm rep_mid rep_slw cm_slow
 
 * stage 1, one unit
-xs1    vdd vss vbn inp  inn  s1p  s1n  vgain vcm gain_cell
+xs1    vdd vss vbn inp  inn  s1p  s1n  vgain vcm s1m s1w gain_cell
+xcm1   vdd vss vbn vcm s1m s1w cm_slow
 
-* stage 2, two units
-xs2a   vdd vss vbn s1p  s1n  s2p  s2n  vgain vcm gain_cell
-xs2b   vdd vss vbn s1p  s1n  s2p  s2n  vgain vcm gain_cell
+* stage 2, two units on one slow common-mode integrator
+xs2a   vdd vss vbn s1p  s1n  s2p  s2n  vgain vcm s2m s2w gain_cell
+xs2b   vdd vss vbn s1p  s1n  s2p  s2n  vgain vcm s2m s2w gain_cell
+xcm2   vdd vss vbn vcm s2m s2w cm_slow
 
-* stage 3, four units
-xs3a   vdd vss vbn s2p  s2n  outp outn vgain vcm gain_cell
-xs3b   vdd vss vbn s2p  s2n  outp outn vgain vcm gain_cell
-xs3c   vdd vss vbn s2p  s2n  outp outn vgain vcm gain_cell
-xs3d   vdd vss vbn s2p  s2n  outp outn vgain vcm gain_cell
+* stage 3, four units on one slow common-mode integrator
+xs3a   vdd vss vbn s2p  s2n  outp outn vgain vcm s3m s3w gain_cell
+xs3b   vdd vss vbn s2p  s2n  outp outn vgain vcm s3m s3w gain_cell
+xs3c   vdd vss vbn s2p  s2n  outp outn vgain vcm s3m s3w gain_cell
+xs3d   vdd vss vbn s2p  s2n  outp outn vgain vcm s3m s3w gain_cell
+xcm3   vdd vss vbn vcm s3m s3w cm_slow
 
 * offset loop, senses the output and injects at stage 1
 xdcoc  vdd vss vbn vbp vcm outp outn s1p s1n dcoc
@@ -38,6 +42,10 @@ cw_outn    outn    vss 40f
 cw_vgain   vgain   vss 60f
 cw_vbn     vbn     vss 40f
 cw_vbp     vbp     vss 20f
+cw_rep_slw rep_slw vss 3f
+cw_s1w     s1w     vss 3f
+cw_s2w     s2w     vss 10f
+cw_s3w     s3w     vss 20f
 cw_rep_inp rep_inp vss 5f
 cw_rep_inn rep_inn vss 5f
 cw_repoutp rep_outp vss 5f

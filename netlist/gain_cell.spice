@@ -2,7 +2,7 @@
 * gain_cell.spice   Cascode gain cell with triode-controlled input pair
 * --------------------------------------------------------------------------
 
-.subckt gain_cell vdd vss vbn inp inn outp outn vgain vcm
+.subckt gain_cell vdd vss vbn inp inn outp outn vgain vcm mid slw
 
 * input pair
 * 80 uA a side, gm/ID 13 in saturation, so gm R_L reaches 6.5 above x = 1
@@ -25,21 +25,14 @@ xm7 outp vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 ad=15.1 as=15.1 pd=104
 xm16 vbp_loc vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
 
 * slow CMFB path
-* Copies of the two CMFB branch currents, 1/25 of each, meet on slw, which
-* integrates their difference on CS and sets the local diode current through
-* M15. At DC the CMFB pair is balanced, so the output common mode sits on vcm
-* whatever the loads' V_SD at 1.62 V. The copies are long and carry little
-* current, so the slow loop crosses over near 1 MHz, well under the fast one,
-* and the small mirror at cpy keeps its pole near 8 MHz. Their V_DS difference
-* leaves under 4 mV of output error.
-xm20 slw  pcm vdd vdd sky130_fd_pr__pfet_01v8     w=1 l=8 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xm21 cpy  cmd vdd vdd sky130_fd_pr__pfet_01v8     w=1 l=8 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xm22 cpy  cpy vss vss sky130_fd_pr__nfet_01v8     w=0.5 l=8 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xm23 slw  cpy vss vss sky130_fd_pr__nfet_01v8     w=0.5 l=8 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* slw comes from the stage's own cm_slow integrator, shared by every cell of
+* the stage, and sets the local diode current through M15. At DC the stage's
+* midpoint sits on vcm to within that integrator's offset, whatever the
+* loads' V_SD at 1.62 V. CS is one unit a cell on the shared node.
 * low gm, 12 uA at tt
 xm15 vbp_loc slw vss vss sky130_fd_pr__nfet_01v8  w=2 l=4 ad=0.58 as=0.58 pd=4.6 ps=4.6
-* 0.72 pF
-xcs  slw vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* 1.46 pF, keeps the slow loop under 1 MHz and clear of the fast one
+xcs  slw vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * common-mode loads
 * Fast CMFB path, three times the CMFB output branch, about 11 uA a side at tt.
@@ -75,6 +68,4 @@ cw_pcm  pcm  vss 3f
 cw_cmd  cmd  vss 2f
 cw_vcmt vcmt vss 2f
 cw_vbp  vbp_loc vss 3f
-cw_slw  slw  vss 3f
-cw_cpy  cpy  vss 2f
 .ends gain_cell

@@ -7,7 +7,7 @@
 
 * ---- replica input, R_a = 26 units ---------------------------------------
 * Every resistor in this block is one unit of about 640 ohm, so R_b/R_a
-* = 24/26 holds over process and temperature. The replica runs large-signal
+* = 25/26 holds over process and temperature. The replica runs large-signal
 * at x = 0 and reads about 2 dB more gain than a small-signal cell there, so
 * the ratio is set for 20 dB at x = 1/2 on the chain rather than -1 dB at x = 0.
 * upper half, ia_src into vcm
@@ -43,7 +43,7 @@ xran13 ran12    ia_snk   vss              sky130_fd_pr__res_high_po   w=2.85 l=4
 xsp    ia_src   rep_inp  vss              sky130_fd_pr__res_high_po   w=2.85 l=4.4
 xsn    ia_snk   rep_inn  vss              sky130_fd_pr__res_high_po   w=2.85 l=4.4
 
-* ---- target, R_b = 24 units ----------------------------------------------
+* ---- target, R_b = 25 units ----------------------------------------------
 * ib_src1 is the target node, V_b above rep_outn
 xrb01  ib_src1  rb01     vss              sky130_fd_pr__res_high_po   w=2.85 l=4.4
 xrb02  rb01     rb02     vss              sky130_fd_pr__res_high_po   w=2.85 l=4.4
@@ -68,7 +68,8 @@ xrb20  rb19     rb20     vss              sky130_fd_pr__res_high_po   w=2.85 l=4
 xrb21  rb20     rb21     vss              sky130_fd_pr__res_high_po   w=2.85 l=4.4
 xrb22  rb21     rb22     vss              sky130_fd_pr__res_high_po   w=2.85 l=4.4
 xrb23  rb22     rb23     vss              sky130_fd_pr__res_high_po   w=2.85 l=4.4
-xrb24  rb23     rep_outn vss              sky130_fd_pr__res_high_po   w=2.85 l=4.4
+xrb24  rb23     rb24     vss              sky130_fd_pr__res_high_po   w=2.85 l=4.4
+xrb25  rb24     rep_outn vss              sky130_fd_pr__res_high_po   w=2.85 l=4.4
 * ib_src2 enters rep_outp through one unit, so both sources sit at the
 * same drain voltage once the loop settles, 0.15 V lower than through a
 * second R_b.
@@ -211,4 +212,5 @@ cw_rb20   rb20   vss 2f
 cw_rb21   rb21   vss 2f
 cw_rb22   rb22   vss 2f
 cw_rb23   rb23   vss 2f
+cw_rb24   rb24   vss 2f
 .ends servo

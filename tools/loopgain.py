@@ -35,6 +35,7 @@ class Loop:
     harness: tuple
     cases: dict
     parent: tuple = None   # (path, subcircuit, instance) that holds the cut subcircuit
+    shared: bool = False   # the net is a port that the harness ties to return
 
 
 # --------------------------------------------------------------------------
@@ -65,27 +66,50 @@ GENERATOR = BIAS + (
 CONTROL = {"x0": {"vctrl": 0.0}, "x1": {"vctrl": 1.0}}
 
 # stage 1 drives stage 2, the four cells of stage 3 share one break
-# because their common mode moves as one
-STAGE1 = BIAS + CELL_INPUTS + (
-    "vgain vgain 0 {vgain}",
-    "x1 vdd 0 vbn inp inn o1p o1n vgain vcm drive return {cut}",
-    "x2a vdd 0 vbn o1p o1n o2p o2n vgain vcm gain_cell",
-    "x2b vdd 0 vbn o1p o1n o2p o2n vgain vcm gain_cell",
-    "x3a vdd 0 vbn o2p o2n o3p o3n vgain vcm gain_cell",
-    "x3b vdd 0 vbn o2p o2n o3p o3n vgain vcm gain_cell",
-    "x3c vdd 0 vbn o2p o2n o3p o3n vgain vcm gain_cell",
-    "x3d vdd 0 vbn o2p o2n o3p o3n vgain vcm gain_cell",
+# because their common mode moves as one. Each stage has its own slow
+# integrator on its shared midpoint and slw node.
+STAGE1_LOAD = (
+    "x2a vdd 0 vbn o1p o1n o2p o2n vgain vcm m2 w2 gain_cell",
+    "x2b vdd 0 vbn o1p o1n o2p o2n vgain vcm m2 w2 gain_cell",
+    "xw2 vdd 0 vbn vcm m2 w2 cm_slow",
+    "x3a vdd 0 vbn o2p o2n o3p o3n vgain vcm m3 w3 gain_cell",
+    "x3b vdd 0 vbn o2p o2n o3p o3n vgain vcm m3 w3 gain_cell",
+    "x3c vdd 0 vbn o2p o2n o3p o3n vgain vcm m3 w3 gain_cell",
+    "x3d vdd 0 vbn o2p o2n o3p o3n vgain vcm m3 w3 gain_cell",
+    "xw3 vdd 0 vbn vcm m3 w3 cm_slow",
     "clp o3p 0 0.5p",
     "cln o3n 0 0.5p")
 
+STAGE3_LOAD = ("clp o3p 0 0.5p",
+               "cln o3n 0 0.5p")
+
+STAGE1 = BIAS + CELL_INPUTS + (
+    "vgain vgain 0 {vgain}",
+    "x1 vdd 0 vbn inp inn o1p o1n vgain vcm m1 w1 drive return {cut}",
+    "xw1 vdd 0 vbn vcm m1 w1 cm_slow") + STAGE1_LOAD
+
 STAGE3 = BIAS + CELL_INPUTS + (
     "vgain vgain 0 {vgain}",
-    "x3a vdd 0 vbn inp inn o3p o3n vgain vcm drive return {cut}",
-    "x3b vdd 0 vbn inp inn o3p o3n vgain vcm drive return {cut}",
-    "x3c vdd 0 vbn inp inn o3p o3n vgain vcm drive return {cut}",
-    "x3d vdd 0 vbn inp inn o3p o3n vgain vcm drive return {cut}",
-    "clp o3p 0 0.5p",
-    "cln o3n 0 0.5p")
+    "x3a vdd 0 vbn inp inn o3p o3n vgain vcm m3 w3 drive return {cut}",
+    "x3b vdd 0 vbn inp inn o3p o3n vgain vcm m3 w3 drive return {cut}",
+    "x3c vdd 0 vbn inp inn o3p o3n vgain vcm m3 w3 drive return {cut}",
+    "x3d vdd 0 vbn inp inn o3p o3n vgain vcm m3 w3 drive return {cut}",
+    "xw3 vdd 0 vbn vcm m3 w3 cm_slow") + STAGE3_LOAD
+
+# slw is a port shared by the cells of a stage, so the return side is the
+# shared node itself
+STAGE1_SLOW = BIAS + CELL_INPUTS + (
+    "vgain vgain 0 {vgain}",
+    "x1 vdd 0 vbn inp inn o1p o1n vgain vcm m1 return drive {cut}",
+    "xw1 vdd 0 vbn vcm m1 return cm_slow") + STAGE1_LOAD
+
+STAGE3_SLOW = BIAS + CELL_INPUTS + (
+    "vgain vgain 0 {vgain}",
+    "x3a vdd 0 vbn inp inn o3p o3n vgain vcm m3 return drive {cut}",
+    "x3b vdd 0 vbn inp inn o3p o3n vgain vcm m3 return drive {cut}",
+    "x3c vdd 0 vbn inp inn o3p o3n vgain vcm m3 return drive {cut}",
+    "x3d vdd 0 vbn inp inn o3p o3n vgain vcm m3 return drive {cut}",
+    "xw3 vdd 0 vbn vcm m3 return cm_slow") + STAGE3_LOAD
 
 LOOPS = [
     # fast CMFB path, cut at the trimmed loads with the slow path closed
@@ -93,8 +117,10 @@ LOOPS = [
     Loop("cmfb_stage3", "cells", "gain_cell", "pcm", ("xm8", "xm9"), STAGE3, GAIN),
 
     # slow CMFB path, cut at the integrator output with the fast path closed
-    Loop("cmfb_slow_stage1", "cells", "gain_cell", "slw", ("xm15",), STAGE1, GAIN),
-    Loop("cmfb_slow_stage3", "cells", "gain_cell", "slw", ("xm15",), STAGE3, GAIN),
+    Loop("cmfb_slow_stage1", "cells", "gain_cell", "slw", ("xm15",), STAGE1_SLOW, GAIN,
+         shared=True),
+    Loop("cmfb_slow_stage3", "cells", "gain_cell", "slw", ("xm15",), STAGE3_SLOW, GAIN,
+         shared=True),
 
     Loop("vcm_buffer", "cells", "bias", "fb", ("xmb2",),
          ("vref vref 0 1.0",
@@ -297,6 +323,10 @@ def cut_copy(loop, cells_path):
     lines = subcircuit(read_text(where), loop.subcircuit, where)
     name = f"{loop.subcircuit}_{loop.name}_cut"
     copy, added = cut(lines, loop.net, loop.gates, name)
+    if loop.shared:
+        if len(added) != 1:
+            raise LoopError(f"{loop.name}: net {loop.net} is not a port, so it cannot be shared")
+        return copy, name
     if loop.parent is None:
         if len(added) != 2:
             raise LoopError(f"{loop.name}: net {loop.net} is a port, so the loop needs a parent")
