@@ -28,8 +28,10 @@ mirror ratio ``m = 5`` of the PTAT mirror.
 
 Each gain cell is an NMOS input pair whose devices move from saturation into
 triode as ``vgain`` falls, under nfet_01v8_lvt cascodes, with PMOS loads, a
-split res_high_po load and its own common-mode feedback (a fast path and a slow
-integrating path). The stages are DC-coupled. A fully differential Miller
+split res_high_po load and its own fast common-mode feedback. Each stage, and
+the replica, also has one slow common-mode integrator (``cm_slow``) shared by
+all of its cells, which holds the stage's resistor midpoint on ``vcm`` at DC.
+The stages are DC-coupled. A fully differential Miller
 integrator senses ``outp/outn`` and injects a correction at the stage 1 output
 through a res_high_po degenerated transconductor, so the chain's own offset
 lies inside the loop. Every tail and amplifier current comes from a
@@ -48,7 +50,9 @@ Block            Contents
 ``expgen``       V-to-I converters, weak-inversion ratio divider, emitter
                  equalizer, output mirrors
 ``gain_cell``    NMOS pair, lvt cascodes on ``vgain``, PMOS loads, split
-                 res_high_po load, own common-mode feedback
+                 res_high_po load, fast common-mode feedback
+``cm_slow``      slow common-mode integrator of one stage, shared by its
+                 cells
 ``servo``        two-stage Miller op-amp with output clamp, replica input
                  and target resistors
 ``dcoc``         fully differential Miller integrator, degenerated injection
