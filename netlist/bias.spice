@@ -79,20 +79,34 @@ xmn8 vbp n1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=6 ad=8.7 as=8.7 pd=60.6 ps=60
 xmp4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
 
 * start-up
-* st sits high until vbn rises, and MS1 pulls vbc down. The long pull-up leaks about 0.1 uA.
+* st sits high until vbn rises, and MS1 pulls vbc down. The long pull-up
+* leaks 0.54 uA at tt, and 0.30 to 0.96 uA over the corners.
 xms1 vbc st  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xms2 st  vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.7 ps=1.7
 xms3 st  vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * vcm buffer
-* single stage, so a large capacitance on the pin only lowers its crossover.
-* The mirror is wide because its V_SG reaches 1.2 V at ss, -40 C, and MB1
-* must keep its V_DS.
-xmb1 bd  vref bt vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xmb2 vcm fb   bt vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xmb3 bt  vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.6 as=4.6 pd=33 ps=33
-xmb4 bd  bd  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.6 as=4.6 pd=33 ps=33
-xmb5 vcm bd  vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.6 as=4.6 pd=33 ps=33
+* Two stages, so the pin holds within a few mV under 10 uA either way. The
+* mirror diode sits on the fb side, so bo falls as vcm rises. The tail is
+* one vbn unit, which keeps the pair's gm and so the Miller capacitor small.
+xmb1 bo  vref bt vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xmb2 bd  fb   bt vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xmb3 bt  vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+xmb4 bd  bd  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xmb5 bo  bd  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
+
+* output stage
+* MB6 is 17 mirror units at the mirror's current density, so bo rests on bd.
+* MB7 is eight vbn units (86 uA at tt), enough to take 10 uA fed into the
+* pin at ss, -40 C with more than 50 uA left in MB6.
+xmb6 vcm bo  vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=1 ad=39 as=39 pd=273 ps=273
+xmb7 vcm vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.3 as=9.3 pd=65 ps=65
+
+* Miller compensation
+* 5 pF with 1.6 kohm, about 1.7 / gm of MB6, so the zero lies in the left
+* half plane near the output pole with 20 pF on the pin
+xrz  bo  bz  vss sky130_fd_pr__res_high_po w=1.41 l=7
+xcc  bz  vcm sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * feedback divider, 1.25 from 1.00 V
 * four units over sixteen, 4.6 uA
@@ -116,14 +130,6 @@ xrb13 rb12 rb13 vss sky130_fd_pr__res_high_po w=0.69 l=28
 xrb14 rb13 rb14 vss sky130_fd_pr__res_high_po w=0.69 l=28
 xrb15 rb14 rb15 vss sky130_fd_pr__res_high_po w=0.69 l=28
 xrb16 rb15 vss  vss sky130_fd_pr__res_high_po w=0.69 l=28
-
-* divider feed
-* sources the divider current, so the pair stays balanced and the offset small
-xmb6 vcm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
-
-* output capacitor
-* holds the buffer stable with nothing on the pin
-xcc vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wire loads
 cw_n1  n1  vss 10f
@@ -157,6 +163,8 @@ cw_rpn24  rpn24  vss 2f
 cw_spn2   spn2   vss 2f
 cw_st  st  vss 2f
 cw_bd  bd  vss 3f
+cw_bo  bo  vss 3f
+cw_bz  bz  vss 2f
 cw_bt  bt  vss 3f
 cw_fb  fb  vss 3f
 cw_vbn vbn vss 20f

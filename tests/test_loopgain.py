@@ -13,6 +13,7 @@ from test_measure import two_pole_margin
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 TWO_POLE = os.path.join(CASES, "loop_two_pole.sp")
+TWO_PATHS = os.path.join(CASES, "loop_two_paths.sp")
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None,
                                    reason="ngspice is not installed")
@@ -94,6 +95,23 @@ def test_cut_by_absent_drain_fails():
         loopgain.cut(lines, "g", ("drain=a", "drain=d"), "mirror_cut")
 
 
+def test_hold_feeds_gate_from_dc_copy():
+    lines = loopgain.subcircuit(open(TWO_PATHS).read(), "loop_two_paths", TWO_PATHS)
+    held = loopgain.hold(lines, "fb", ("xg2",))
+    assert held[0] == lines[0]
+    assert held[-1] == lines[-1]
+    assert "xg1 out fb vss vss loop_gm" in held
+    assert "xg2 out fb_held vss vss loop_gm" in held
+    assert "lhold_fb_held fb fb_held 1e9" in held
+    assert "chold_fb_held fb_held 0 1" in held
+
+
+def test_hold_of_absent_device_fails():
+    lines = loopgain.subcircuit(open(TWO_PATHS).read(), "loop_two_paths", TWO_PATHS)
+    with pytest.raises(LoopError, match="no device xg9"):
+        loopgain.hold(lines, "fb", ("xg9",))
+
+
 def test_every_loop_of_the_table_cuts(tmp_path, project_root):
     cells = tmp_path / "cells.spice"
     cells.write_text("".join(open(os.path.join(project_root, "netlist", f"{name}.spice")).read()
@@ -117,6 +135,22 @@ def test_two_pole_loop_margin(tmp_path):
 
     # the second pole exists only through the gate load kept on the return side
     exact_margin, exact_crossover = two_pole_margin(100.0, 1e6, 159.15e6)
+    assert margin == pytest.approx(exact_margin, abs=1.0)
+    assert crossover == pytest.approx(exact_crossover, rel=0.02)
+
+
+@needs_ngspice
+@pytest.mark.parametrize("gates, held, dc_gain",
+                         [(("xg1", "xg2"), (), 200.0),
+                          (("xg1",), (("fb", ("xg2",)),), 100.0)])
+def test_held_path_leaves_the_other_loop(tmp_path, gates, held, dc_gain):
+    loop = two_pole_loop(subcircuit="loop_two_paths", gates=gates, held=held)
+    text = loopgain.deck([loop], empty_header(tmp_path), TWO_PATHS, "1.8")
+    loopgain.simulate(text, str(tmp_path), "two_paths")
+    [(_, _, margin, crossover)] = loopgain.margins([loop], str(tmp_path))
+
+    # both gate loads stay on fb, held or not
+    exact_margin, exact_crossover = two_pole_margin(dc_gain, 1e6, 79.58e6)
     assert margin == pytest.approx(exact_margin, abs=1.0)
     assert crossover == pytest.approx(exact_crossover, rel=0.02)
 

@@ -35,6 +35,7 @@ class Loop:
     harness: tuple
     cases: dict
     parent: tuple = None   # (path, subcircuit, instance) that holds the cut subcircuit
+    held: tuple = ()       # (net, gates) pairs fed from a DC-only copy of the net
 
 
 # --------------------------------------------------------------------------
@@ -87,6 +88,16 @@ STAGE3 = BIAS + CELL_INPUTS + (
     "clp o3p 0 0.5p",
     "cln o3n 0 0.5p")
 
+# vcm pin with 0 or 20 pF, open, sinking or sourcing 10 uA
+VCM_PIN = ("vref vref 0 1.0",
+           "xbias vdd 0 vref vcm vbn vbp drive return {cut}",
+           "cload vcm 0 {cload}",
+           "iload vcm 0 {iload}")
+
+VCM_LOADS = {f"c{c}p_{load}": {"cload": f"{c}p", "iload": current}
+             for c in (0, 20)
+             for load, current in (("open", "0"), ("sink", "10u"), ("source", "-10u"))}
+
 LOOPS = [
     # fast CMFB path, cut at the trimmed loads with the slow path closed
     Loop("cmfb_stage1", "cells", "gain_cell", "pcm", ("xm8", "xm9"), STAGE1, GAIN),
@@ -96,14 +107,12 @@ LOOPS = [
     Loop("cmfb_slow_stage1", "cells", "gain_cell", "slw", ("xm15",), STAGE1, GAIN),
     Loop("cmfb_slow_stage3", "cells", "gain_cell", "slw", ("xm15",), STAGE3, GAIN),
 
-    Loop("vcm_buffer", "cells", "bias", "fb", ("xmb2",),
-         ("vref vref 0 1.0",
-          "xbias vdd 0 vref vcm vbn vbp drive return {cut}",
-          "cload vcm 0 {cload}",
-          "iload vcm 0 {iload}"),
-         {f"c{c}p_{load}": {"cload": f"{c}p", "iload": current}
-          for c in (0, 20)
-          for load, current in (("open", "0"), ("sink", "10u"), ("source", "-10u"))}),
+    # vcm buffer, cut at the input pair with the Miller loop closed. The
+    # Miller loop alone is cut at the output device with the pair held, since
+    # a cut there leaves the pair's path through Cc closed as positive feedback.
+    Loop("vcm_buffer", "cells", "bias", "fb", ("xmb2",), VCM_PIN, VCM_LOADS),
+    Loop("vcm_miller", "cells", "bias", "bo", ("xmb6",), VCM_PIN, VCM_LOADS,
+         held=(("fb", ("xmb2",)),)),
 
     # The core is simulated from its extraction, whose devices are numbered,
     # so the mirror units are found by their drains.
@@ -126,7 +135,9 @@ BENCHES = {
                                       "cmfb_slow_stage1", "cmfb_slow_stage3"),
                   "fast_pm_deg":      ("cmfb_stage1", "cmfb_stage3"),
                   "slow_pm_deg":      ("cmfb_slow_stage1", "cmfb_slow_stage3")},
-    "vcm":       {"phase_margin_deg": ("vcm_buffer",)},
+    "vcm":       {"phase_margin_deg": ("vcm_buffer", "vcm_miller"),
+                  "buffer_pm_deg":    ("vcm_buffer",),
+                  "miller_pm_deg":    ("vcm_miller",)},
     "generator": {"phase_margin_deg": ("ptat", "vtoi_ctrl", "vtoi_ref", "equalizer"),
                   "ptat_pm_deg":      ("ptat",),
                   "vtoi_ctrl_pm_deg": ("vtoi_ctrl",),
@@ -196,13 +207,13 @@ def on_drain(words, net, drains, found):
     return True
 
 
-def cut(lines, net, gates, new_name):
+def cut(lines, net, gates, new_name, drive=None):
     """Copy of a subcircuit with the gates of the named devices moved from
     net to net_drive. A gate given as drain=NODE takes every device with its
     gate on net and its drain on NODE, which an extraction's numbered devices
     need. Returns the lines and the ports added."""
     net = net.lower()
-    drive = f"{net}_drive"
+    drive = drive or f"{net}_drive"
     header = lines[0].split()
     old_name = header[1]
     ports = [port.lower() for port in header[2:]]
@@ -255,6 +266,17 @@ def cut(lines, net, gates, new_name):
     return [head] + body + [f".ends {new_name}"], added
 
 
+def hold(lines, net, gates):
+    """Copy of a subcircuit whose named gates see net at DC only, so every
+    loop through them is open in the AC sweep while the operating point
+    stays closed."""
+    held = f"{net.lower()}_held"
+    copy, _ = cut(lines, net, gates, lines[0].split()[1], drive=held)
+    tie = [f"lhold_{held} {net} {held} 1e9",
+           f"chold_{held} {held} 0 1"]
+    return [lines[0]] + copy[1:-1] + tie + [lines[-1]]
+
+
 def hoist(lines, instance, child, child_name, child_net, new_name):
     """Copy of a parent whose instance of child now points at the cut copy,
     with the drive side carried out beside the net as its return side."""
@@ -295,6 +317,8 @@ def cut_copy(loop, cells_path):
     """Lines of the cut copies of one loop and the name of the outer one."""
     where = cells_path if loop.source == "cells" else os.path.join(ROOT, loop.source)
     lines = subcircuit(read_text(where), loop.subcircuit, where)
+    for net, gates in loop.held:
+        lines = hold(lines, net, gates)
     name = f"{loop.subcircuit}_{loop.name}_cut"
     copy, added = cut(lines, loop.net, loop.gates, name)
     if loop.parent is None:
