@@ -20,6 +20,10 @@ xdut  vdd 0 inp inn outp outn vctrl vref vcm doogain
 clp   outp  0 0.5p
 cln   outn  0 0.5p
 
+* load on the vcm pin, positive out of the pin
+.param iload = 0
+iload vcm   0 dc {iload}
+
 * replica input bypass, off until the last operating point
 ilimit xdut.ia_src xdut.ia_snk dc 0
 
