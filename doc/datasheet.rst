@@ -34,7 +34,7 @@ integrator senses ``outp/outn`` and injects a correction at the stage 1 output
 through a res_high_po degenerated transconductor, so the chain's own offset
 lies inside the loop. Every tail and amplifier current comes from a
 constant-gm reference built on a unit of the gain cells' load array, and a
-single-stage buffer derives ``vcm`` from ``vref``.
+two-stage buffer with a PMOS output derives ``vcm`` from ``vref``.
 
 The blocks are listed below. Each is one hand-written SPICE subcircuit under
 ``netlist/``.
