@@ -88,16 +88,26 @@ xmt1    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.5
 xmt2    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmt3    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * I_x into R1, 4 : 4 units of up to 5 uA. L = 1 keeps the diode's V_SG near
-* 1.15 V at ss and -40 C, so ix_d stays above the cascodes' sources, and keeps
-* the output conductance that the slope of the law was set with.
-xmx0    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmx1    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmx2    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmx3    ix_d ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmo0    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmo1    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmo2    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xmo3    base_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* 1.15 V at ss and -40 C, so ix_d stays above the divider cascodes' sources.
+* diode units
+xmx0    ix_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmx1    ix_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmx2    ix_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xmx3    ix_a ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+* Output units 2.3 % wider than the diode's. The slope of the law was set
+* with the excess that the uncascoded output gave at 1.8 V, and the width now
+* gives it at every supply.
+xmo0    ix_b ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=65.5 l=1 ad=18.995 as=18.995 pd=131.58 ps=131.58
+xmo1    ix_b ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=65.5 l=1 ad=18.995 as=18.995 pd=131.58 ps=131.58
+xmo2    ix_b ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=65.5 l=1 ad=18.995 as=18.995 pd=131.58 ps=131.58
+xmo3    ix_b ix_d vdd vdd sky130_fd_pr__pfet_01v8 w=65.5 l=1 ad=18.995 as=18.995 pd=131.58 ps=131.58
+* Cascodes gated from vbp hold both mirror drains at one V_SD (0.53 V at ss,
+* 1.62 V, -40 C and x = 1), so the ratio no longer follows vdd. They are lvt
+* at W/L = 128, so their V_SG stays far enough under vbp's to leave 0.57 V
+* across the diode-side cascode there. The diode's gate stays on ix_d, so the
+* divider cascodes keep their headroom.
+xkx     ix_d vbp ix_a vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xko     base_a vbp ix_b vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ---- current divider ------------------------------------------------------
 * Both pairs share their gates and run at equal current density in weak
@@ -248,6 +258,8 @@ cw_g1         g1 vss 10f
 cw_s1         s1 vss 4f
 cw_s2         s2 vss 10f
 cw_ix_d       ix_d vss 10f
+cw_ix_a       ix_a vss 10f
+cw_ix_b       ix_b vss 10f
 cw_x1         x1 vss 4f
 cw_x3         x3 vss 4f
 cw_eq_m       eq_m vss 4f
