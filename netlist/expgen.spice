@@ -38,8 +38,9 @@ xic2    vc_gate vc_src vc_tail vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.
 * at 0.33 V near x = 0, and a narrower mirror ran its output in triode there.
 xlc1    vc_m vc_m vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlc2    vc_gate vc_m vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Follower, standard threshold. An lvt device leaks 0.25 uA at 85 C with
-* its gate at ground, which reads as an offset of 25 mV at x = 0.
+* Follower, standard threshold. At ff, 85 C and x = 0 an lvt device carries
+* 0.10 uA, which the 47 kohm of xrvc1 to xrvc4 there (50 kohm nominal) turns
+* into 4.8 mV, or x = 0.02. This one carries 0.05 uA (2.3 mV).
 xfc     ictrl_d vc_gate vc_src vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xccc    vc_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrvc1 vc_src rvc1 vss sky130_fd_pr__res_high_po w=0.69 l=26.5
@@ -58,8 +59,7 @@ xir2    vr_gate vr_src vr_tail vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.
 * at 0.33 V near x = 0, and a narrower mirror ran its output in triode there.
 xlr1    vr_m vr_m vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlr2    vr_gate vr_m vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Follower, standard threshold. An lvt device leaks 0.25 uA at 85 C with
-* its gate at ground, which reads as an offset of 25 mV at x = 0.
+* follower, standard threshold as xfc, so the two converters match
 xfr     iref_d vr_gate vr_src vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xccr    vr_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrvr1 vr_src rvr1 vss sky130_fd_pr__res_high_po w=0.69 l=26.5
