@@ -23,8 +23,11 @@ two-stage Miller op-amp servo drives the replica's cascode gate voltage
 the cascode gates of three cascaded gain cells of one, two and four units, so
 each stage has the replica's gain and the chain gain in dB is three times the
 replica's. R1, R_P and the servo's R_a and R_b are units of matched res_high_po
-arrays, so the law rests on resistor ratios (``R_b/R_a = 24/26``) and on the
-mirror ratio ``m = 5`` of the PTAT mirror.
+arrays. The slope of the law rests on R1/R_P, on the mirror ratio ``m = 5`` of
+the PTAT mirror and on the 65.5 : 64 width ratio of the cascoded ``I_x``
+mirror. ``R_b/R_a = 24/26`` places the law for 20 dB at ``x = 1/2``, because
+at ``x = 0`` the replica runs large-signal and reads about 2 dB more gain on
+the chain than a small-signal cell.
 
 Each gain cell is an NMOS input pair whose devices move from saturation into
 triode as ``vgain`` falls, under nfet_01v8_lvt cascodes, with PMOS loads, a
@@ -401,6 +404,47 @@ generator as schematic (extracted core).
      - met
 
 .. results table end
+
+4.1 Gain against supply
+-----------------------
+
+The gain at ``x = 1`` at both supply limits is listed below for each process
+at its corner temperature (``law`` testbench at commit 1a7f61b, schematic with
+the extracted generator core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temp (C)
+     - Gain at 1.62 V (dB)
+     - Gain at 1.98 V (dB)
+     - Change (dB)
+   * - tt
+     - 27
+     - 41.84
+     - 41.88
+     - +0.04
+   * - ss_cold
+     - -40
+     - 41.58
+     - 41.58
+     - +0.00
+   * - ss_hot
+     - 85
+     - 41.72
+     - 41.78
+     - +0.06
+   * - ff_cold
+     - -40
+     - 42.16
+     - 41.96
+     - -0.20
+   * - ff_hot
+     - 85
+     - 42.05
+     - 42.17
+     - +0.13
 
 5. Typical performance curves
 =============================
