@@ -66,3 +66,37 @@ What is left at ff_cold (-0.20 dB) and at ``x = 0`` (0.07 dB to 0.15 dB at
 every process, unchanged) comes from elsewhere in the chain, and the old
 mirror had partly offset it. At ``x = 1/2`` the gain now falls by 0.06 dB to
 0.27 dB from 1.62 V to 1.98 V, where it moved by -0.01 dB to +0.14 dB before.
+
+The rows that the mirror can reach were rerun at tt and ss_cold, and the law
+at all five corners at both supply limits (``signoff sim`` at commits 6a3e392
+and 1a7f61b, schematic with the extracted generator core). The figures are
+listed below, each the worst over the runs named.
+
+===================== ============== ============== ==================
+Row                   Before         After          Runs
+===================== ============== ============== ==================
+gain_law              0.733 dB       0.714 dB       law, five corners,
+                                                    1.62 V and 1.98 V
+gain_range_low        -3.71 dB       -3.71 dB       as gain_law
+gain_range_high       41.26 dB       41.58 dB       as gain_law
+gain_drift, tt        0.32 dB        0.63 dB        drift, 1.62 V and
+                                                    1.98 V
+gain_drift, ss_cold   0.19 dB        0.26 dB        as above
+follower_headroom     0.137 V        0.137 V        headroom, ss_cold
+tail_headroom         0.262 V        0.262 V        headroom, ss_cold
+vgain_margin          453.4 mV       451.9 mV       headroom, ss_cold
+cell_common_mode      3.08 mV        3.08 mV        headroom, ss_cold
+generator_stability   61.8 deg       61.6 deg       generator_loop,
+                                                    ss_cold
+===================== ============== ============== ==================
+
+The drift figure at tt comes from one point, ``x = 1/4`` at -40 C and 1.98 V,
+which reads 0.4 dB under its neighbours' line. It is an operating point held
+only to ngspice's default tolerance. With ``reltol=1e-5`` a scan around that
+point is smooth and the drift bench gives 0.26 dB there (``signoff sim`` in a
+scratch copy of commit 31a89c9 whose only change was that option, schematic
+with the extracted generator core). The sign-off options were left unchanged.
+
+``model_agreement`` gives 0.012 dB at tt and 0.073 dB at ss_cold after the
+change, and ``function_typical`` 19.49 dB at tt. Neither was rerun on the
+netlist before the change at this commit.
