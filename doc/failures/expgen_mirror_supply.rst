@@ -94,7 +94,7 @@ The drift figure at tt comes from one point, ``x = 1/4`` at -40 C and 1.98 V,
 which reads 0.4 dB under its neighbours' line. It is an operating point held
 only to ngspice's default tolerance. With ``reltol=1e-5`` a scan around that
 point is smooth and the drift bench gives 0.26 dB there (``signoff sim`` in a
-scratch copy of commit 31a89c9 whose only change was that option, schematic
+scratch copy of commit d228cab with that option added, schematic
 with the extracted generator core). The sign-off options were left unchanged.
 
 ``model_agreement`` gives 0.012 dB at tt and 0.073 dB at ss_cold after the
