@@ -25,7 +25,7 @@ each stage has the replica's gain and the chain gain in dB is three times the
 replica's. R1, R_P and the servo's R_a and R_b are units of matched res_high_po
 arrays. The slope of the law rests on R1/R_P, on the mirror ratio ``m = 5`` of
 the PTAT mirror and on the 65.5 : 64 width ratio of the cascoded ``I_x``
-mirror. ``R_b/R_a = 24/26`` places the law for 20 dB at ``x = 1/2``, because
+mirror. ``R_b/R_a = 25/26`` places the law for 20 dB at ``x = 1/2``, because
 at ``x = 0`` the replica runs large-signal and reads about 2 dB more gain on
 the chain than a small-signal cell.
 
