@@ -40,8 +40,23 @@ xrin9  rin8   rin9   vss sky130_fd_pr__res_high_po w=0.35 l=160
 xrin10 rin9   vgn    vss sky130_fd_pr__res_high_po w=0.35 l=160
 
 * Miller capacitors, 10 pF a side
-xcip intn vgp sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-xcin intp vgn sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcip zn   vgp sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcin zp   vgn sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* nulling resistors, 14 kohm a side
+* Without them the capacitors feed the input straight to the output above
+* gm/C (1.4 MHz), with the sign of positive feedback, and the passband rises
+* by up to 0.7 dB. Four load-array units give 1.2/gm at every corner, because
+* the bias is constant-gm, so the zero sits in the left half plane and its
+* lead cancels the lag of the input resistors' own capacitance.
+xrzn1 intn   rzn1   vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrzn2 rzn1   rzn2   vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrzn3 rzn2   rzn3   vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrzn4 rzn3   zn     vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrzp1 intp   rzp1   vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrzp2 rzp1   rzp2   vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrzp3 rzp2   rzp3   vss sky130_fd_pr__res_high_po w=1.41 l=14
+xrzp4 rzp3   zp     vss sky130_fd_pr__res_high_po w=1.41 l=14
 
 * input pair
 * W L = 20 um2 for matching, 5 uA a side
@@ -148,4 +163,12 @@ cw_rd2   rd2   vss 2f
 cw_rd3   rd3   vss 2f
 cw_rd4   rd4   vss 2f
 cw_rd5   rd5   vss 2f
+cw_zn    zn    vss 3f
+cw_zp    zp    vss 3f
+cw_rzn1  rzn1  vss 2f
+cw_rzn2  rzn2  vss 2f
+cw_rzn3  rzn3  vss 2f
+cw_rzp1  rzp1  vss 2f
+cw_rzp2  rzp2  vss 2f
+cw_rzp3  rzp3  vss 2f
 .ends dcoc
