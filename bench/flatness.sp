@@ -11,8 +11,7 @@ while k < 3
   alter vctrl dc = k / 2
   ac dec 40 1e6 20e6
   let mag_db = db(v(outp) - v(outn))
-  let band = mag_db[0, length(mag_db) - 1]
-  let ripples[k] = vecmax(band) - vecmin(band)
+  let ripples[k] = vecmax(mag_db) - vecmin(mag_db)
   destroy
   let k = k + 1
 end

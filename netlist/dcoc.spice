@@ -11,7 +11,10 @@
 * differential integrator swing, and the integrator has about 0.5 V at 1.62 V.
 * The transconductance is therefore five times higher (K near 10 at 40 dB,
 * 0.25 V of swing for 120 mV) and R_int is 1.6 Mohm to keep the corner near
-* 100 kHz.
+* 100 kHz. K is not the bare resistor ratio. The injection pair's 2/gm adds
+* about 0.3 of the 21 kohm degeneration (6.1 kohm at tt, 7.1 kohm against
+* 23 kohm at ss, -40 C), so the transconductance is about 0.77/R_deg. The
+* factor holds over the corners because gm follows the constant-gm reference.
 
 * --------------------------------------------------------------------------
 * Integrator
@@ -46,17 +49,13 @@ xcin zp   vgn sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * nulling resistors, 14 kohm a side
 * Without them the capacitors feed the input straight to the output above
 * gm/C (1.4 MHz), with the sign of positive feedback, and the passband rises
-* by up to 0.7 dB. Four load-array units give 1.2/gm at every corner, because
-* the bias is constant-gm, so the zero sits in the left half plane and its
-* lead cancels the lag of the input resistors' own capacitance.
-xrzn1 intn   rzn1   vss sky130_fd_pr__res_high_po w=1.41 l=14
-xrzn2 rzn1   rzn2   vss sky130_fd_pr__res_high_po w=1.41 l=14
-xrzn3 rzn2   rzn3   vss sky130_fd_pr__res_high_po w=1.41 l=14
-xrzn4 rzn3   zn     vss sky130_fd_pr__res_high_po w=1.41 l=14
-xrzp1 intp   rzp1   vss sky130_fd_pr__res_high_po w=1.41 l=14
-xrzp2 rzp1   rzp2   vss sky130_fd_pr__res_high_po w=1.41 l=14
-xrzp3 rzp2   rzp3   vss sky130_fd_pr__res_high_po w=1.41 l=14
-xrzp4 rzp3   zp     vss sky130_fd_pr__res_high_po w=1.41 l=14
+* by up to 0.7 dB. The resistor is 1.2/gm at every corner, because the
+* constant-gm bias ties gm to the same res_high_po sheet, so the zero sits in
+* the left half plane and its lead cancels the lag of the input resistors' own
+* capacitance. One device a side, because a chain of four units left the
+* offset bench's operating point unsolved in one mismatch sample.
+xrzn intn zn vss sky130_fd_pr__res_high_po w=1.41 l=60
+xrzp intp zp vss sky130_fd_pr__res_high_po w=1.41 l=60
 
 * input pair
 * W L = 20 um2 for matching, 5 uA a side
@@ -100,7 +99,7 @@ xm13 cma cma vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=2
 * --------------------------------------------------------------------------
 
 * pair
-* 20 uA a side, near weak inversion, so 2/gm is a small part of the degeneration
+* 20 uA a side in moderate inversion (gm/I_D of 16 /V at tt, 20 /V at ss, -40 C)
 xm14 injp intp srcp vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xm15 injn intn srcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
@@ -111,7 +110,7 @@ xm16 srcp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=1
 xm17 srcn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
 
 * degeneration
-* six units of the stage 1 load array, so K is a resistor ratio
+* six units of the stage 1 load array, so K follows a resistor ratio
 xrd1  srcp   rd1    vss sky130_fd_pr__res_high_po w=1.41 l=14
 xrd2  rd1    rd2    vss sky130_fd_pr__res_high_po w=1.41 l=14
 xrd3  rd2    rd3    vss sky130_fd_pr__res_high_po w=1.41 l=14
@@ -165,10 +164,4 @@ cw_rd4   rd4   vss 2f
 cw_rd5   rd5   vss 2f
 cw_zn    zn    vss 3f
 cw_zp    zp    vss 3f
-cw_rzn1  rzn1  vss 2f
-cw_rzn2  rzn2  vss 2f
-cw_rzn3  rzn3  vss 2f
-cw_rzp1  rzp1  vss 2f
-cw_rzp2  rzp2  vss 2f
-cw_rzp3  rzp3  vss 2f
 .ends dcoc
