@@ -6,11 +6,11 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 CONFIG     := signoff/doogain.toml
 CORE       := signoff/expgen_core.toml
-BENCHES := law drift bandwidth highpass hd3 idle powerup headroom noise span \
+BENCHES := law drift bandwidth flatness highpass hd3 idle powerup headroom noise span \
            servo_loop cmfb_loop dcoc_loop generator_loop vcm_loop startup model
 
 .PHONY: all gmid layout layout-picture signoff pending typical corners mismatch records readme plots \
-        records-noise records-hd3 records-law-temperature records-law-mismatch records-stretch \
+        records-noise records-hd3 records-law-temperature records-law-mismatch records-stretch records-dcoc \
         test clean
 
 all: gmid signoff
@@ -56,7 +56,7 @@ RECORDS      := bench/records/records.toml
 RECORD_TEMPS := -40,-15,10,27,35,60,85
 
 records: records-noise records-hd3 records-law-temperature records-law-mismatch \
-         records-stretch
+         records-stretch records-dcoc
 
 records-noise: layout
 	signoff sim $(RECORDS) noise_spectrum --corner tt
@@ -77,6 +77,9 @@ records-law-mismatch: layout
 	    --out build/signoff/records_law_mismatch
 	$(PYTHON) tools/law_records.py mismatch build/signoff/records_law_mismatch \
 	    --run $$(git rev-parse --short HEAD)
+
+records-dcoc: layout
+	signoff sim $(RECORDS) dcoc_settle --corner tt
 
 records-stretch: layout
 	signoff sim $(CONFIG) noise
