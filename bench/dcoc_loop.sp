@@ -19,13 +19,16 @@ rsn  srcn inn 100
 vg vgain 0 1.195
 
 * chain
-x1  vdd 0 vbn inp inn o1p o1n vgain vcm gain_cell
-x2a vdd 0 vbn o1p o1n o2p o2n vgain vcm gain_cell
-x2b vdd 0 vbn o1p o1n o2p o2n vgain vcm gain_cell
-x3a vdd 0 vbn o2p o2n outp outn vgain vcm gain_cell
-x3b vdd 0 vbn o2p o2n outp outn vgain vcm gain_cell
-x3c vdd 0 vbn o2p o2n outp outn vgain vcm gain_cell
-x3d vdd 0 vbn o2p o2n outp outn vgain vcm gain_cell
+x1  vdd 0 vbn inp inn o1p o1n vgain vcm m1 w1 gain_cell
+xw1 vdd 0 vbn vcm m1 w1 cm_slow
+x2a vdd 0 vbn o1p o1n o2p o2n vgain vcm m2 w2 gain_cell
+x2b vdd 0 vbn o1p o1n o2p o2n vgain vcm m2 w2 gain_cell
+xw2 vdd 0 vbn vcm m2 w2 cm_slow
+x3a vdd 0 vbn o2p o2n outp outn vgain vcm m3 w3 gain_cell
+x3b vdd 0 vbn o2p o2n outp outn vgain vcm m3 w3 gain_cell
+x3c vdd 0 vbn o2p o2n outp outn vgain vcm m3 w3 gain_cell
+x3d vdd 0 vbn o2p o2n outp outn vgain vcm m3 w3 gain_cell
+xw3 vdd 0 vbn vcm m3 w3 cm_slow
 clp outp 0 0.5p
 cln outn 0 0.5p
 

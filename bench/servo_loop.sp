@@ -24,26 +24,36 @@ ioverload ia_src ia_snk dc 0
 * crosses. A break at rep_outp alone leaves the path through rep_outn and
 * the target node closed. The inductor keeps the DC point and the capacitor
 * carries the test signal.
-xrep   vdd 0 vbn rep_inp rep_inn rep_outp rep_outn vgain_rep vcm gain_cell
+xrep   vdd 0 vbn rep_inp rep_inn rep_outp rep_outn vgain_rep vcm rep_mid rep_slw gain_cell
+xwrep  vdd 0 vbn vcm rep_mid rep_slw cm_slow
 lbreak vgain vgain_rep 1g
 cinj   vgain_rep inject 1
 vinj   inject 0 dc 0 ac 1
 
 * A copy of the replica on the same inputs keeps its gate load on the servo
 * side of the break.
-xcopy  vdd 0 vbn rep_inp rep_inn copy_p copy_n vgain vcm gain_cell
+xcopy  vdd 0 vbn rep_inp rep_inn copy_p copy_n vgain vcm copy_mid copy_slw gain_cell
+xwcopy vdd 0 vbn vcm copy_mid copy_slw cm_slow
 
-* signal-chain cells on vgain, inputs at vcm
+* signal-chain cells on vgain, inputs at vcm, each with its own slow
+* common-mode integrator because each has its own outputs
 * cell 1 carries a differential test signal for its own gain at 5 MHz
 vsig1p sig1p vcm dc 0 ac 0.5
 vsig1n sig1n vcm dc 0 ac -0.5
-xload1 vdd 0 vbn sig1p sig1n load1_p load1_n vgain vcm gain_cell
-xload2 vdd 0 vbn vcm   vcm   load2_p load2_n vgain vcm gain_cell
-xload3 vdd 0 vbn vcm   vcm   load3_p load3_n vgain vcm gain_cell
-xload4 vdd 0 vbn vcm   vcm   load4_p load4_n vgain vcm gain_cell
-xload5 vdd 0 vbn vcm   vcm   load5_p load5_n vgain vcm gain_cell
-xload6 vdd 0 vbn vcm   vcm   load6_p load6_n vgain vcm gain_cell
-xload7 vdd 0 vbn vcm   vcm   load7_p load7_n vgain vcm gain_cell
+xload1 vdd 0 vbn sig1p sig1n load1_p load1_n vgain vcm load1_mid load1_slw gain_cell
+xwload1 vdd 0 vbn vcm load1_mid load1_slw cm_slow
+xload2 vdd 0 vbn vcm   vcm   load2_p load2_n vgain vcm load2_mid load2_slw gain_cell
+xwload2 vdd 0 vbn vcm load2_mid load2_slw cm_slow
+xload3 vdd 0 vbn vcm   vcm   load3_p load3_n vgain vcm load3_mid load3_slw gain_cell
+xwload3 vdd 0 vbn vcm load3_mid load3_slw cm_slow
+xload4 vdd 0 vbn vcm   vcm   load4_p load4_n vgain vcm load4_mid load4_slw gain_cell
+xwload4 vdd 0 vbn vcm load4_mid load4_slw cm_slow
+xload5 vdd 0 vbn vcm   vcm   load5_p load5_n vgain vcm load5_mid load5_slw gain_cell
+xwload5 vdd 0 vbn vcm load5_mid load5_slw cm_slow
+xload6 vdd 0 vbn vcm   vcm   load6_p load6_n vgain vcm load6_mid load6_slw gain_cell
+xwload6 vdd 0 vbn vcm load6_mid load6_slw cm_slow
+xload7 vdd 0 vbn vcm   vcm   load7_p load7_n vgain vcm load7_mid load7_slw gain_cell
+xwload7 vdd 0 vbn vcm load7_mid load7_slw cm_slow
 
 .control
 set wr_singlescale
