@@ -525,20 +525,25 @@ rather than FAIL.
 
 ``law_mismatch_error``, ``law_mismatch_low`` and ``law_mismatch_high``
    The gain law over 30 mismatch samples at tt misses the gain_law and range
-   limits at 3 sigma (section 4). The replica cell carries most of the spread.
-   Its cascodes and input pair act on ``V_a`` alone, are not seen by the
-   signal cells, and give about 4.4 dB sigma on the chain, followed by the
-   PTAT mirror units and amplifier with 1.2 dB at ``x = 1`` (threshold
-   sensitivities of a nominal chain at tt, schematic). Three recorded attempts
-   in the generator (larger feeds, outputs, equalizer and mirrors) cut the
-   generator's own spread from 1.13, 1.44 and 1.97 dB sigma to 0.43, 0.97 and
-   1.64 dB sigma at ``x = 0``, ``1/2`` and ``1``, but left the law error at
-   3.20 to 3.50 dB at 3 sigma (``signoff sim`` over 30 samples at tt,
-   schematic). Closing the rows needs a replica with a smaller offset relative
-   to ``V_a``. The attempts are described in the note on the gain-law spread
-   under ``doc/failures/``. The model's law over 300 mismatch samples at tt gives
-   3.56 dB, +9.26 dB and 21.27 dB at 3 sigma, close to the chain's figures
-   (model record at commit ca1c7a6, described in "doogain long records").
+   limits at 3 sigma (section 4), with 1.89 dB, +8.64 dB and 22.0 dB. The
+   per-stage common-mode repair ("doogain design review findings", section 4, and
+   the note on parallel gain cells under ``doc/failures/``) removed the
+   samples whose operating points had needed ngspice's transient fallback,
+   which cut the law error from 3.34 dB but left the spread at both ends.
+   The replica cell carries most of it. Its cascodes and input pair act on
+   ``V_a`` alone, are not seen by the signal cells, and give about 4.4 dB
+   sigma on the chain, followed by the PTAT mirror units and amplifier with
+   1.2 dB at ``x = 1`` (threshold sensitivities of a nominal chain at tt,
+   schematic). Three recorded attempts in the generator (larger feeds,
+   outputs, equalizer and mirrors) cut the generator's own spread from 1.13,
+   1.44 and 1.97 dB sigma to 0.43, 0.97 and 1.64 dB sigma at ``x = 0``,
+   ``1/2`` and ``1``, but left the law error at 3.20 to 3.50 dB at 3 sigma
+   (``signoff sim`` over 30 samples at tt, schematic). Closing the rows needs
+   a replica with a smaller offset relative to ``V_a``. The attempts are
+   described in the note on the gain-law spread under ``doc/failures/``. The
+   model's law over 300 mismatch samples at tt gave 3.56 dB, +9.26 dB and
+   21.27 dB at 3 sigma before the common-mode repair (model record at commit
+   ca1c7a6, described in "doogain long records"), and was not rerun after it.
 
 ``noise`` (stretch)
    The input-referred noise at 5 MHz and full gain, an estimate from
@@ -562,6 +567,9 @@ Crossing corners
    The two gain-law misses at ss_cold_lowrc and ss_hot_lowrc closed after the
    ``I_A`` sink repair (0.71 dB and 0.38 dB, ``signoff sim`` of the ``law``
    testbench at commit 0fac86f, schematic with the extracted generator core).
+   The crossings were not rerun after the repairs of the third design review
+   (the per-stage slow common-mode integrator, the nulled offset integrator,
+   the two-stage ``vcm`` buffer and the cascoded ``I_x`` mirror).
 
 Device comments
    ``tools/gmid.py`` writes the gm/ID tables, but the per-device sizing
