@@ -89,13 +89,16 @@ STAGE1 = BIAS + CELL_INPUTS + (
     "x1 vdd 0 vbn inp inn o1p o1n vgain vcm m1 w1 drive return {cut}",
     "xw1 vdd 0 vbn vcm m1 w1 cm_slow") + STAGE1_LOAD
 
-STAGE3 = BIAS + CELL_INPUTS + (
-    "vgain vgain 0 {vgain}",
-    "x3a vdd 0 vbn inp inn o3p o3n vgain vcm m3 w3 drive return {cut}",
-    "x3b vdd 0 vbn inp inn o3p o3n vgain vcm m3 w3 drive return {cut}",
-    "x3c vdd 0 vbn inp inn o3p o3n vgain vcm m3 w3 drive return {cut}",
-    "x3d vdd 0 vbn inp inn o3p o3n vgain vcm m3 w3 drive return {cut}",
-    "xw3 vdd 0 vbn vcm m3 w3 cm_slow") + STAGE3_LOAD
+def stage3(slw, ports):
+    """The four cut cells of stage 3 on one slow integrator, whose output is
+    the node slw; ports follows vcm and the midpoint on each cut cell."""
+    cells = tuple(f"x3{unit} vdd 0 vbn inp inn o3p o3n vgain vcm m3 {ports} {{cut}}"
+                  for unit in "abcd")
+    return (BIAS + CELL_INPUTS + ("vgain vgain 0 {vgain}",) + cells
+            + (f"xw3 vdd 0 vbn vcm m3 {slw} cm_slow",) + STAGE3_LOAD)
+
+
+STAGE3 = stage3("w3", "w3 drive return")
 
 # slw is a port shared by the cells of a stage, so the return side is the
 # shared node itself
@@ -104,13 +107,7 @@ STAGE1_SLOW = BIAS + CELL_INPUTS + (
     "x1 vdd 0 vbn inp inn o1p o1n vgain vcm m1 return drive {cut}",
     "xw1 vdd 0 vbn vcm m1 return cm_slow") + STAGE1_LOAD
 
-STAGE3_SLOW = BIAS + CELL_INPUTS + (
-    "vgain vgain 0 {vgain}",
-    "x3a vdd 0 vbn inp inn o3p o3n vgain vcm m3 return drive {cut}",
-    "x3b vdd 0 vbn inp inn o3p o3n vgain vcm m3 return drive {cut}",
-    "x3c vdd 0 vbn inp inn o3p o3n vgain vcm m3 return drive {cut}",
-    "x3d vdd 0 vbn inp inn o3p o3n vgain vcm m3 return drive {cut}",
-    "xw3 vdd 0 vbn vcm m3 return cm_slow") + STAGE3_LOAD
+STAGE3_SLOW = stage3("return", "return drive")
 
 # vcm pin with 0 or 20 pF, open, sinking or sourcing 10 uA
 VCM_PIN = ("vref vref 0 1.0",
