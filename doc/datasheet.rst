@@ -412,9 +412,11 @@ generator as schematic (extracted core).
 4.1 Gain against supply
 -----------------------
 
-The gain at ``x = 1`` at both supply limits is listed below for each process
-at its corner temperature (``law`` testbench at commit 1a7f61b, schematic with
-the extracted generator core).
+The ``I_x`` mirror is cascoded, so the slope of the law no longer follows the
+supply through its output conductance. The gain at ``x = 1`` at both supply
+limits is listed below for each process at its corner temperature (``law``
+testbench with ``--at vdd=1.62,1.98`` at commit a20a805, schematic with the
+extracted generator core).
 
 .. list-table::
    :header-rows: 1
@@ -426,29 +428,35 @@ the extracted generator core).
      - Change (dB)
    * - tt
      - 27
-     - 41.84
-     - 41.88
-     - +0.04
+     - 42.32
+     - 42.19
+     - -0.13
    * - ss_cold
      - -40
-     - 41.58
-     - 41.58
-     - +0.00
+     - 42.26
+     - 42.08
+     - -0.19
    * - ss_hot
      - 85
-     - 41.72
-     - 41.78
-     - +0.06
+     - 42.38
+     - 42.24
+     - -0.14
    * - ff_cold
      - -40
-     - 42.16
+     - 42.35
      - 41.96
-     - -0.20
+     - -0.39
    * - ff_hot
      - 85
-     - 42.05
-     - 42.17
-     - +0.13
+     - 42.40
+     - 42.35
+     - -0.04
+
+Before the cascode the gain at ``x = 1`` rose by 0.25 dB to 0.50 dB over the
+same range (note on the law's slope against supply under ``doc/failures/``).
+The mirror's own ratio now moves by 0.05 % over the range (``ix_mirror``
+record at tt), so what is left, a fall of 0.04 dB to 0.39 dB that is largest
+at ff_cold, comes from elsewhere in the chain.
 
 5. Typical performance curves
 =============================
