@@ -458,6 +458,18 @@ The mirror's own ratio now moves by 0.05 % over the range (``ix_mirror``
 record at tt), so what is left, a fall of 0.04 dB to 0.39 dB that is largest
 at ff_cold, comes from elsewhere in the chain.
 
+4.2 Output settling
+-------------------
+
+The offset loop's corner falls with the gain of stages 2 and 3, so the output
+DC settles most slowly at low gain. In a transient at tt with 10 mV of driver
+offset (``dcoc_settle`` record at commit a20a805, schematic with the extracted
+generator core), the differential output came within 5 mV of its final value
+42 us after the end of the supply ramp at ``x = 0``, and 87 us after a step of
+``vctrl`` from 1.0 V to 0 V. It came within 1 mV after 126 us and 168 us. No
+row holds these times. The record is described in "doogain long records",
+section 5.
+
 5. Typical performance curves
 =============================
 
