@@ -39,9 +39,9 @@ and gave a systematic error of 32 mV at tt, so the mirror is lvt.
 After the fix, over 30 samples at ss_cold the largest common-mode error is
 7.5 mV, the lowest load V_SD margin 0.194 V and the lowest tail V_DS 0.231 V,
 with no transient fallback in any sample (``headroom_mismatch`` bench). The
-slow loop's phase margin fell from about 70 deg to 47.5 deg at worst
-(``cmfb_loop`` at ss_cold, stage 1 slow loop), because the OTA's mirror adds a
-pole near its crossover. CS was doubled to 1.46 pF a cell and the OTA tail
+lowest margin of the common-mode loops fell from 68.3 deg to 47.0 deg
+(``cmfb_loop`` at ss_cold, stage 1 slow loop, whole run at a20a805), because
+the OTA's mirror adds a pole near the slow loop's crossover. CS was doubled to 1.46 pF a cell and the OTA tail
 halved to 0.17 uA to keep that crossover near 1 MHz.
 
 With the stages now exactly on ``vcm``, the signal cells at 5 MHz lost 0.29 dB
