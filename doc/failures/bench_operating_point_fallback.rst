@@ -29,3 +29,16 @@ steps the offset to +10 mV and then to -10 mV and averages the output over the
 last 2 us of each 80 us step. Over 50 samples at tt the three offset figures
 are now -6.3 to 4.6 mV, -5.6 to 5.7 mV and -7.1 to 3.5 mV at 3 sigma, and no
 run falls back (``signoff sim`` of the offset bench, schematic).
+
+Fallback left in the law over mismatch
+--------------------------------------
+
+After this fix, 6 of the 30 ``law_mismatch`` samples (6, 10, 14, 22, 27 and
+28) still reached 17 of their operating points by the transient fallback in
+the whole run of a clean clone at commit 6a3e392, while no nominal run did. In
+those samples single law points sat 1 dB to 3 dB off their neighbours. The
+cause was in the circuit, not the solver. The paralleled cells of stages 2
+and 3 each integrated their own common-mode error on their own node, which
+made the operating point singular once the cells mismatched (note on parallel
+gain cells). With one slow integrator per stage, no run of the whole sign-off
+run at commit a20a805 needed the fallback, the law over mismatch included.
