@@ -24,10 +24,6 @@ cln   outn  0 0.5p
 .param iload = 0
 iload vcm   0 dc {iload}
 
-* The first operating point with 10 uA into the pin fails gmin and source
-* stepping at tt, so vcm gets a starting guess at its target.
-.nodeset v(vcm) = 1.25
-
 * replica input bypass, off until the last operating point
 ilimit xdut.ia_src xdut.ia_snk dc 0
 

@@ -11,7 +11,7 @@
 
 * input pair
 * narrow and long, so the large V_GS keeps the tail in saturation at ss,
-* -40 C, 1.62 V, and 20 um2 each for about 1.5 mV of offset sigma
+* -40 C, 1.62 V, and 20 um2 each for about 1.1 mV of pair offset sigma
 xm1 dg   vcm  tl vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
 xm2 slw  mid  tl vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.6 ps=2.6
 

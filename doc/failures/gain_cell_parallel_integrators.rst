@@ -50,3 +50,8 @@ its input common mode. The chain at ``x = 1/2`` fell from 19.42 to 18.84 dB
 (law bench, tt) and the powerup bench from 19.55 to 18.97 dB, under the 19 dB
 of the whole-circuit row at tt. R_b went back from 24 to 25 units, which lifts
 the chain by about 1.06 dB at every control point.
+
+The headroom testbench had carried a starting guess for ``vcm`` because its
+``x = 0`` operating point with 10 uA fed into the pin needed source stepping
+or the transient fallback at tt and ff_cold. With one integrator per stage it
+solves at every corner without the guess, so the guess was removed.
