@@ -3,6 +3,8 @@
 * --------------------------------------------------------------------------
 
 .subckt doogain vdd vss inp inn outp outn vctrl vref vcm
++ ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 ti8
++ to0 to1 to2 to3 to4 to5 to6 to7 to8
 
 * bias and gain law
 xbias  vdd vss vref vcm vbn vbp bias
@@ -12,6 +14,19 @@ xgen   vdd vss vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 expgen
 xservo vdd vss vbn vbp vcm ia_src ia_snk ib_src1 ib_src2 rep_inp rep_inn rep_outp rep_outn vgain servo
 xrep   vdd vss vbn rep_inp rep_inn rep_outp rep_outn vgain vcm rep_mid rep_slw gain_cell
 xcmr   vdd vss vbn vcm rep_mid rep_slw cm_slow
+
+* replica trims
+* A higher code raises the gain. The input trim drives a loop current
+* through R_a and the two feed units, a fixed voltage beside V_a, so it acts
+* most at x = 1. The output trim shifts the replica's output against V_b,
+* about the same number of dB at every x. Both references are vbn units, so
+* the trim currents follow the cells' bias over temperature and supply.
+* input trim, about 9.5 nA a unit, 2.4 uA full scale
+xtri   tri_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=9.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdti   vdd vss tri_ref rep_inn rep_inp ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 ti8 trim_dac
+* output trim, about 34 nA a unit, 8.7 uA full scale
+xtro   tro_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.7 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xdto   vdd vss tro_ref rep_outn rep_outp to0 to1 to2 to3 to4 to5 to6 to7 to8 trim_dac
 
 * stage 1, one unit
 xs1    vdd vss vbn inp  inn  s1p  s1n  vgain vcm s1m s1w gain_cell

@@ -77,6 +77,34 @@ def test_drift(run_dir, capsys):
     assert figures(capsys, "drift") == {"max_db": pytest.approx(0.45, abs=1e-6)}
 
 
+TRIM_DRIFT_COLUMNS = ["cold_low_db", "cold_high_db", "hot_low_db", "hot_high_db"]
+
+
+@pytest.mark.parametrize("worst", TRIM_DRIFT_COLUMNS)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_drift_picks_worst(run_dir, capsys, worst, sign):
+    x = np.arange(9) / 8
+    room = 44 * x - 3
+    columns = {"x": x, "gain_db": room}
+    for index, name in enumerate(TRIM_DRIFT_COLUMNS):
+        columns[name] = room + (0.2 + 0.1 * index) * (1 - x)
+    columns[worst] = room + sign * 1.3 * x
+    write_dat(run_dir / "drift.dat", columns)
+    values = figures(capsys, "trim_drift")
+    assert values["max_db"] == pytest.approx(1.3, abs=1e-6)
+    side = "low_supply_db" if "low" in worst else "high_supply_db"
+    assert values[side] == pytest.approx(1.3, abs=1e-6)
+
+
+def test_trim_drift_needs_every_corner(run_dir, capsys):
+    x = np.arange(9) / 8
+    columns = {"x": x, "gain_db": 44 * x}
+    for name in TRIM_DRIFT_COLUMNS[:3]:
+        columns[name] = 44 * x
+    write_dat(run_dir / "drift.dat", columns)
+    assert "hot_high_db" in fails(capsys, "trim_drift")
+
+
 @pytest.mark.parametrize("slowest", [0, 4, 8])
 def test_bandwidth_picks_lowest(run_dir, capsys, slowest):
     for index in range(9):

@@ -48,6 +48,14 @@ def post_drift(arguments):
                                           table["gain_hot_db"]))]
 
 
+def post_trim_drift(arguments):
+    table = read_table(data_file("drift.dat"),
+                       ["x", "gain_db", "cold_low_db", "cold_high_db", "hot_low_db", "hot_high_db"])
+    low = measure.gain_drift(table["cold_low_db"], table["gain_db"], table["hot_low_db"])
+    high = measure.gain_drift(table["cold_high_db"], table["gain_db"], table["hot_high_db"])
+    return [("max_db", max(low, high)), ("low_supply_db", low), ("high_supply_db", high)]
+
+
 def post_bandwidth(arguments):
     figures = []
     for index, name in enumerate(BANDWIDTH_FILES):
@@ -122,6 +130,7 @@ def ramp_end_seconds(log_path):
 BENCHES = {
     "law":       post_law,
     "drift":     post_drift,
+    "trim_drift": post_trim_drift,
     "bandwidth": post_bandwidth,
     "highpass":  post_highpass,
     "hd3":       post_hd3,
