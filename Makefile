@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 CONFIG     := signoff/doogain.toml
 CORE       := signoff/expgen_core.toml
 BENCHES := law drift bandwidth flatness highpass hd3 idle powerup headroom vcm_load noise \
-           span servo_loop cmfb_loop dcoc_loop generator_loop vcm_loop startup model
+           span trim_reach servo_loop cmfb_loop dcoc_loop generator_loop vcm_loop startup model
 
 .PHONY: all gmid layout layout-picture signoff pending typical corners mismatch records readme plots \
         records-noise records-hd3 records-law-temperature records-law-mismatch records-stretch records-dcoc \
@@ -50,6 +50,8 @@ corners: signoff
 mismatch:
 	signoff sim $(CONFIG) offset --corner tt --samples 50
 	signoff sim $(CONFIG) law_mismatch --corner tt --samples 30
+	signoff sim $(CONFIG) law_trimmed --corner tt --samples 30
+	signoff sim $(CONFIG) trimmed_drift --corner tt --samples 10
 	signoff sim $(CONFIG) headroom_mismatch --corner ss_cold,ss_hot --samples 30
 
 # long records outside CI, written up in doc/records.rst

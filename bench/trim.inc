@@ -14,7 +14,8 @@ set wr_vecnames
 * const plot and survive every later one
 let target   = vector(2)
 let code     = vector(2)
-let gain     = vector(2)
+let figure   = vector(2)
+let reading  = vector(3)
 let base     = vector(2)
 let basecode = vector(2)
 let prev     = vector(2)
@@ -23,8 +24,8 @@ let probe    = vector(2)
 let jac      = vector(4)
 let best     = vector(3)
 let state    = vector(4)
-let target[0] = -3.0
-let target[1] = 43.0
+let target[0] = 20.0
+let target[1] = 0.38
 let code[0]   = 256
 let code[1]   = 256
 let probe[0]  = -16
@@ -58,7 +59,13 @@ let state[3] = 0
 op
 let flag[0] = v(drift_flag)
 
-* gain at x = 0 and x = 1 for each code pair, as a test program reads it
+* gain at x = 0, 1/2 and 1 for each code pair, as a test program reads it
+* The trims set the law's level, the mean of its ends, and a blend of its bow
+* (the midpoint over that mean) and its slope, both against the untrimmed
+* nominal's 0.38 dB and 46 dB. The input trim moves the bow by about -0.2 dB
+* per dB of slope, so this weight splits the error between the two. Forcing
+* both ends bends the law of a sample whose slope is off, and holding the bow
+* alone lets its ends wander out of the range.
 while state[1] < 10
   let now_in  = code[0]
   let now_out = code[1]
@@ -67,15 +74,20 @@ while state[1] < 10
   reset
   alter vctrl dc = 0
   ac lin 1 5e6 5e6
-  let gain[0] = db(v(outp) - v(outn))
+  let reading[0] = db(v(outp) - v(outn))
+  alter vctrl dc = 0.5
+  ac lin 1 5e6 5e6
+  let reading[1] = db(v(outp) - v(outn))
   alter vctrl dc = 1
   ac lin 1 5e6 5e6
-  let gain[1] = db(v(outp) - v(outn))
+  let reading[2] = db(v(outp) - v(outn))
+  let figure[0] = (reading[0] + reading[2]) / 2
+  let figure[1] = reading[1] - figure[0] - 0.2 * (reading[2] - reading[0] - 46.0)
   let state[1] = state[1] + 1
-  print state[1] code gain
+  print state[1] code reading
 
-  let miss0 = abs(gain[0] - target[0])
-  let miss1 = abs(gain[1] - target[1])
+  let miss0 = abs(figure[0] - target[0])
+  let miss1 = abs(figure[1] - target[1])
   let miss = miss0
   if miss1 > miss0
     let miss = miss1
@@ -92,15 +104,15 @@ while state[1] < 10
   * centre, first brought off the servo's upper clamp, where the input
   * trim has no effect at x = 1
   if state[0] = 0
-    if gain[1] > 50.5
+    if reading[2] > 50.5
       if state[2] < 4
         let state[2] = state[2] + 1
         let code[0] = code[0] - 64
         continue
       end
     end
-    let base[0] = gain[0]
-    let base[1] = gain[1]
+    let base[0] = figure[0]
+    let base[1] = figure[1]
     let basecode[0] = code[0]
     let basecode[1] = code[1]
     let code[0] = code[0] + probe[0]
@@ -110,18 +122,18 @@ while state[1] < 10
 
   * sensitivities, one trim at a time
   if state[0] = 1
-    let jac[0] = (gain[0] - base[0]) / probe[0]
-    let jac[2] = (gain[1] - base[1]) / probe[0]
+    let jac[0] = (figure[0] - base[0]) / probe[0]
+    let jac[2] = (figure[1] - base[1]) / probe[0]
     let code[0] = basecode[0]
     let code[1] = basecode[1] + probe[1]
     let state[0] = 2
     continue
   end
   if state[0] = 2
-    let jac[1] = (gain[0] - base[0]) / probe[1]
-    let jac[3] = (gain[1] - base[1]) / probe[1]
-    let gain[0] = base[0]
-    let gain[1] = base[1]
+    let jac[1] = (figure[0] - base[0]) / probe[1]
+    let jac[3] = (figure[1] - base[1]) / probe[1]
+    let figure[0] = base[0]
+    let figure[1] = base[1]
     let code[0] = basecode[0]
     let code[1] = basecode[1]
     let state[0] = 3
@@ -131,8 +143,8 @@ while state[1] < 10
     let step1 = code[1] - prevcode[1]
     let norm = step0 * step0 + step1 * step1
     if norm > 0
-      let rest0 = gain[0] - prev[0] - jac[0] * step0 - jac[1] * step1
-      let rest1 = gain[1] - prev[1] - jac[2] * step0 - jac[3] * step1
+      let rest0 = figure[0] - prev[0] - jac[0] * step0 - jac[1] * step1
+      let rest1 = figure[1] - prev[1] - jac[2] * step0 - jac[3] * step1
       let jac[0] = jac[0] + rest0 * step0 / norm
       let jac[1] = jac[1] + rest0 * step1 / norm
       let jac[2] = jac[2] + rest1 * step0 / norm
@@ -141,16 +153,16 @@ while state[1] < 10
   end
 
   * Newton step, at most 96 codes a trim, rounded and kept in range
-  let prev[0] = gain[0]
-  let prev[1] = gain[1]
+  let prev[0] = figure[0]
+  let prev[1] = figure[1]
   let prevcode[0] = code[0]
   let prevcode[1] = code[1]
   let det = jac[0] * jac[3] - jac[1] * jac[2]
   if abs(det) < 1e-9
     break
   end
-  let want0 = target[0] - gain[0]
-  let want1 = target[1] - gain[1]
+  let want0 = target[0] - figure[0]
+  let want1 = target[1] - figure[1]
   let move0 = (want0 * jac[3] - jac[1] * want1) / det
   let move1 = (jac[0] * want1 - jac[2] * want0) / det
   if move0 > 96

@@ -152,7 +152,8 @@ def generator_deck(paths, points=POINTS):
     servo's balance with a linear stand-in for the replica."""
     circuit = SUPPLY + [
         "vctrl vctrl 0 0",
-        "xgen  vdd 0 vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 expgen",
+        "xgen  vdd 0 vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 itrim expgen",
+        "vtrim itrim 0 0.6",
         "",
         "* current sense",
         "vsa   ia_src  a_src  0",

@@ -8,7 +8,7 @@
 
 * bias and gain law
 xbias  vdd vss vref vcm vbn vbp bias
-xgen   vdd vss vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 expgen
+xgen   vdd vss vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 itrim expgen
 
 * replica and servo
 xservo vdd vss vbn vbp vcm ia_src ia_snk ib_src1 ib_src2 rep_inp rep_inn rep_outp rep_outn vgain servo
@@ -19,13 +19,16 @@ xcmr   vdd vss vbn vcm rep_mid rep_slw cm_slow
 * A higher code raises the gain. The input trim drives a loop current
 * through R_a and the two feed units, a fixed voltage beside V_a, so it acts
 * most at x = 1. The output trim shifts the replica's output against V_b,
-* about the same number of dB at every x. Both references are vbn units, so
-* the trim currents follow the cells' bias over temperature and supply.
-* input trim, about 9.5 nA a unit, 2.4 uA full scale
-xtri   tri_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=9.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* about the same number of dB at every x. Both references are copies of the
+* generator's vref current, so a trim is a voltage on res_high_po that holds
+* over temperature and supply, as the threshold offsets that it cancels do.
+* Fingers of w=0.5 keep the copies in one model bin.
+xtrd   itrim itrim vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=8 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* input trim, about 9.8 nA a unit, 2.5 uA full scale
+xtri   tri_ref itrim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xdti   vdd vss tri_ref rep_inn rep_inp ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 ti8 trim_dac
-* output trim, about 34 nA a unit, 8.7 uA full scale
-xtro   tro_ref vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.7 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* output trim, about 39 nA a unit, 10 uA full scale
+xtro   tro_ref itrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdto   vdd vss tro_ref rep_outn rep_outp to0 to1 to2 to3 to4 to5 to6 to7 to8 trim_dac
 
 * stage 1, one unit

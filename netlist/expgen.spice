@@ -2,7 +2,7 @@
 * expgen.spice   Exponential current generator with V-to-I and divider
 * --------------------------------------------------------------------------
 
-.subckt expgen vdd vss vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2
+.subckt expgen vdd vss vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 itrim
 
 xptat vdd vss vbn vbp_ptat e1 rtop e8 ptat
 xcore vdd vss vbp_ptat e1 rtop e8 m_out base_a ea eb expgen_core
@@ -76,6 +76,10 @@ xmc2    g1 ictrl_d vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd
 * I_ref as a sink for pair 1, PMOS 1 : 1 then NMOS 1 : 1
 xmr1    iref_d iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 xmr2    iref_n iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* trim reference, a quarter of I_ref
+* vref over res_high_po, so the trims give a voltage on the servo's units
+* that holds over temperature, as a threshold offset does
+xmr5    itrim iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmr3    iref_n iref_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmr4    s1 iref_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * m I_P as a sink for pair 2, 4 : 4 units of 5 uA, W L = 64 um2 for matching

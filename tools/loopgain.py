@@ -62,7 +62,8 @@ GENERATOR = BIAS + (
     "vctrl vctrl 0 {vctrl}",
     "vsrc src 0 0.15",
     "vsnk snk 0 0.9",
-    "xgen vdd 0 vctrl vref vbn vbp src snk src src drive return {cut}")
+    "vtrim trim 0 0.6",
+    "xgen vdd 0 vctrl vref vbn vbp src snk src src trim drive return {cut}")
 
 CONTROL = {"x0": {"vctrl": 0.0}, "x1": {"vctrl": 1.0}}
 
