@@ -62,6 +62,8 @@ Block            Contents
                  transconductor
 ``bias``         constant-gm reference on load-array units, start-up,
                  ``vcm`` buffer
+``trim_dac``     nine-bit differential current DAC of the replica trims,
+                 binary-weighted sources steered between two outputs
 ``doogain``      top level
 ================ ===========================================================
 
@@ -84,6 +86,10 @@ outp, outn   output    differential, common mode ``vcm``, 0.5 pF per side
 vctrl        input     gain control, 0 V to ``vref``, 200 kohm to ground
 vref         input     system reference, 1.00 V nominal
 vcm          output    1.25 V, load 0 to 20 pF and up to 10 uA either way
+ti0 to ti8   input     static code of the replica's input trim, ti0 the LSB,
+                       0 V or ``vdd``, centre code 256
+to0 to to8   input     static code of the replica's output trim, to0 the LSB,
+                       0 V or ``vdd``, centre code 256
 ============ ========= =====================================================
 
 3. Operating conditions
@@ -517,6 +523,79 @@ generator core), the differential output came within 5 mV of its final value
 row holds these times. The record is described in "doogain long records",
 section 5.
 
+4.3 Gain trim
+-------------
+
+The replica cell reads its gain at DC against ``V_a`` (31 mV at ``x = 1``)
+and ``V_b`` (150 mV), so its own offset becomes gain error on every stage.
+Two nine-bit current DACs (``trim_dac``) on the replica correct it, each set
+by static code pins. A higher code raises the gain. The input trim drives a
+loop current through ``R_a`` and the two feed units, which adds a fixed
+voltage to ``V_a`` and acts most at ``x = 1``. The output trim feeds a
+differential current into the replica's outputs, which shifts the gain by
+nearly the same number of dB at every ``x``. Both DAC references are copies
+of the generator's ``vref`` current (``vref``/4 over res_high_po), so a code
+gives a voltage on the servo's resistor units that holds over temperature and
+supply, as the threshold offsets that it cancels do. The DACs are summarised
+below (``trim_reach`` and ``law`` testbenches at tt, schematic with the
+extracted generator core).
+
+============== ========== ============ ============== ======================
+Trim           Unit       Full scale   Step at tt     Reach from code 256
+============== ========== ============ ============== ======================
+input          9.8 nA     +/-2.5 uA    0.200 dB up,   28.5 dB down at
+(``ti0..8``)                           0.170 dB down  ``x = 1``, up to the
+                                       at ``x = 1``   servo's clamp
+output         39 nA      +/-10 uA     0.103 dB up,   18.6 dB up and more
+(``to0..8``)                           0.056 dB down  than 40 dB down at
+                                       at ``x = 0``   ``x = 0``
+============== ========== ============ ============== ======================
+
+The need is 4 sigma of the untrimmed spread at each trim's end, 16.4 dB at
+``x = 0`` and 24.0 dB at ``x = 1`` (sigmas from the 30 samples of
+``law_mismatch`` in the whole run at a20a805). The row ``trim_reach`` holds
+the margin over it at every corner. At the input trim's upward end the
+servo's upper clamp, about 9 dB above the law at ``x = 1``, is reached first.
+A trim's effect in dB falls as 1/T, as an offset's does, so the reach is
+short at the hot corners (section 7), and the input trim's step grows to
+about 0.22 dB to 0.25 dB at the cold corners.
+
+The codes are found at test at 27 C and 1.8 V, as ``bench/trim.inc`` does
+it. The test program reads the gain at 5 MHz at ``x = 0``, ``1/2`` and ``1``
+and forms two figures, the law's level (the mean of the two ends) and a blend
+of its bow and slope (the midpoint over the level, minus 0.2 times the slope
+error against 46 dB). It starts at codes 256 and 256. If the gain at
+``x = 1`` is above 50.5 dB, where the servo sits on its clamp and the input
+trim has no effect, the input code is lowered by 64 first, at most four
+times. Two further code pairs (input code -16, then output code -32) give the
+four sensitivities. Newton steps, at most 96 codes a trim, rounded, with a
+Broyden update of the sensitivities after each step, then lead to a level of
+20.0 dB and a blend of 0.38 dB, the untrimmed nominal's own. The search ends
+within 0.08 dB, at a step that changes no code, or after ten code pairs, and
+the best pair found is kept. Over 30 samples at tt the search took 6 code
+pairs on average and 8 at most.
+
+The law over mismatch, untrimmed and trimmed, is listed below at 3 sigma over
+30 samples at tt (schematic with the extracted generator core). The untrimmed
+figures are those of the whole run at a20a805. The trimmed figures come from
+``signoff sim`` of the ``law_trimmed`` and ``trimmed_drift`` testbenches at
+commit 3094755. The drift row is judged in every one of its 10 samples.
+
+======================== ============= ============= =========
+Figure                   Untrimmed     Trimmed       Limit
+======================== ============= ============= =========
+Law error                1.89 dB       0.75 dB       1.0 dB
+Gain at ``x = 0``        +8.64 dB      -1.08 dB      0 dB
+Gain at ``x = 1``        22.0 dB       41.15 dB      40 dB
+Drift, codes held        not run       1.34 dB       1.5 dB
+======================== ============= ============= =========
+
+The drift row moves each sample from 27 C and 1.8 V to -40 C and 85 C at
+1.62 V and 1.98 V with its codes held, and takes the largest change of the
+gain at any control point over 10 samples. The steps to this search and to
+the trim references are described in the notes on the trim search and the
+trimmed drift under ``doc/failures/``.
+
 5. Typical performance curves
 =============================
 
@@ -611,6 +690,20 @@ rather than FAIL.
    model's law over 300 mismatch samples at tt gave 3.56 dB, +9.26 dB and
    21.27 dB at 3 sigma before the common-mode repair (model record at commit
    ca1c7a6, described in "doogain long records"), and was not rerun after it.
+   These rows judge the part as it comes, before trimming. After the trim
+   search of section 4.3 the law meets the gain_law and range limits at
+   3 sigma in the project's rows ``law_trimmed_error``, ``law_trimmed_low``
+   and ``law_trimmed_high``.
+
+``trim_reach``
+   The trims' full-scale reach misses its need at the hot corners, by
+   0.97 dB at ss_hot and 0.05 dB at ff_hot (``trim_reach`` testbench at
+   commit 3094755, schematic with the extracted generator core). The need,
+   16.4 dB at ``x = 0`` and 24.0 dB at ``x = 1``, is set from the spread at
+   tt, while the trims' effect falls as 1/T. The input trim's step is
+   already 0.20 dB at tt, so its range cannot grow at nine bits. A tenth bit
+   for the input DAC and a larger output unit would close the row and also
+   bring the step under 0.2 dB at the cold corners.
 
 ``noise`` (stretch)
    The input-referred noise at 5 MHz and full gain, an estimate from
@@ -666,9 +759,14 @@ stage3_load    res_high_po across the stage 3    doogain         model_agreement
 r1_short       metal1 strap across the first R1  expgen_core     core_span
                unit of the drawn core, so R1 is
                three units instead of four
+trim_msb       steering switches of the trim     doogain         trim_reach
+               DAC's top bit gated the wrong
+               way round, so code 256 acts as
+               full scale down
 ============== ================================= =============== ===============
 
-Every fault was caught in the runs of section 9. The figures of the faulty
+Every fault but ``trim_msb`` was caught in the runs of section 9.
+``trim_msb`` is new since those runs and is judged in every later whole run. The figures of the faulty
 copies are listed below.
 
 ============== ============================= ==================================
@@ -703,6 +801,13 @@ found no DRC violation, matched 51 devices and 10 ports in LVS, extracted
 and ended ``SIGNOFF PASS``. The servo and offset loop testbenches failed to
 run in a first whole run at commit 3df3233, because they still instantiated
 the gain cell with its old ports, and were mended before the run at a20a805.
+
+The replica trims were added after the whole run at a20a805. Their rows
+were run with ``signoff sim`` at commit 3094755 (section 4.3), the
+``trim_reach`` testbench at the five corners and the trim search over 30 and
+10 mismatch samples at tt, and the ``law``, ``generator_loop`` and ``model``
+testbenches at tt, where the model agreed within 0.09 dB. The other rows
+were not rerun for the trims before the next whole run.
 
 The HD3 curve and the model's law over temperature in section 5, and the
 model's law over mismatch in section 7, come from record runs outside CI,
