@@ -115,6 +115,14 @@ while state[1] < 10
     let base[1] = figure[1]
     let basecode[0] = code[0]
     let basecode[1] = code[1]
+
+    * A probe below code 0 would wrap in the bit pins, so it turns round
+    if code[0] + probe[0] < 0
+      let probe[0] = 0 - probe[0]
+    end
+    if code[1] + probe[1] < 0
+      let probe[1] = 0 - probe[1]
+    end
     let code[0] = code[0] + probe[0]
     let state[0] = 1
     continue
