@@ -14,7 +14,8 @@ vctrl vctrl 0 0
 
 * bias and generator
 xbias vdd 0 vref vcm vbn vbp bias
-xgen  vdd 0 vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 expgen
+xgen  vdd 0 vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 itrim expgen
+vtrim itrim 0 0.6
 
 * ---- servo input networks ------------------------------------------------
 * R_a and R_b as in the servo, one resistor for each string, with the

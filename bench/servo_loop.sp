@@ -12,7 +12,8 @@ vctrl vctrl 0 0
 
 * bias, generator and servo
 xbias  vdd 0 vref vcm vbn vbp bias
-xgen   vdd 0 vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 expgen
+xgen   vdd 0 vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 itrim expgen
+vtrim  itrim 0 0.6
 xservo vdd 0 vbn vbp vcm ia_src ia_snk ib_src1 ib_src2 rep_inp rep_inn rep_outp rep_outn
 + vgain servo
 

@@ -14,11 +14,12 @@ vctrl vctrl 0 pwl(0 0 10u 0.5)
 vsbias vdd vdd_bias 0
 vsgen  vdd vdd_gen  0
 xbias vdd_bias 0 vref vcm vbn vbp bias
-xgen  vdd_gen  0 vctrl vref vbn vbp src snk src src expgen
+xgen  vdd_gen  0 vctrl vref vbn vbp src snk src src trim expgen
 
 * generator outputs held near the replica's levels
 vsrc src 0 0.15
 vsnk snk 0 0.9
+vtrim trim 0 0.6
 
 * reference probe, one vbp unit into a grounded drain
 xprobe probe vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
@@ -32,7 +33,7 @@ vctrl_dc dc_vctrl 0 0.5
 vsbias_dc dc_vdd dc_vdd_bias 0
 vsgen_dc  dc_vdd dc_vdd_gen  0
 xbias_dc dc_vdd_bias 0 dc_vref dc_vcm dc_vbn dc_vbp bias
-xgen_dc  dc_vdd_gen  0 dc_vctrl dc_vref dc_vbn dc_vbp src snk src src expgen
+xgen_dc  dc_vdd_gen  0 dc_vctrl dc_vref dc_vbn dc_vbp src snk src src trim expgen
 xprobe_dc dc_probe dc_vbp dc_vdd dc_vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
 vprobe_dc dc_probe 0 0
 
