@@ -766,7 +766,10 @@ trim_msb       steering switches of the trim     doogain         trim_reach
 ============== ================================= =============== ===============
 
 Every fault but ``trim_msb`` was caught in the runs of section 9.
-``trim_msb`` is new since those runs and is judged in every later whole run. The figures of the faulty
+``trim_msb`` is new since those runs. Its row ``trim_reach`` is still open at
+the hot corners (section 7), so the fault cannot be judged and is listed in
+``signoff/pending`` until the row is met. On a patched copy it drove
+``trim_reach`` to -134.6 dB at tt. The figures of the faulty
 copies are listed below.
 
 ============== ============================= ==================================
