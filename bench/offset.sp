@@ -19,8 +19,8 @@ rsn   sn    inn 100
 * device and output loads
 .include bench/trim_codes.inc
 xdut  vdd 0 inp inn outp outn vctrl vref vcm
-+ ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 ti8
-+ to0 to1 to2 to3 to4 to5 to6 to7 to8
++ ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 ti8 ti9
++ to0 to1 to2 to3 to4 to5 to6 to7 to8 to9
 + doogain
 clp   outp  0 0.5p
 cln   outn  0 0.5p

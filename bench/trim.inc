@@ -26,13 +26,13 @@ let best     = vector(3)
 let state    = vector(4)
 let target[0] = 20.0
 let target[1] = 0.38
-let code[0]   = 256
-let code[1]   = 256
-let probe[0]  = -16
-let probe[1]  = -32
+let code[0]   = 512
+let code[1]   = 512
+let probe[0]  = -24
+let probe[1]  = -48
 let best[0]   = 1e9
-let best[1]   = 256
-let best[2]   = 256
+let best[1]   = 512
+let best[2]   = 512
 let xs        = vector(9) / 8
 let gains     = vector(9)
 let drifts    = vector(36)
@@ -107,7 +107,7 @@ while state[1] < 10
     if reading[2] > 50.5
       if state[2] < 4
         let state[2] = state[2] + 1
-        let code[0] = code[0] - 64
+        let code[0] = code[0] - 96
         continue
       end
     end
@@ -160,7 +160,7 @@ while state[1] < 10
     end
   end
 
-  * Newton step, at most 96 codes a trim, rounded and kept in range
+  * Newton step, at most 144 codes a trim, rounded and kept in range
   let prev[0] = figure[0]
   let prev[1] = figure[1]
   let prevcode[0] = code[0]
@@ -173,31 +173,31 @@ while state[1] < 10
   let want1 = target[1] - figure[1]
   let move0 = (want0 * jac[3] - jac[1] * want1) / det
   let move1 = (jac[0] * want1 - jac[2] * want0) / det
-  if move0 > 96
-    let move0 = 96
+  if move0 > 144
+    let move0 = 144
   end
-  if move0 < -96
-    let move0 = -96
+  if move0 < -144
+    let move0 = -144
   end
-  if move1 > 96
-    let move1 = 96
+  if move1 > 144
+    let move1 = 144
   end
-  if move1 < -96
-    let move1 = -96
+  if move1 < -144
+    let move1 = -144
   end
   let next0 = floor(code[0] + move0 + 0.5)
   let next1 = floor(code[1] + move1 + 0.5)
   if next0 < 0
     let next0 = 0
   end
-  if next0 > 511
-    let next0 = 511
+  if next0 > 1023
+    let next0 = 1023
   end
   if next1 < 0
     let next1 = 0
   end
-  if next1 > 511
-    let next1 = 511
+  if next1 > 1023
+    let next1 = 1023
   end
   if next0 = code[0]
     if next1 = code[1]

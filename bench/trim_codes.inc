@@ -2,8 +2,8 @@
 * trim_codes.inc   Static trim pins of the replica, centre codes
 * --------------------------------------------------------------------------
 
-.param trim_in  = 256
-.param trim_out = 256
+.param trim_in  = 512
+.param trim_out = 512
 .func  trim_bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
 
 * input trim
@@ -16,6 +16,7 @@ vti5 ti5 0 {vdd * trim_bit(trim_in, 5)}
 vti6 ti6 0 {vdd * trim_bit(trim_in, 6)}
 vti7 ti7 0 {vdd * trim_bit(trim_in, 7)}
 vti8 ti8 0 {vdd * trim_bit(trim_in, 8)}
+vti9 ti9 0 {vdd * trim_bit(trim_in, 9)}
 
 * output trim
 vto0 to0 0 {vdd * trim_bit(trim_out, 0)}
@@ -27,3 +28,4 @@ vto5 to5 0 {vdd * trim_bit(trim_out, 5)}
 vto6 to6 0 {vdd * trim_bit(trim_out, 6)}
 vto7 to7 0 {vdd * trim_bit(trim_out, 7)}
 vto8 to8 0 {vdd * trim_bit(trim_out, 8)}
+vto9 to9 0 {vdd * trim_bit(trim_out, 9)}
