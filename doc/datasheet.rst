@@ -86,10 +86,10 @@ outp, outn   output    differential, common mode ``vcm``, 0.5 pF per side
 vctrl        input     gain control, 0 V to ``vref``, 200 kohm to ground
 vref         input     system reference, 1.00 V nominal
 vcm          output    1.25 V, load 0 to 20 pF and up to 10 uA either way
-ti0 to ti8   input     static code of the replica's input trim, ti0 the LSB,
-                       0 V or ``vdd``, centre code 256
-to0 to to8   input     static code of the replica's output trim, to0 the LSB,
-                       0 V or ``vdd``, centre code 256
+ti0 to ti9   input     static code of the replica's input trim, ti0 the LSB,
+                       0 V or ``vdd``, centre code 512
+to0 to to9   input     static code of the replica's output trim, to0 the LSB,
+                       0 V or ``vdd``, centre code 512
 ============ ========= =====================================================
 
 3. Operating conditions
@@ -528,7 +528,7 @@ section 5.
 
 The replica cell reads its gain at DC against ``V_a`` (31 mV at ``x = 1``)
 and ``V_b`` (150 mV), so its own offset becomes gain error on every stage.
-Two nine-bit current DACs (``trim_dac``) on the replica correct it, each set
+Two ten-bit current DACs (``trim_dac``) on the replica correct it, each set
 by static code pins. A higher code raises the gain. The input trim drives a
 loop current through ``R_a`` and the two feed units, which adds a fixed
 voltage to ``V_a`` and acts most at ``x = 1``. The output trim feeds a
@@ -537,57 +537,61 @@ nearly the same number of dB at every ``x``. Both DAC references are copies
 of the generator's ``vref`` current (``vref``/4 over res_high_po), so a code
 gives a voltage on the servo's resistor units that holds over temperature and
 supply, as the threshold offsets that it cancels do. The DACs are summarised
-below (``trim_reach`` and ``law`` testbenches at tt, schematic with the
+below (``trim_reach`` testbench at tt, commit 078faf3, schematic with the
 extracted generator core).
 
 ============== ========== ============ ============== ======================
-Trim           Unit       Full scale   Step at tt     Reach from code 256
+Trim           Unit       Full scale   Step at tt     Reach from code 512
 ============== ========== ============ ============== ======================
-input          9.8 nA     +/-2.5 uA    0.200 dB up,   28.5 dB down at
-(``ti0..8``)                           0.170 dB down  ``x = 1``, up to the
+input          6.0 nA     +/-3.1 uA    0.124 dB up,   32.5 dB down at
+(``ti0..9``)                           0.123 dB down  ``x = 1``, up to the
                                        at ``x = 1``   servo's clamp
-output         39 nA      +/-10 uA     0.103 dB up,   18.6 dB up and more
-(``to0..8``)                           0.056 dB down  than 40 dB down at
-                                       at ``x = 0``   ``x = 0``
+output         24 nA      +/-12 uA     0.064 dB up    21.8 dB up and more
+(``to0..9``)                           and down at    than 40 dB down at
+                                       ``x = 0``      ``x = 0``
 ============== ========== ============ ============== ======================
 
 The need is 4 sigma of the untrimmed spread at each trim's end, 16.4 dB at
 ``x = 0`` and 24.0 dB at ``x = 1`` (sigmas from the 30 samples of
 ``law_mismatch`` in the whole run at a20a805). The row ``trim_reach`` holds
-the margin over it at every corner. At the input trim's upward end the
-servo's upper clamp, about 9 dB above the law at ``x = 1``, is reached first.
-A trim's effect in dB falls as 1/T, as an offset's does, so the reach is
-short at the hot corners (section 7), and the input trim's step grows to
-about 0.22 dB to 0.25 dB at the cold corners.
+the margin over it at every corner, and the row ``trim_step`` the largest
+change for one code either side of the centre, at most 0.2 dB. At the input
+trim's upward end the servo's upper clamp, about 9 dB above the law at
+``x = 1``, is reached first. A trim's effect in dB falls as 1/T, as an
+offset's does, so the reach is smallest at the hot corners and the step
+largest at the cold ones. The margin is 1.65 dB at ss_hot and the step
+0.188 dB at ff_cold (``trim_reach`` testbench at the five corners, commit
+078faf3, schematic with the extracted generator core).
 
 The codes are found at test at 27 C and 1.8 V, as ``bench/trim.inc`` does
 it. The test program reads the gain at 5 MHz at ``x = 0``, ``1/2`` and ``1``
 and forms two figures, the law's level (the mean of the two ends) and a blend
 of its bow and slope (the midpoint over the level, minus 0.2 times the slope
-error against 46 dB). It starts at codes 256 and 256. If the gain at
+error against 46 dB). It starts at codes 512 and 512. If the gain at
 ``x = 1`` is above 50.5 dB, where the servo sits on its clamp and the input
-trim has no effect, the input code is lowered by 64 first, at most four
-times. Two further code pairs (input code -16, then output code -32) give the
-four sensitivities. Newton steps, at most 96 codes a trim, rounded, with a
+trim has no effect, the input code is lowered by 96 first, at most four
+times. Two further code pairs (input code -24, then output code -48) give the
+four sensitivities. Newton steps, at most 144 codes a trim, rounded, with a
 Broyden update of the sensitivities after each step, then lead to a level of
 20.0 dB and a blend of 0.38 dB, the untrimmed nominal's own. The search ends
 within 0.08 dB, at a step that changes no code, or after ten code pairs, and
-the best pair found is kept. Over 30 samples at tt the search took 6 code
-pairs on average and 8 at most.
+the best pair found is kept. Over 30 samples at tt the search took 5.6 code
+pairs on average and 8 at most, and the codes found lay from 400 to 640 for
+the input trim and from 314 to 659 for the output trim.
 
 The law over mismatch, untrimmed and trimmed, is listed below at 3 sigma over
 30 samples at tt (schematic with the extracted generator core). The untrimmed
 figures are those of the whole run at a20a805. The trimmed figures come from
 ``signoff sim`` of the ``law_trimmed`` and ``trimmed_drift`` testbenches at
-commit 3094755. The drift row is judged in every one of its 10 samples.
+commit 078faf3. The drift row is judged in every one of its 10 samples.
 
 ======================== ============= ============= =========
 Figure                   Untrimmed     Trimmed       Limit
 ======================== ============= ============= =========
-Law error                1.89 dB       0.75 dB       1.0 dB
-Gain at ``x = 0``        +8.64 dB      -1.08 dB      0 dB
-Gain at ``x = 1``        22.0 dB       41.15 dB      40 dB
-Drift, codes held        not run       1.34 dB       1.5 dB
+Law error                1.89 dB       0.73 dB       1.0 dB
+Gain at ``x = 0``        +8.64 dB      -1.11 dB      0 dB
+Gain at ``x = 1``        22.0 dB       41.16 dB      40 dB
+Drift, codes held        not run       1.10 dB       1.5 dB
 ======================== ============= ============= =========
 
 The drift row moves each sample from 27 C and 1.8 V to -40 C and 85 C at
@@ -695,16 +699,6 @@ rather than FAIL.
    3 sigma in the project's rows ``law_trimmed_error``, ``law_trimmed_low``
    and ``law_trimmed_high``.
 
-``trim_reach``
-   The trims' full-scale reach misses its need at the hot corners, by
-   0.97 dB at ss_hot and 0.05 dB at ff_hot (``trim_reach`` testbench at
-   commit 3094755, schematic with the extracted generator core). The need,
-   16.4 dB at ``x = 0`` and 24.0 dB at ``x = 1``, is set from the spread at
-   tt, while the trims' effect falls as 1/T. The input trim's step is
-   already 0.20 dB at tt, so its range cannot grow at nine bits. A tenth bit
-   for the input DAC and a larger output unit would close the row and also
-   bring the step under 0.2 dB at the cold corners.
-
 ``noise`` (stretch)
    The input-referred noise at 5 MHz and full gain, an estimate from
    ``.noise``, misses 15 nV/rtHz at every corner. The row gates nothing.
@@ -761,16 +755,15 @@ r1_short       metal1 strap across the first R1  expgen_core     core_span
                three units instead of four
 trim_msb       steering switches of the trim     doogain         trim_reach
                DAC's top bit gated the wrong
-               way round, so code 256 acts as
+               way round, so code 512 acts as
                full scale down
 ============== ================================= =============== ===============
 
 Every fault but ``trim_msb`` was caught in the runs of section 9.
-``trim_msb`` is new since those runs. Its row ``trim_reach`` is still open at
-the hot corners (section 7), so the fault cannot be judged and is listed in
-``signoff/pending`` until the row is met. On a patched copy it drove
-``trim_reach`` to -134.6 dB at tt. The figures of the faulty
-copies are listed below.
+``trim_msb`` is new since those runs. On a patched copy of commit 078faf3 it
+drove ``trim_reach`` to -136.6 dB at tt (``signoff sim``, schematic with the
+extracted generator core). The figures of the faulty copies are listed
+below.
 
 ============== ============================= ==================================
 Fault          Row, worst figure             Run
