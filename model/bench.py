@@ -29,6 +29,10 @@ FREQUENCY    = 5e6
 VREF         = 1.0
 SOURCE_OHM   = 200.0
 VGAIN_STEP   = 0.02
+FEED_TEST    = 1e-6
+DAC_SENSES   = ("tip", "tin", "top", "ton")
+STAGE_NAMES  = ("stage1_db", "stage2_db", "stage3_db")
+TOP          = os.path.join(ROOT, "netlist", "doogain.spice")
 
 INCLUDE    = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -147,9 +151,11 @@ SUPPLY = ["vdd   vdd  0 {vdd}",
           "xbias vdd 0 vref vcm vbn vbp bias"]
 
 
-def generator_deck(paths, points=POINTS):
+def generator_deck(paths, points=POINTS, trim=False):
     """I_A and I_B at each control point into the servo's R_a and R_b, and the
-    servo's balance with a linear stand-in for the replica."""
+    servo's balance with a linear stand-in for the replica. With trim, also
+    the resistance from each replica input to vcm that the input trim's
+    currents see."""
     circuit = SUPPLY + [
         "vctrl vctrl 0 0",
         "xgen  vdd 0 vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 itrim expgen",
@@ -188,13 +194,29 @@ def generator_deck(paths, points=POINTS):
                "op",
                "let clamp = v(vgain)",
                'echo "clamp_high = $&clamp" >> clamps.txt']
+    if trim:
+        circuit += ["", "* input trim stand-in", "itp   0 rep_inp dc 0", "itn   0 rep_inn dc 0"]
+        control += ["", "* replica input bare, then with the test current into each input",
+                    "alter vpush dc = 0",
+                    "op",
+                    "let feed = v(rep_inp) - v(rep_inn)",
+                    'echo "feed_zero = $&feed" > feeds.txt',
+                    f"alter itp dc = {FEED_TEST:g}",
+                    "op",
+                    "let feed = v(rep_inp) - v(rep_inn)",
+                    'echo "feed_p = $&feed" >> feeds.txt',
+                    "alter itp dc = 0",
+                    f"alter itn dc = {FEED_TEST:g}",
+                    "op",
+                    "let feed = v(rep_inp) - v(rep_inn)",
+                    'echo "feed_n = $&feed" >> feeds.txt']
     return deck("doogain model: generator currents", setup(*paths, "netlist/expgen.spice"),
                 circuit, control)
 
 
-def replica_deck(paths, V_a, I_B1, I_B2, clamps):
-    """The replica cell's large-signal gain against vgain at each V_a, its
-    outputs taking I_B from the target networks, from clamp to clamp."""
+def replica_deck(paths, V_in, I_outp, I_outn, clamps, name="replica"):
+    """The replica cell's large-signal gain against vgain at each input V_in,
+    with I_outp and I_outn into its outputs, from clamp to clamp."""
     low = VGAIN_STEP * (math.floor(clamps[0] / VGAIN_STEP) - 2)
     high = VGAIN_STEP * (math.ceil(clamps[1] / VGAIN_STEP) + 2)
     circuit = SUPPLY + [
@@ -207,13 +229,13 @@ def replica_deck(paths, V_a, I_B1, I_B2, clamps):
         "ibp   0 rep_outp dc 10u",
         "ibn   0 rep_outn dc 10u"]
     control = []
-    for k in range(len(V_a)):
-        control += [f"alter vva dc = {V_a[k]:.9g}",
-                    f"alter ibp dc = {I_B2[k]:.9g}",
-                    f"alter ibn dc = {I_B1[k]:.9g}",
+    for k in range(len(V_in)):
+        control += [f"alter vva dc = {V_in[k]:.9g}",
+                    f"alter ibp dc = {I_outp[k]:.9g}",
+                    f"alter ibn dc = {I_outn[k]:.9g}",
                     f"dc vgain {low:.4f} {high:.4f} {VGAIN_STEP}",
-                    f"let gain = (v(rep_outp) - v(rep_outn)) / {V_a[k]:.9g}",
-                    f"wrdata replica_{k}.dat gain",
+                    f"let gain = (v(rep_outp) - v(rep_outn)) / {V_in[k]:.9g}",
+                    f"wrdata {name}_{k}.dat gain",
                     "destroy all"]
     return deck("doogain model: replica gain", setup(*paths), circuit, control)
 
@@ -299,7 +321,7 @@ STAGE_GAINS = ["let network_db = db(v(i1p) - v(i1n))",
                "let loop_im = imag(v(s4p) - v(s4n))"]
 
 
-def stage_deck(paths, vgains, vgain_noise=None):
+def stage_deck(paths, vgains, vgain_noise=None, name="stage"):
     """Gain sweep of the three stages against vgain, then each stage's input
     noise at vgain_noise when it is given."""
     control = []
@@ -307,7 +329,7 @@ def stage_deck(paths, vgains, vgain_noise=None):
         control += [f"alter vgain dc = {vgain:.6f}",
                     f"ac dec 20 {FREQUENCY / 10:g} {FREQUENCY * 1000:g}",
                     *STAGE_GAINS,
-                    f"wrdata stage_{j}.dat network_db stage1_db stage2_db stage3_db "
+                    f"wrdata {name}_{j}.dat network_db stage1_db stage2_db stage3_db "
                     "loop_re loop_im",
                     "destroy all"]
     if vgain_noise is None:
@@ -340,6 +362,42 @@ def offset_deck(paths):
                'echo "avt_p = $&avt_p" >> offset.txt']
     return deck("doogain model: integrator operating point", setup(*paths), circuit,
                 control)
+
+
+def dac_deck(paths, references):
+    """Output currents of both trim DACs at code 0 and with each bit alone,
+    every output held at vcm."""
+    bits = " ".join(f"b{k}" for k in range(gain.TRIM_BITS))
+    circuit = SUPPLY + [
+        "vvss  vss  0 0",
+        "",
+        "* references as in the top level",
+        *references,
+        "",
+        "* outputs held at vcm through current sense",
+        "ehold hold 0 vcm 0 1",
+        "vtip  ti_p hold 0",
+        "vtin  ti_n hold 0",
+        "vtop  to_p hold 0",
+        "vton  to_n hold 0",
+        f"xdti  vdd vss tri_ref ti_p ti_n {bits} trim_dac",
+        f"xdto  vdd vss tro_ref to_p to_n {bits} trim_dac",
+        "",
+        "* code pins, vdd when set",
+        *[f"eb{k}   b{k}   0 vdd 0 0" for k in range(gain.TRIM_BITS)]]
+    control = []
+    redirect = ">"
+    for step in range(gain.TRIM_BITS + 1):
+        if step:
+            control.append(f"alter eb{step - 1} gain = 1")
+        control.append("op")
+        for sense in DAC_SENSES:
+            control += [f"let current = i(v{sense})",
+                        f'echo "{sense}_{step} = $&current" {redirect} dac.txt']
+            redirect = ">>"
+        if step:
+            control.append(f"alter eb{step - 1} gain = 0")
+    return deck("doogain model: trim DAC currents", setup(*paths), circuit, control)
 
 
 def chain_harness():
@@ -378,23 +436,29 @@ def chain_deck(paths):
 # Cell sizes
 # --------------------------------------------------------------------------
 
-def device_area(cells, subcircuit, device):
-    """W and L of one device of a subcircuit in the cell netlist."""
+def device_line(netlist, subcircuit, device):
+    """The instance line of one device of a subcircuit."""
     try:
-        with open(cells) as handle:
+        with open(netlist) as handle:
             text = handle.read()
     except FileNotFoundError:
-        raise BenchError(f"{cells}: file not found") from None
+        raise BenchError(f"{netlist}: file not found") from None
     body = re.search(rf"^\.subckt\s+{subcircuit}\b.*?^\.ends", text,
                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not body:
-        raise BenchError(f"{cells}: no subcircuit {subcircuit}")
+        raise BenchError(f"{netlist}: no subcircuit {subcircuit}")
     line = re.search(rf"^{device}\s.*$", body.group(0), re.IGNORECASE | re.MULTILINE)
     if not line:
-        raise BenchError(f"{cells}: no device {device} in {subcircuit}")
+        raise BenchError(f"{netlist}: no device {device} in {subcircuit}")
+    return line.group(0).strip()
+
+
+def device_area(cells, subcircuit, device):
+    """W and L of one device of a subcircuit in the cell netlist."""
+    line = device_line(cells, subcircuit, device)
     size = {}
     for key in ("w", "l"):
-        match = re.search(rf"\b{key}\s*=\s*({NUMBER})", line.group(0))
+        match = re.search(rf"\b{key}\s*=\s*({NUMBER})", line)
         if not match:
             raise BenchError(f"{cells}: {subcircuit}.{device} has no {key}")
         size[key] = float(match.group(1))
@@ -425,11 +489,51 @@ def servo_clamps(folder):
     return found["clamp_low"], found["clamp_high"]
 
 
-def servo_solution(folder, targets, clamps):
+def feed_resistances(folder):
+    """R_n and R_p, from each replica input to vcm, as the input trim sees them."""
+    found = values(folder, "feeds.txt", ["feed_zero", "feed_p", "feed_n"])
+    R_p = (found["feed_p"] - found["feed_zero"]) / FEED_TEST
+    R_n = (found["feed_zero"] - found["feed_n"]) / FEED_TEST
+    if not (R_n > 0 and R_p > 0):
+        raise BenchError(f"feeds.txt: feed resistances {R_n:.4g} and {R_p:.4g} ohm "
+                         "are not both positive")
+    return R_n, R_p
+
+
+@dataclass
+class DacOutput:
+    I_zero: float
+    I_steps: np.ndarray
+
+    def current(self, code):
+        return gain.dac_current(code, self.I_zero, self.I_steps)
+
+
+def dac_outputs(folder):
+    """Each DAC output's current at code 0 and each bit's step from there, by
+    sense source: ti_p into rep_inn, ti_n into rep_inp, to_p into rep_outn and
+    to_n into rep_outp."""
+    names = [f"{sense}_{step}" for sense in DAC_SENSES
+             for step in range(gain.TRIM_BITS + 1)]
+    found = values(folder, "dac.txt", names)
+    outputs = {}
+    for sense in DAC_SENSES:
+        currents = np.array([found[f"{sense}_{step}"]
+                             for step in range(gain.TRIM_BITS + 1)])
+        steps = currents[1:] - currents[0]
+        towards = 1 if sense.endswith("p") else -1
+        if np.any(towards * steps <= 0):
+            raise BenchError(f"dac.txt: a set bit does not {'raise' if towards > 0 else 'lower'}"
+                             f" the current in v{sense}")
+        outputs[sense] = DacOutput(float(currents[0]), steps)
+    return outputs
+
+
+def servo_solution(folder, targets, clamps, name="replica"):
     """vgain of the servo at each control point."""
     vgains = []
     for k, target in enumerate(targets):
-        data = table(folder, f"replica_{k}.dat", ["gain"])
+        data = table(folder, f"{name}_{k}.dat", ["gain"])
         sweep = next(iter(data.values()))
         try:
             vgains.append(gain.servo_vgain(sweep, data["gain"], target, *clamps))
@@ -438,27 +542,80 @@ def servo_solution(folder, targets, clamps):
     return np.array(vgains)
 
 
-def stage_tables(folder, grid):
+def stage_tables(folder, grid, name="stage"):
     """At every vgain of the sweep: the input network's gain and the offset
     loop's path at 5 MHz, and A0 in dB and the pole of each stage."""
-    stages = ["stage1_db", "stage2_db", "stage3_db"]
+    stages = list(STAGE_NAMES)
     network = []
     loop = []
-    A0 = {name: [] for name in stages}
-    poles = {name: [] for name in stages}
+    A0 = {stage: [] for stage in stages}
+    poles = {stage: [] for stage in stages}
     for j in range(len(grid)):
-        data = table(folder, f"stage_{j}.dat",
+        data = table(folder, f"{name}_{j}.dat",
                      ["network_db", "loop_re", "loop_im"] + stages)
         frequency = next(iter(data.values()))
         network.append(measure.value_at(frequency, data["network_db"], FREQUENCY))
         loop.append(complex(measure.value_at(frequency, data["loop_re"], FREQUENCY),
                             measure.value_at(frequency, data["loop_im"], FREQUENCY)))
-        for name in stages:
-            A0[name].append(data[name][0])
-            poles[name].append(measure.upper_corner(frequency, data[name], frequency[0]))
+        for stage in stages:
+            A0[stage].append(data[stage][0])
+            poles[stage].append(measure.upper_corner(frequency, data[stage], frequency[0]))
     return (np.array(network), np.array(loop),
-            {name: np.array(value) for name, value in A0.items()},
-            {name: np.array(value) for name, value in poles.items()})
+            {stage: np.array(value) for stage, value in A0.items()},
+            {stage: np.array(value) for stage, value in poles.items()})
+
+
+class Stages:
+    """Stage tables at vgain = origin + j VGAIN_STEP, simulated in batches as
+    the law and the trim search reach further vgains. The first batch spans
+    the given vgains with two steps below and three above."""
+
+    def __init__(self, folder, paths):
+        self.folder = folder
+        self.paths = paths
+        self.origin = None
+        self.indices = np.array([], dtype=int)
+        self.network = np.array([])
+        self.loop = np.array([], dtype=complex)
+        self.A0 = {stage: np.array([]) for stage in STAGE_NAMES}
+        self.poles = {stage: np.array([]) for stage in STAGE_NAMES}
+        self.batches = 0
+
+    @property
+    def grid(self):
+        return self.origin + VGAIN_STEP * self.indices
+
+    def cover(self, vgains, vgain_noise=None):
+        vgains = np.asarray(vgains, dtype=float)
+        if self.origin is None:
+            first = np.arange(vgains.min() - 2 * VGAIN_STEP, vgains.max() + 3 * VGAIN_STEP,
+                              VGAIN_STEP)
+            self.origin = first[0]
+            wanted = np.arange(len(first))
+        else:
+            low = math.floor((vgains.min() - self.origin) / VGAIN_STEP) - 2
+            high = math.ceil((vgains.max() - self.origin) / VGAIN_STEP) + 2
+            wanted = np.arange(min(low, self.indices[0]), max(high, self.indices[-1]) + 1)
+        missing = np.setdiff1d(wanted, self.indices)
+        if len(missing) == 0:
+            return
+
+        name = "stage" if self.batches == 0 else f"stage{self.batches}"
+        grid = self.origin + VGAIN_STEP * missing
+        simulate(self.folder, f"{name}s", stage_deck(self.paths, grid, vgain_noise, name))
+        network, loop, A0, poles = stage_tables(self.folder, grid, name)
+        self.batches += 1
+
+        order = np.argsort(np.concatenate((self.indices, missing)))
+        self.indices = np.concatenate((self.indices, missing))[order]
+        self.network = np.concatenate((self.network, network))[order]
+        self.loop = np.concatenate((self.loop, loop))[order]
+        for stage in STAGE_NAMES:
+            self.A0[stage] = np.concatenate((self.A0[stage], A0[stage]))[order]
+            self.poles[stage] = np.concatenate((self.poles[stage], poles[stage]))[order]
+
+    def gain_db(self, vgains):
+        return model_gain(vgains, self.grid, self.network, self.loop, self.A0, self.poles)
 
 
 def model_gain(vgains, grid, network, loop, A0, poles):
@@ -467,7 +624,7 @@ def model_gain(vgains, grid, network, loop, A0, poles):
     for vgain in vgains:
         stages = [gain.stage_gain(gain.A(vgain, grid, A0[name]),
                                   float(np.interp(vgain, grid, poles[name])), FREQUENCY)
-                  for name in ("stage1_db", "stage2_db", "stage3_db")]
+                  for name in STAGE_NAMES]
         H = complex(gain.A(vgain, grid, loop.real), gain.A(vgain, grid, loop.imag))
         gains.append(gain.chain_gain_db(float(np.interp(vgain, grid, network)), stages, H))
     return np.array(gains)
@@ -479,8 +636,7 @@ def input_noise(folder, vgain, grid, A0, temp):
     for stage in (1, 2, 3):
         data = table(folder, f"noise_{stage}.dat", ["inoise_spectrum"], rows=1)
         densities.append(float(data["inoise_spectrum"][0]))
-    stage_db = [gain.A(vgain, grid, A0[name]) for name in ("stage1_db", "stage2_db",
-                                                           "stage3_db")]
+    stage_db = [gain.A(vgain, grid, A0[name]) for name in STAGE_NAMES]
     source = gain.source_noise(SOURCE_OHM, temp)
     return 1e9 * gain.input_noise(source, densities, stage_db)
 
@@ -544,40 +700,118 @@ class Law:
     x: np.ndarray
     I_A: np.ndarray
     I_B: np.ndarray
+    I_B2: np.ndarray
+    V_a: np.ndarray
+    V_b: np.ndarray
     V_os: np.ndarray
     vgain: np.ndarray
     clamps: tuple
     gain_db: np.ndarray
-    grid: np.ndarray
-    A0: dict
+    stages: Stages
+
+    @property
+    def grid(self):
+        return self.stages.grid
+
+    @property
+    def A0(self):
+        return self.stages.A0
 
 
-def law_model(folder, paths, points, noise=False):
+def law_model(folder, paths, points, noise=False, trim=False):
     """The model's gain at each control point from the block decks."""
-    simulate(folder, "generator", generator_deck(paths, points))
+    simulate(folder, "generator", generator_deck(paths, points, trim))
     x, I_A, I_B1, I_B2, V_a, V_b, V_os = generator(folder, points)
     clamps = servo_clamps(folder)
     targets = gain.servo_target(V_a, V_b, V_os)
 
-    simulate(folder, "replica", replica_deck(paths, V_a, I_B1, I_B2, clamps))
+    simulate(folder, "replica", replica_deck(paths, V_a, I_B2, I_B1, clamps))
     vgains = servo_solution(folder, targets, clamps)
 
-    grid = np.arange(vgains.min() - 2 * VGAIN_STEP, vgains.max() + 3 * VGAIN_STEP,
-                     VGAIN_STEP)
-    simulate(folder, "stages", stage_deck(paths, grid, vgains[-1] if noise else None))
-    network, loop, A0, poles = stage_tables(folder, grid)
-    model_db = model_gain(vgains, grid, network, loop, A0, poles)
-    return Law(x, I_A, I_B1, V_os, vgains, clamps, model_db, grid, A0)
+    stages = Stages(folder, paths)
+    stages.cover(vgains, vgains[-1] if noise else None)
+    return Law(x, I_A, I_B1, I_B2, V_a, V_b, V_os, vgains, clamps, stages.gain_db(vgains),
+               stages)
 
 
-def law_record(folder, header, cells, points):
-    """The model's law at fine steps of x, without the chain."""
-    law = law_model(folder, (header, cells), points)
+# --------------------------------------------------------------------------
+# Trimmed law
+# --------------------------------------------------------------------------
+
+# The trims are taken as the chip has them, in codes. Each DAC's output
+# currents come from its own deck, with the outputs held at vcm. The input
+# trim is the voltage V_ti that these currents make across the feed
+# resistances of the servo's own networks, taken off V_a at the replica's
+# input. The output trim is simulated as the DAC's currents added to I_B at
+# the replica's outputs, so its shift V_to is already in the replica's
+# measured gain and enters the servo target as zero.
+
+def trimmed_vgains(folder, paths, law, trims, codes, points, name):
+    """Servo vgain at the given control points with the trims at codes."""
+    feeds, dac = trims
+    V_ti = gain.input_trim_voltage(dac["tip"].current(codes[0]),
+                                   dac["tin"].current(codes[0]), *feeds)
+    V_in = law.V_a[points] - V_ti
+
+    # A replica input reversed by the trim can only drive its output away
+    # from the target, so the servo rests on its upper clamp there.
+    vgains = np.full(len(points), law.clamps[1])
+    live = points[V_in > 0]
+    if len(live):
+        simulate(folder, name,
+                 replica_deck(paths, law.V_a[live] - V_ti,
+                              law.I_B2[live] + dac["ton"].current(codes[1]),
+                              law.I_B[live] + dac["top"].current(codes[1]), law.clamps, name))
+        targets = gain.servo_target(law.V_a[live], law.V_b[live], law.V_os[live], V_ti)
+        vgains[V_in > 0] = servo_solution(folder, targets, law.clamps, name)
+    return vgains
+
+
+def trimmed_law(folder, paths, law):
+    """The trim search on the model, and the law at the codes it finds."""
+    simulate(folder, "dac", dac_deck(paths, [device_line(TOP, "doogain", device)
+                                             for device in ("xtri", "xtro")]))
+    trims = (feed_resistances(folder), dac_outputs(folder))
+    ends = np.array([0, len(law.x) - 1])
+    found = {}
+
+    def evaluate(code_in, code_out):
+        codes = (code_in, code_out)
+        if codes not in found:
+            found[codes] = trimmed_vgains(folder, paths, law, trims, codes, ends,
+                                          f"trim{len(found)}")
+        law.stages.cover(found[codes])
+        gains = law.stages.gain_db(found[codes])
+        print(f"trim codes {code_in:3d} {code_out:3d}: vgain {found[codes][0]:.4f} V "
+              f"{found[codes][1]:.4f} V, gain {gains[0]:7.3f} dB {gains[1]:7.3f} dB",
+              file=sys.stderr)
+        return gains
+
+    trim = gain.trim_search(evaluate)
+    codes = (trim.code_in, trim.code_out)
+    inner = np.arange(1, len(law.x) - 1)
+    vgains = np.empty(len(law.x))
+    vgains[ends] = found[codes]
+    vgains[inner] = trimmed_vgains(folder, paths, law, trims, codes, inner, "trimmed")
+    law.stages.cover(vgains)
+    return trim, vgains, law.stages.gain_db(vgains)
+
+
+def law_record(folder, header, cells, points, trim=False):
+    """The model's law at fine steps of x, without the chain, and with trim
+    also the law after the trim search."""
+    paths = (header, cells)
+    law = law_model(folder, paths, points, trim=trim)
+    columns = {"x": law.x, "gain_db": law.gain_db, "vgain": law.vgain,
+               "ratio": law.I_B / law.I_A}
+    if trim:
+        search, trimmed_vgain, trimmed_db = trimmed_law(folder, paths, law)
+        columns["trimmed_db"] = trimmed_db
+        columns["trimmed_vgain"] = trimmed_vgain
     with open(os.path.join(folder, "law.dat"), "w") as handle:
-        handle.write("x gain_db vgain ratio\n")
+        handle.write(" ".join(columns) + "\n")
         for k in range(points):
-            handle.write(f"{law.x[k]:.6f} {law.gain_db[k]:.6f} {law.vgain[k]:.6f} "
-                         f"{law.I_B[k] / law.I_A[k]:.6f}\n")
+            handle.write(" ".join(f"{value[k]:.6f}" for value in columns.values()) + "\n")
 
     figures = measure.gain_law(law.x, law.gain_db)
     nine = np.isclose(law.x * (POINTS - 1), np.round(law.x * (POINTS - 1)), atol=1e-6)
@@ -585,6 +819,16 @@ def law_record(folder, header, cells, points):
         raise BenchError(f"{points} points do not hold the nine control points")
     figures["error_nine_db"] = measure.gain_law(law.x[nine], law.gain_db[nine])["error_db"]
     figures["clamped_points"] = int(np.count_nonzero(np.isin(law.vgain, law.clamps)))
+    if trim:
+        trimmed = measure.gain_law(law.x, trimmed_db)
+        for name in ("error_db", "gain_low_db", "gain_high_db", "gain_0_db", "gain_1_db"):
+            figures[f"trimmed_{name}"] = trimmed[name]
+        figures["trimmed_clamped_points"] = int(np.count_nonzero(
+            np.isin(trimmed_vgain, law.clamps)))
+        figures["trim_in"] = search.code_in
+        figures["trim_out"] = search.code_out
+        figures["trim_miss_db"] = search.miss_db
+        figures["trim_evaluations"] = search.evaluations
     return list(figures.items())
 
 
@@ -593,6 +837,8 @@ def main(argv=None):
     parser.add_argument("--law", type=int, metavar="POINTS",
                         help="print the model's law at this many control points, "
                              "without the chain")
+    parser.add_argument("--trim", action="store_true",
+                        help="with --law, also the law after the trim search")
     arguments = parser.parse_args(argv)
 
     try:
@@ -602,8 +848,10 @@ def main(argv=None):
         if arguments.law is not None:
             if arguments.law < 2 or (arguments.law - 1) % (POINTS - 1):
                 raise BenchError(f"--law {arguments.law}: the points must be 8 k + 1")
-            figures = law_record(folder, header, cells, arguments.law)
+            figures = law_record(folder, header, cells, arguments.law, arguments.trim)
         else:
+            if arguments.trim:
+                raise BenchError("--trim needs --law")
             figures = run(folder, header, cells, float(environment("SIGNOFF_TEMP")))
     except (BenchError, ModelError, MeasureError, OSError, ValueError,
             np.linalg.LinAlgError) as error:

@@ -1,8 +1,9 @@
 # --------------------------------------------------------------------------
-# gain.py   Behavioural gain, offset and noise of doogain
+# gain.py   Behavioural gain, trims, offset and noise of doogain
 # --------------------------------------------------------------------------
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -59,19 +60,28 @@ def veb_difference(I_A, I_B, V_T):
 # Replica and servo
 # --------------------------------------------------------------------------
 
-def servo_target(V_a, V_b, V_os):
-    """A = (V_b - V_os) / V_a, the replica gain at which the servo balances.
+def servo_target(V_a, V_b, V_os, V_ti=0.0, V_to=0.0):
+    """A = (V_b - V_os - V_to) / (V_a - V_ti), the replica gain at which the
+    servo balances.
 
     V_a = R_a I_A and V_b = R_b I_B are taken from the resistor networks
     themselves, so their mismatch is kept. V_os is the servo's input offset,
-    which the replica's output has to make up.
+    which the replica's output has to make up. V_ti is the voltage that the
+    input trim's loop current takes off V_a at the replica's input, and V_to
+    the shift that the output trim's current gives the replica's output.
+    Above the centre code V_ti is positive and V_to negative, so a higher
+    code of either trim raises A.
     """
     V_a = _finite(V_a, "V_a")
     V_b = _finite(V_b, "V_b")
     V_os = _finite(V_os, "V_os")
+    V_ti = _finite(V_ti, "V_ti")
+    V_to = _finite(V_to, "V_to")
     if np.any(V_a <= 0):
         raise ModelError("V_a must be positive")
-    return (V_b - V_os) / V_a
+    if np.any(V_a - V_ti <= 0):
+        raise ModelError("V_a - V_ti must be positive")
+    return (V_b - V_os - V_to) / (V_a - V_ti)
 
 
 def _local_cubic(grid, values, k):
@@ -226,3 +236,135 @@ def input_noise(source_density, stage_density, stage_db):
         power += (density / 10 ** (ahead_db / 20)) ** 2
         ahead_db += gain_db
     return math.sqrt(power)
+
+
+# --------------------------------------------------------------------------
+# Trims
+# --------------------------------------------------------------------------
+
+TRIM_BITS      = 9
+TRIM_CENTRE    = 256
+TRIM_TARGETS   = (-3.0, 43.0)
+TRIM_PROBES    = (-16, -32)
+TRIM_STEP      = 96
+TRIM_LIFT      = 64
+TRIM_LIFTS     = 4
+TRIM_CLAMPED   = 50.5
+TRIM_CLOSE     = 0.08
+TRIM_TRIES     = 10
+
+
+def trim_bits(code):
+    """The nine bits of a trim code, LSB first."""
+    try:
+        whole = float(code).is_integer()
+    except (TypeError, ValueError):
+        whole = False
+    if isinstance(code, bool) or not whole or not 0 <= code < 2 ** TRIM_BITS:
+        raise ModelError(f"trim code {code!r} is not an integer from 0 to "
+                         f"{2 ** TRIM_BITS - 1}")
+    return np.array([(int(code) >> k) & 1 for k in range(TRIM_BITS)])
+
+
+def dac_current(code, I_zero, I_steps):
+    """I(code) = I(0) + the sum of the steps of the set bits, at one output of
+    a trim DAC. Each bit steers its own source from one output to the other,
+    so the steps add."""
+    I_zero = float(_finite(I_zero, "DAC current at code 0"))
+    I_steps = _finite(I_steps, "DAC bit steps")
+    if I_steps.shape != (TRIM_BITS,):
+        raise ModelError(f"{I_steps.size} DAC bit steps, {TRIM_BITS} expected")
+    return I_zero + float(trim_bits(code) @ I_steps)
+
+
+def input_trim_voltage(I_inn, I_inp, R_n, R_p):
+    """V_ti = R_n I_inn - R_p I_inp, with I_inn and I_inp the input trim's
+    currents into rep_inn and rep_inp, and R_n and R_p the resistance from
+    each input to vcm (its feed unit and half of R_a, about 14 units)."""
+    if not (R_n > 0 and R_p > 0):
+        raise ModelError("feed resistances must be positive")
+    return float(R_n * _finite(I_inn, "I_inn") - R_p * _finite(I_inp, "I_inp"))
+
+
+@dataclass
+class Trim:
+    code_in: int
+    code_out: int
+    miss_db: float
+    evaluations: int
+
+
+def trim_search(evaluate, targets=TRIM_TARGETS):
+    """Integer codes that bring the gain at x = 0 and x = 1 to the targets.
+
+    evaluate(code_in, code_out) gives the two gains in dB. The search starts
+    at the centre codes, lowers the input code while the gain at x = 1 shows
+    the servo on its upper clamp, probes each trim once for the
+    sensitivities, and then takes Newton steps with Broyden updates. The
+    pair with the smallest larger miss of the two targets is kept.
+    """
+    target = _finite(targets, "trim targets")
+    code = np.array([TRIM_CENTRE, TRIM_CENTRE])
+    jacobian = np.zeros((2, 2))
+    best = Trim(TRIM_CENTRE, TRIM_CENTRE, math.inf, 0)
+    phase = lifts = evaluations = 0
+
+    while evaluations < TRIM_TRIES:
+        gains = _finite(evaluate(int(code[0]), int(code[1])), "trim search gains")
+        if gains.shape != (2,):
+            raise ModelError(f"{gains.size} gains from a trim evaluation, 2 expected")
+        evaluations += 1
+        miss = float(np.max(np.abs(gains - target)))
+        if miss < best.miss_db:
+            best = Trim(int(code[0]), int(code[1]), miss, 0)
+        if best.miss_db < TRIM_CLOSE:
+            break
+
+        # centre, off the upper clamp
+        if phase == 0:
+            if gains[1] > TRIM_CLAMPED and lifts < TRIM_LIFTS:
+                lifts += 1
+                code[0] -= TRIM_LIFT
+                continue
+            base, base_code = gains, code.copy()
+            probe_in = _probe(code[0], TRIM_PROBES[0])
+            code[0] += probe_in
+            phase = 1
+            continue
+
+        # sensitivities, one trim at a time
+        if phase == 1:
+            jacobian[:, 0] = (gains - base) / probe_in
+            code = base_code.copy()
+            probe_out = _probe(code[1], TRIM_PROBES[1])
+            code[1] += probe_out
+            phase = 2
+            continue
+        if phase == 2:
+            jacobian[:, 1] = (gains - base) / probe_out
+            gains, code = base, base_code.copy()
+            phase = 3
+        else:
+            step = code - previous_code
+            norm = float(step @ step)
+            if norm > 0:
+                jacobian += np.outer(gains - previous - jacobian @ step, step) / norm
+
+        # Newton step
+        previous, previous_code = gains, code.copy()
+        if abs(np.linalg.det(jacobian)) < 1e-9:
+            break
+        move = np.clip(np.linalg.solve(jacobian, target - gains), -TRIM_STEP, TRIM_STEP)
+        following = np.clip(np.floor(code + move + 0.5), 0, 2 ** TRIM_BITS - 1).astype(int)
+        if np.array_equal(following, code):
+            break
+        code = following
+
+    best.evaluations = evaluations
+    return best
+
+
+def _probe(code, step):
+    """A probe that would leave the code range is taken the other way. After
+    four clamp lifts the input code is 0, where a step down has no code."""
+    return step if 0 <= code + step < 2 ** TRIM_BITS else -step

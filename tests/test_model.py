@@ -46,6 +46,23 @@ def test_servo_target_rejects_bad_inputs():
         gain.servo_target(0.03, 0.12, float("nan"))
 
 
+def test_target_with_trims():
+    # V_ti = 6 mV leaves 24 mV at the input, so 0.12 V needs a gain of 5; an
+    # output shift of -12 mV asks 0.132 V of the replica, a gain of 4.4
+    assert gain.servo_target(0.03, 0.12, 0.0, V_ti=6e-3) == pytest.approx(5.0)
+    assert gain.servo_target(0.03, 0.12, 0.0, V_to=-12e-3) == pytest.approx(4.4)
+    assert gain.servo_target(0.03, 0.12, 0.0, V_ti=-6e-3) == pytest.approx(3.3333, abs=1e-4)
+    assert gain.servo_target(0.03, 0.12, 0.0, V_to=12e-3) == pytest.approx(3.6)
+    assert gain.servo_target(0.03, 0.12, 1e-3, 6e-3, -12e-3) == pytest.approx(131e-3 / 24e-3)
+
+
+def test_target_with_trims_rejects_a_reversed_input():
+    with pytest.raises(ModelError, match="V_a - V_ti must be positive"):
+        gain.servo_target(0.03, 0.12, 0.0, V_ti=0.03)
+    with pytest.raises(ModelError, match="V_to holds a value that is not finite"):
+        gain.servo_target(0.03, 0.12, 0.0, V_to=float("nan"))
+
+
 def test_ratio_rejects_zero_and_nan():
     with pytest.raises(ModelError):
         gain.ratio(0.0, 1e-6)
@@ -142,6 +159,107 @@ def test_gain_error_rejects_bad_lists():
         gain.gain_error_db([1.0, float("nan")], [1.0, 2.0])
     with pytest.raises(ModelError):
         gain.gain_error_db([], [])
+
+
+# --------------------------------------------------------------------------
+# Trims
+# --------------------------------------------------------------------------
+
+UNIT = 10e-9
+STEPS = UNIT * 2.0 ** np.arange(9)
+
+
+def test_dac_current_adds_the_set_bits():
+    # code 5 sets bits 0 and 2, five units; code 256 sets the MSB alone
+    assert gain.dac_current(5, -2.56e-6, STEPS) == pytest.approx(-2.56e-6 + 5 * UNIT)
+    assert gain.dac_current(256, -2.56e-6, STEPS) == pytest.approx(0.0, abs=1e-15)
+    assert gain.dac_current(511, 2.55e-6, -STEPS) == pytest.approx(-2.56e-6)
+
+
+def test_dac_current_rejects_bad_codes_and_steps():
+    for code in (512, -1, 2.5, "a", True):
+        with pytest.raises(ModelError, match="not an integer from 0 to 511"):
+            gain.dac_current(code, 0.0, STEPS)
+    with pytest.raises(ModelError, match="8 DAC bit steps"):
+        gain.dac_current(3, 0.0, STEPS[:8])
+    with pytest.raises(ModelError, match="not finite"):
+        gain.dac_current(3, 0.0, np.append(STEPS[:8], np.nan))
+
+
+def test_input_trim_voltage_of_a_code():
+    # code 300 of 10 nA units into 14 units of 640 ohm a side is 44.5 units
+    # round the loop of 28 units, 7.97 mV; code 211 is as much the other way
+    R = 14 * 640.0
+    for code, sign in ((300, 1), (211, -1)):
+        I_inn = (code - 256) * UNIT
+        I_inp = (255 - code) * UNIT
+        assert gain.input_trim_voltage(I_inn, I_inp, R, R) == pytest.approx(
+            sign * 44.5 * UNIT * 28 * 640.0)
+    with pytest.raises(ModelError, match="feed resistances must be positive"):
+        gain.input_trim_voltage(1e-7, -1e-7, 0.0, R)
+
+
+def linear_chip(base, calls=None):
+    """Gains at x = 0 and x = 1 of a chip linear in its codes, 0.02 and
+    0.2 dB per input code and 0.09 dB per output code."""
+    jacobian = np.array([[0.02, 0.09], [0.2, 0.09]])
+
+    def evaluate(code_in, code_out):
+        if calls is not None:
+            calls.append((code_in, code_out))
+        return np.asarray(base) + jacobian @ (np.array([code_in, code_out]) - 256)
+    return evaluate, jacobian
+
+
+def test_trim_search_on_a_linear_chip_in_both_directions():
+    # the centre, two probes, then one Newton step onto the rounded solution
+    for base in ((-5.3, 40.1), (-0.7, 45.9)):
+        evaluate, jacobian = linear_chip(base)
+        exact = 256 + np.linalg.solve(jacobian, np.array([-3.0, 43.0]) - base)
+        trim = gain.trim_search(evaluate)
+        assert (trim.code_in, trim.code_out) == tuple(int(round(c)) for c in exact)
+        assert trim.evaluations == 4
+        assert trim.miss_db < 0.08
+    assert gain.trim_search(linear_chip((-5.3, 40.1))[0]).code_in == 259
+    assert gain.trim_search(linear_chip((-0.7, 45.9))[0]).code_in < 256
+
+
+def test_trim_search_lifts_the_input_code_off_the_clamp():
+    calls = []
+    linear, _ = linear_chip((-3.0, 43.0 + 0.2 * 128), calls)
+
+    def evaluate(code_in, code_out):
+        gains = linear(code_in, code_out)
+        return np.array([gains[0], 55.0]) if code_in > 150 else gains
+    gain.trim_search(evaluate)
+    assert calls[:4] == [(256, 256), (192, 256), (128, 256), (112, 256)]
+
+
+def test_trim_search_probe_turns_at_code_0():
+    calls = []
+
+    def evaluate(code_in, code_out):
+        calls.append((code_in, code_out))
+        return np.array([-3.0 + 0.1 * (code_out - 256), 55.0 + 0.01 * code_in])
+    gain.trim_search(evaluate)
+    assert calls[:7] == [(256, 256), (192, 256), (128, 256), (64, 256), (0, 256),
+                         (16, 256), (0, 224)]
+
+
+def test_trim_search_keeps_the_larger_miss_in_both_orders():
+    # the gains never move, so the search stops on a singular Jacobian after
+    # the two probes and keeps the centre with its larger miss of 0.5 dB
+    for gains in ((-2.5, 43.05), (-3.05, 43.5)):
+        trim = gain.trim_search(lambda code_in, code_out: np.array(gains))
+        assert (trim.code_in, trim.code_out, trim.evaluations) == (256, 256, 3)
+        assert trim.miss_db == pytest.approx(0.5)
+
+
+def test_trim_search_fails_on_bad_gains():
+    with pytest.raises(ModelError, match="not finite"):
+        gain.trim_search(lambda code_in, code_out: np.array([np.nan, 43.0]))
+    with pytest.raises(ModelError, match="3 gains"):
+        gain.trim_search(lambda code_in, code_out: np.array([-3.0, 43.0, 1.0]))
 
 
 # --------------------------------------------------------------------------
@@ -258,6 +376,13 @@ def test_law_record_needs_the_nine_control_points(monkeypatch, capsys, tmp_path)
     assert "the points must be 8 k + 1" in capsys.readouterr().err
 
 
+def test_trim_needs_the_law(monkeypatch, capsys, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        monkeypatch.setenv(name, str(tmp_path))
+    assert bench.main(["--trim"]) == 1
+    assert "--trim needs --law" in capsys.readouterr().err
+
+
 def test_device_area_from_cell_netlist(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt dcoc a b\nxm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2\n"
@@ -265,3 +390,89 @@ def test_device_area_from_cell_netlist(tmp_path):
     assert bench.device_area(str(cells), "dcoc", "xm1") == (10.0, 2.0)
     with pytest.raises(bench.BenchError, match="no device xm4"):
         bench.device_area(str(cells), "dcoc", "xm4")
+
+
+def test_feed_resistances(tmp_path):
+    # 1 uA moves the input by +9.05 mV at rep_inp and -9.03 mV at rep_inn
+    path = tmp_path / "feeds.txt"
+    path.write_text("feed_zero = 0.1300\nfeed_p = 0.13905\nfeed_n = 0.12097\n")
+    assert bench.feed_resistances(str(tmp_path)) == pytest.approx((9030.0, 9050.0))
+    path.write_text("feed_zero = 0.1300\nfeed_p = 0.12095\nfeed_n = 0.12097\n")
+    with pytest.raises(bench.BenchError, match="not both positive"):
+        bench.feed_resistances(str(tmp_path))
+    path.write_text("feed_zero = 0.1300\nfeed_p = 0.13905\n")
+    with pytest.raises(bench.BenchError, match="no value for feed_n"):
+        bench.feed_resistances(str(tmp_path))
+
+
+def write_dac(path, unit=10e-9, flip=None):
+    lines = []
+    for sense, sign, zero in (("tip", 1, -256), ("tin", -1, 255), ("top", 1, -256),
+                              ("ton", -1, 255)):
+        for step in range(10):
+            units = zero + (sign * 2 ** (step - 1) if step else 0)
+            if (sense, step) == flip:
+                units = zero - sign
+            lines.append(f"{sense}_{step} = {units * unit:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_dac_outputs_from_single_bits(tmp_path):
+    write_dac(tmp_path / "dac.txt")
+    outputs = bench.dac_outputs(str(tmp_path))
+    assert outputs["tip"].current(300) == pytest.approx(44 * 10e-9)
+    assert outputs["tin"].current(300) == pytest.approx(-45 * 10e-9)
+    assert outputs["ton"].current(0) == pytest.approx(255 * 10e-9)
+
+
+def test_dac_outputs_fail_on_a_bit_of_the_wrong_sign_or_a_missing_line(tmp_path):
+    write_dac(tmp_path / "dac.txt", flip=("tin", 4))
+    with pytest.raises(bench.BenchError, match="lower the current in vtin"):
+        bench.dac_outputs(str(tmp_path))
+    write_dac(tmp_path / "dac.txt")
+    text = (tmp_path / "dac.txt").read_text().replace("top_9", "top_x")
+    (tmp_path / "dac.txt").write_text(text)
+    with pytest.raises(bench.BenchError, match="no value for top_9"):
+        bench.dac_outputs(str(tmp_path))
+
+
+def test_trim_decks():
+    paths = ("header.spice", "cells.spice")
+    references = [bench.device_line(bench.TOP, "doogain", device) for device in ("xtri", "xtro")]
+    assert references[0].startswith("xtri") and "vbn" in references[0]
+    text = bench.dac_deck(paths, references)
+    assert text.count("\nop\n") == 10
+    assert 'echo "tip_0 = $&current" > dac.txt' in text
+    assert "alter eb8 gain = 1" in text
+    assert "itp" not in bench.generator_deck(paths)
+    assert "feed_n" in bench.generator_deck(paths, trim=True)
+    replica = bench.replica_deck(paths, [0.1], [7e-6], [8e-6], (0.6, 1.6), "trim0")
+    assert "alter ibp dc = 7e-06" in replica and "alter ibn dc = 8e-06" in replica
+    assert "wrdata trim0_0.dat gain" in replica
+
+
+def test_stages_extend_on_one_lattice(monkeypatch, tmp_path):
+    batches = []
+
+    def tables(folder, grid, name):
+        batches.append((name, np.round(grid, 6).tolist()))
+        return (grid, grid + 0j, {stage: grid for stage in bench.STAGE_NAMES},
+                {stage: grid for stage in bench.STAGE_NAMES})
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, text: None)
+    monkeypatch.setattr(bench, "stage_tables", tables)
+
+    stages = bench.Stages(str(tmp_path), ("header.spice", "cells.spice"))
+    # the first batch is the law's own grid, two steps below and three above
+    stages.cover([1.005, 1.045])
+    first = np.arange(1.005 - 0.04, 1.045 + 0.06, 0.02)
+    assert batches[0] == ("stage", np.round(first, 6).tolist())
+    stages.cover([1.02])
+    assert len(batches) == 1
+
+    # later batches fill the lattice out to two steps past the new vgains
+    stages.cover([0.99, 1.13])
+    assert batches[1] == ("stage1", [0.945] + np.round(np.arange(first[-1] + 0.02, 1.19, 0.02),
+                                                       6).tolist())
+    assert batches[1][1][-1] == pytest.approx(1.185)
+    assert np.diff(stages.grid) == pytest.approx(np.full(len(stages.grid) - 1, 0.02))
+    assert stages.network == pytest.approx(stages.grid)
