@@ -18,12 +18,17 @@ def line(offset=0.0, slope=42.0):
     return X, offset - 1.0 + slope * X
 
 
-def write_law(folder, x, gain_db):
+def write_law(folder, x, gain_db, trimmed_db=None):
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "law.dat"), "w") as handle:
-        handle.write("x gain_db vgain ratio\n")
-        for value, gain in zip(x, gain_db):
-            handle.write(f"{value:.6f} {gain:.6f} 1.0 1.0\n")
+        if trimmed_db is None:
+            handle.write("x gain_db vgain ratio\n")
+            for value, gain in zip(x, gain_db):
+                handle.write(f"{value:.6f} {gain:.6f} 1.0 1.0\n")
+        else:
+            handle.write("x gain_db vgain ratio trimmed_db trimmed_vgain\n")
+            for value, gain, trimmed in zip(x, gain_db, trimmed_db):
+                handle.write(f"{value:.6f} {gain:.6f} 1.0 1.0 {trimmed:.6f} 1.1\n")
 
 
 # --------------------------------------------------------------------------
@@ -123,3 +128,46 @@ def test_temperature_table_needs_the_same_temperatures_at_every_corner():
     cases["ss_cold"] = {27.0: line(), 85.0: line(-0.4)}
     text = "\n".join(law_records.temperature_block(cases, "0000000"))
     assert "0.40 dB" in text and "0.10 dB" in text
+
+
+def test_trimmed_cases_and_table(tmp_path):
+    top = tmp_path / "spec" / "model_law_mismatch"
+    for sample, offset in ((1, 4.0), (2, -4.0)):
+        x, gain_db = line(offset)
+        write_law(str(top / f"tt_sample_{sample}"), x, gain_db, line(-2.0 + offset / 40)[1])
+    cases = law_records.read_cases(str(tmp_path), "model_law_mismatch", "sample")
+    trimmed = law_records.read_cases(str(tmp_path), "model_law_mismatch", "sample",
+                                     "trimmed_db")
+    assert trimmed["tt"][1.0][1][0] == pytest.approx(-2.9)
+    assert trimmed["tt"][2.0][1][-1] == pytest.approx(39.0 - 0.1)
+
+    # untrimmed 5.66 dB of sigma and 0.14 dB trimmed, 3 sigma about the mean
+    text = "\n".join(law_records.mismatch_block(cases, trimmed, "0000000"))
+    assert "commit 0000000" in text and "model" in text and "over 2 samples" in text
+    assert "     - 5.66 dB\n     - -3.00 dB\n     - 0.14 dB" in text
+    assert "   * - Gain at x = 0\n     - at most 0 dB\n     - +15.97 dB\n     - -2.58 dB" \
+        in text
+    assert "   * - Gain at x = 1\n     - at least 40 dB\n     - 24.03 dB\n     - 38.58 dB" \
+        in text
+
+
+def test_trimmed_table_in_both_orders():
+    untrimmed = {"tt": {1.0: line(1.0), 2.0: line(-1.0)}}
+    lows = []
+    for first, second in ((-0.5, 0.5), (0.5, -0.5)):
+        trimmed = {"tt": {1.0: line(first), 2.0: line(second)}}
+        text = "\n".join(law_records.mismatch_block(untrimmed, trimmed, "0000000"))
+        lows.append(text.split("Gain at x = 0")[1].split("\n")[3])
+    assert lows == ["     - +1.12 dB"] * 2
+
+
+def test_trimmed_law_missing_or_unmatched_fails(tmp_path):
+    top = tmp_path / "spec" / "model_law_mismatch"
+    write_law(str(top / "tt_sample_1"), *line())
+    with pytest.raises(MeasureError, match="no column 'trimmed_db'"):
+        law_records.read_cases(str(tmp_path), "model_law_mismatch", "sample", "trimmed_db")
+    untrimmed = {"tt": {1.0: line(1.0), 2.0: line(-1.0)}}
+    with pytest.raises(MeasureError, match="other samples"):
+        law_records.mismatch_block(untrimmed, {"tt": {1.0: line(), 3.0: line()}}, "0000000")
+    with pytest.raises(MeasureError, match="other corners"):
+        law_records.mismatch_block(untrimmed, {"ss_cold": untrimmed["tt"]}, "0000000")
