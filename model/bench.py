@@ -24,15 +24,16 @@ from measure import MeasureError, read_table            # noqa: E402
 from model import gain                                  # noqa: E402
 from model.gain import ModelError                       # noqa: E402
 
-POINTS       = 9
-FREQUENCY    = 5e6
-VREF         = 1.0
-SOURCE_OHM   = 200.0
-VGAIN_STEP   = 0.02
-FEED_TEST    = 1e-6
-DAC_SENSES   = ("tip", "tin", "top", "ton")
-STAGE_NAMES  = ("stage1_db", "stage2_db", "stage3_db")
-TOP          = os.path.join(ROOT, "netlist", "doogain.spice")
+POINTS          = 9
+FREQUENCY       = 5e6
+VREF            = 1.0
+SOURCE_OHM      = 200.0
+VGAIN_STEP      = 0.02
+FEED_TEST       = 1e-6
+DAC_SENSES      = ("tip", "tin", "top", "ton")
+TRIM_REFERENCES = ("xtrd", "xtri", "xtro")
+STAGE_NAMES     = ("stage1_db", "stage2_db", "stage3_db")
+TOP             = os.path.join(ROOT, "netlist", "doogain.spice")
 
 INCLUDE    = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -154,8 +155,8 @@ SUPPLY = ["vdd   vdd  0 {vdd}",
 def generator_deck(paths, points=POINTS, trim=False):
     """I_A and I_B at each control point into the servo's R_a and R_b, and the
     servo's balance with a linear stand-in for the replica. With trim, also
-    the resistance from each replica input to vcm that the input trim's
-    currents see."""
+    the trim reference current and the resistance from each replica input to
+    vcm that the input trim's currents see."""
     circuit = SUPPLY + [
         "vctrl vctrl 0 0",
         "xgen  vdd 0 vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 itrim expgen",
@@ -201,6 +202,8 @@ def generator_deck(paths, points=POINTS, trim=False):
                     "op",
                     "let feed = v(rep_inp) - v(rep_inn)",
                     'echo "feed_zero = $&feed" > feeds.txt',
+                    "let current = i(vtrim)",
+                    'echo "i_trim = $&current" > itrim.txt',
                     f"alter itp dc = {FEED_TEST:g}",
                     "op",
                     "let feed = v(rep_inp) - v(rep_inn)",
@@ -364,14 +367,16 @@ def offset_deck(paths):
                 control)
 
 
-def dac_deck(paths, references):
+def dac_deck(paths, references, I_trim):
     """Output currents of both trim DACs at code 0 and with each bit alone,
-    every output held at vcm."""
+    every output held at vcm, the references fed with the generator's trim
+    current I_trim."""
     bits = " ".join(f"b{k}" for k in range(gain.TRIM_BITS))
     circuit = SUPPLY + [
         "vvss  vss  0 0",
         "",
         "* references as in the top level",
+        f"itref 0 itrim dc {I_trim:.9g}",
         *references,
         "",
         "* outputs held at vcm through current sense",
@@ -487,6 +492,15 @@ def servo_clamps(folder):
         raise BenchError(f"clamps.txt: lower clamp {found['clamp_low']:.4g} V is not "
                          f"below the upper {found['clamp_high']:.4g} V")
     return found["clamp_low"], found["clamp_high"]
+
+
+def trim_current(folder):
+    """The generator's trim reference current, out of its itrim port."""
+    I_trim = values(folder, "itrim.txt", ["i_trim"])["i_trim"]
+    if not I_trim > 0:
+        raise BenchError(f"itrim.txt: the generator's trim current {I_trim:.4g} A "
+                         "is not positive")
+    return I_trim
 
 
 def feed_resistances(folder):
@@ -767,32 +781,38 @@ def trimmed_vgains(folder, paths, law, trims, codes, points, name):
     return vgains
 
 
+def trim_references():
+    """The trim reference diode and both DAC references of the top level."""
+    return [device_line(TOP, "doogain", device) for device in TRIM_REFERENCES]
+
+
 def trimmed_law(folder, paths, law):
     """The trim search on the model, and the law at the codes it finds."""
-    simulate(folder, "dac", dac_deck(paths, [device_line(TOP, "doogain", device)
-                                             for device in ("xtri", "xtro")]))
+    simulate(folder, "dac", dac_deck(paths, trim_references(), trim_current(folder)))
     trims = (feed_resistances(folder), dac_outputs(folder))
-    ends = np.array([0, len(law.x) - 1])
+    read = np.array([int(np.argmin(np.abs(law.x - x))) for x in gain.TRIM_POINTS])
+    if not np.allclose(law.x[read], gain.TRIM_POINTS, atol=1e-6):
+        raise BenchError("the law's control points do not hold x = 0, 1/2 and 1")
     found = {}
 
     def evaluate(code_in, code_out):
         codes = (code_in, code_out)
         if codes not in found:
-            found[codes] = trimmed_vgains(folder, paths, law, trims, codes, ends,
+            found[codes] = trimmed_vgains(folder, paths, law, trims, codes, read,
                                           f"trim{len(found)}")
         law.stages.cover(found[codes])
         gains = law.stages.gain_db(found[codes])
-        print(f"trim codes {code_in:3d} {code_out:3d}: vgain {found[codes][0]:.4f} V "
-              f"{found[codes][1]:.4f} V, gain {gains[0]:7.3f} dB {gains[1]:7.3f} dB",
-              file=sys.stderr)
+        print(f"trim codes {code_in:4d} {code_out:4d}: vgain "
+              + " ".join(f"{vgain:.4f}" for vgain in found[codes]) + " V, gain "
+              + " ".join(f"{value:7.3f}" for value in gains) + " dB", file=sys.stderr)
         return gains
 
     trim = gain.trim_search(evaluate)
     codes = (trim.code_in, trim.code_out)
-    inner = np.arange(1, len(law.x) - 1)
+    rest = np.setdiff1d(np.arange(len(law.x)), read)
     vgains = np.empty(len(law.x))
-    vgains[ends] = found[codes]
-    vgains[inner] = trimmed_vgains(folder, paths, law, trims, codes, inner, "trimmed")
+    vgains[read] = found[codes]
+    vgains[rest] = trimmed_vgains(folder, paths, law, trims, codes, rest, "trimmed")
     law.stages.cover(vgains)
     return trim, vgains, law.stages.gain_db(vgains)
 

@@ -242,20 +242,24 @@ def input_noise(source_density, stage_density, stage_db):
 # Trims
 # --------------------------------------------------------------------------
 
-TRIM_BITS      = 9
-TRIM_CENTRE    = 256
-TRIM_TARGETS   = (-3.0, 43.0)
-TRIM_PROBES    = (-16, -32)
-TRIM_STEP      = 96
-TRIM_LIFT      = 64
+TRIM_BITS      = 10
+TRIM_CENTRE    = 512
+TRIM_LEVEL     = 20.0
+TRIM_BLEND     = 0.38
+TRIM_SLOPE     = 46.0
+TRIM_WEIGHT    = 0.2
+TRIM_PROBES    = (-24, -48)
+TRIM_STEP      = 144
+TRIM_LIFT      = 96
 TRIM_LIFTS     = 4
 TRIM_CLAMPED   = 50.5
 TRIM_CLOSE     = 0.08
 TRIM_TRIES     = 10
+TRIM_POINTS    = (0.0, 0.5, 1.0)
 
 
 def trim_bits(code):
-    """The nine bits of a trim code, LSB first."""
+    """The bits of a trim code, LSB first."""
     try:
         whole = float(code).is_integer()
     except (TypeError, ValueError):
@@ -286,6 +290,35 @@ def input_trim_voltage(I_inn, I_inp, R_n, R_p):
     return float(R_n * _finite(I_inn, "I_inn") - R_p * _finite(I_inp, "I_inp"))
 
 
+def trim_figures(gains):
+    """The level and the blend that the trim search holds, from the gains in dB
+    at x = 0, 1/2 and 1.
+
+    level = (G(0) + G(1)) / 2
+    blend = G(1/2) - level - 0.2 (G(1) - G(0) - 46 dB)
+
+    The blend weighs the law's bow against its slope. The input trim moves
+    the bow by about -0.2 dB per dB of slope, so this weight shares the error
+    between them rather than bending the law of a sample whose slope is off.
+    """
+    gains = _finite(gains, "trim search gains")
+    if gains.shape != (len(TRIM_POINTS),):
+        raise ModelError(f"{gains.size} gains from a trim evaluation, "
+                         f"{len(TRIM_POINTS)} expected")
+    low, middle, high = gains
+    level = (low + high) / 2
+    blend = middle - level - TRIM_WEIGHT * (high - low - TRIM_SLOPE)
+    return np.array([level, blend])
+
+
+def trim_probes(code):
+    """The probe of each trim from the codes, turned round where it would
+    pass code 0, which would wrap in the bit pins."""
+    code = np.asarray(code)
+    probes = np.array(TRIM_PROBES)
+    return np.where(code + probes < 0, -probes, probes)
+
+
 @dataclass
 class Trim:
     code_in: int
@@ -294,14 +327,14 @@ class Trim:
     evaluations: int
 
 
-def trim_search(evaluate, targets=TRIM_TARGETS):
-    """Integer codes that bring the gain at x = 0 and x = 1 to the targets.
+def trim_search(evaluate, targets=(TRIM_LEVEL, TRIM_BLEND)):
+    """Integer codes that bring the level and the blend to their targets.
 
-    evaluate(code_in, code_out) gives the two gains in dB. The search starts
-    at the centre codes, lowers the input code while the gain at x = 1 shows
-    the servo on its upper clamp, probes each trim once for the
-    sensitivities, and then takes Newton steps with Broyden updates. The
-    pair with the smallest larger miss of the two targets is kept.
+    evaluate(code_in, code_out) gives the gains in dB at x = 0, 1/2 and 1.
+    The search starts at the centre codes, lowers the input code while the
+    gain at x = 1 shows the servo on its upper clamp, probes each trim once
+    for the sensitivities, and then takes Newton steps with Broyden updates.
+    The pair with the smallest larger miss of the two targets is kept.
     """
     target = _finite(targets, "trim targets")
     code = np.array([TRIM_CENTRE, TRIM_CENTRE])
@@ -311,10 +344,9 @@ def trim_search(evaluate, targets=TRIM_TARGETS):
 
     while evaluations < TRIM_TRIES:
         gains = _finite(evaluate(int(code[0]), int(code[1])), "trim search gains")
-        if gains.shape != (2,):
-            raise ModelError(f"{gains.size} gains from a trim evaluation, 2 expected")
+        figures = trim_figures(gains)
         evaluations += 1
-        miss = float(np.max(np.abs(gains - target)))
+        miss = float(np.max(np.abs(figures - target)))
         if miss < best.miss_db:
             best = Trim(int(code[0]), int(code[1]), miss, 0)
         if best.miss_db < TRIM_CLOSE:
@@ -322,39 +354,39 @@ def trim_search(evaluate, targets=TRIM_TARGETS):
 
         # centre, off the upper clamp
         if phase == 0:
-            if gains[1] > TRIM_CLAMPED and lifts < TRIM_LIFTS:
+            if gains[-1] > TRIM_CLAMPED and lifts < TRIM_LIFTS:
                 lifts += 1
                 code[0] -= TRIM_LIFT
                 continue
-            base, base_code = gains, code.copy()
-            probe_in = _probe(code[0], TRIM_PROBES[0])
-            code[0] += probe_in
+            base, base_code = figures, code.copy()
+
+            probes = trim_probes(code)
+            code[0] += probes[0]
             phase = 1
             continue
 
         # sensitivities, one trim at a time
         if phase == 1:
-            jacobian[:, 0] = (gains - base) / probe_in
+            jacobian[:, 0] = (figures - base) / probes[0]
             code = base_code.copy()
-            probe_out = _probe(code[1], TRIM_PROBES[1])
-            code[1] += probe_out
+            code[1] += probes[1]
             phase = 2
             continue
         if phase == 2:
-            jacobian[:, 1] = (gains - base) / probe_out
-            gains, code = base, base_code.copy()
+            jacobian[:, 1] = (figures - base) / probes[1]
+            figures, code = base, base_code.copy()
             phase = 3
         else:
             step = code - previous_code
             norm = float(step @ step)
             if norm > 0:
-                jacobian += np.outer(gains - previous - jacobian @ step, step) / norm
+                jacobian += np.outer(figures - previous - jacobian @ step, step) / norm
 
         # Newton step
-        previous, previous_code = gains, code.copy()
+        previous, previous_code = figures, code.copy()
         if abs(np.linalg.det(jacobian)) < 1e-9:
             break
-        move = np.clip(np.linalg.solve(jacobian, target - gains), -TRIM_STEP, TRIM_STEP)
+        move = np.clip(np.linalg.solve(jacobian, target - figures), -TRIM_STEP, TRIM_STEP)
         following = np.clip(np.floor(code + move + 0.5), 0, 2 ** TRIM_BITS - 1).astype(int)
         if np.array_equal(following, code):
             break
@@ -362,9 +394,3 @@ def trim_search(evaluate, targets=TRIM_TARGETS):
 
     best.evaluations = evaluations
     return best
-
-
-def _probe(code, step):
-    """A probe that would leave the code range is taken the other way. After
-    four clamp lifts the input code is 0, where a step down has no code."""
-    return step if 0 <= code + step < 2 ** TRIM_BITS else -step

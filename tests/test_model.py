@@ -165,101 +165,135 @@ def test_gain_error_rejects_bad_lists():
 # Trims
 # --------------------------------------------------------------------------
 
-UNIT = 10e-9
-STEPS = UNIT * 2.0 ** np.arange(9)
+UNIT = 6e-9
+STEPS = UNIT * 2.0 ** np.arange(10)
 
 
 def test_dac_current_adds_the_set_bits():
-    # code 5 sets bits 0 and 2, five units; code 256 sets the MSB alone
-    assert gain.dac_current(5, -2.56e-6, STEPS) == pytest.approx(-2.56e-6 + 5 * UNIT)
-    assert gain.dac_current(256, -2.56e-6, STEPS) == pytest.approx(0.0, abs=1e-15)
-    assert gain.dac_current(511, 2.55e-6, -STEPS) == pytest.approx(-2.56e-6)
+    # code 5 sets bits 0 and 2, five units; code 512 sets the MSB alone
+    assert gain.dac_current(5, -512 * UNIT, STEPS) == pytest.approx(-507 * UNIT)
+    assert gain.dac_current(512, -512 * UNIT, STEPS) == pytest.approx(0.0, abs=1e-15)
+    assert gain.dac_current(1023, 511 * UNIT, -STEPS) == pytest.approx(-512 * UNIT)
 
 
 def test_dac_current_rejects_bad_codes_and_steps():
-    for code in (512, -1, 2.5, "a", True):
-        with pytest.raises(ModelError, match="not an integer from 0 to 511"):
+    for code in (1024, -1, 2.5, "a", True, None):
+        with pytest.raises(ModelError, match="not an integer from 0 to 1023"):
             gain.dac_current(code, 0.0, STEPS)
-    with pytest.raises(ModelError, match="8 DAC bit steps"):
-        gain.dac_current(3, 0.0, STEPS[:8])
+    with pytest.raises(ModelError, match="9 DAC bit steps, 10 expected"):
+        gain.dac_current(3, 0.0, STEPS[:9])
     with pytest.raises(ModelError, match="not finite"):
-        gain.dac_current(3, 0.0, np.append(STEPS[:8], np.nan))
+        gain.dac_current(3, 0.0, np.append(STEPS[:9], np.nan))
+
+
+def test_trim_bits_of_the_centre_and_the_ends():
+    assert gain.trim_bits(512).tolist() == [0] * 9 + [1]
+    assert gain.trim_bits(511).tolist() == [1] * 9 + [0]
+    assert gain.trim_bits(1023).sum() == 10
 
 
 def test_input_trim_voltage_of_a_code():
-    # code 300 of 10 nA units into 14 units of 640 ohm a side is 44.5 units
-    # round the loop of 28 units, 7.97 mV; code 211 is as much the other way
+    # code 600 of 6 nA units into 14 units of 640 ohm a side is 88.5 units
+    # round the loop of 28 units, 5.71 mV; code 423 is as much the other way
     R = 14 * 640.0
-    for code, sign in ((300, 1), (211, -1)):
-        I_inn = (code - 256) * UNIT
-        I_inp = (255 - code) * UNIT
+    for code, sign in ((600, 1), (423, -1)):
+        I_inn = (code - 512) * UNIT
+        I_inp = (511 - code) * UNIT
         assert gain.input_trim_voltage(I_inn, I_inp, R, R) == pytest.approx(
-            sign * 44.5 * UNIT * 28 * 640.0)
+            sign * 88.5 * UNIT * 28 * 640.0)
     with pytest.raises(ModelError, match="feed resistances must be positive"):
         gain.input_trim_voltage(1e-7, -1e-7, 0.0, R)
 
 
-def linear_chip(base, calls=None):
-    """Gains at x = 0 and x = 1 of a chip linear in its codes, 0.02 and
-    0.2 dB per input code and 0.09 dB per output code."""
-    jacobian = np.array([[0.02, 0.09], [0.2, 0.09]])
+def test_trim_figures_of_known_laws():
+    # the nominal law reads 20 dB and 0.38 dB; a 2 dB shallower slope with a
+    # straight middle reads +0.4 dB, a 2 dB steeper one 1 dB higher -1.4 dB
+    assert gain.trim_figures([-3.0, 20.38, 43.0]) == pytest.approx([20.0, 0.38])
+    assert gain.trim_figures([-2.0, 20.0, 42.0]) == pytest.approx([20.0, 0.4])
+    assert gain.trim_figures([-3.0, 20.0, 45.0]) == pytest.approx([21.0, -1.4])
 
+
+def test_trim_figures_need_three_finite_gains():
+    with pytest.raises(ModelError, match="2 gains from a trim evaluation, 3 expected"):
+        gain.trim_figures([-3.0, 43.0])
+    with pytest.raises(ModelError, match="not finite"):
+        gain.trim_figures([-3.0, np.nan, 43.0])
+
+
+# Gains at x = 0, 1/2 and 1 per input and output code, the input trim acting
+# most at x = 1 and the output trim alike at every x
+CHIP = np.array([[0.005, 0.04], [0.03, 0.042], [0.06, 0.04]])
+
+
+def linear_chip(base, calls=None):
     def evaluate(code_in, code_out):
         if calls is not None:
             calls.append((code_in, code_out))
-        return np.asarray(base) + jacobian @ (np.array([code_in, code_out]) - 256)
-    return evaluate, jacobian
+        return np.asarray(base) + CHIP @ (np.array([code_in, code_out]) - 512)
+    return evaluate
 
 
 def test_trim_search_on_a_linear_chip_in_both_directions():
     # the centre, two probes, then one Newton step onto the rounded solution
-    for base in ((-5.3, 40.1), (-0.7, 45.9)):
-        evaluate, jacobian = linear_chip(base)
-        exact = 256 + np.linalg.solve(jacobian, np.array([-3.0, 43.0]) - base)
+    targets = np.array([gain.TRIM_LEVEL, gain.TRIM_BLEND])
+    found = []
+    for base in ((-4.0, 18.0, 41.0), (-2.0, 21.5, 44.0)):
+        evaluate = linear_chip(base)
+        centre = gain.trim_figures(evaluate(512, 512))
+        jacobian = np.column_stack([gain.trim_figures(evaluate(513, 512)) - centre,
+                                    gain.trim_figures(evaluate(512, 513)) - centre])
+        exact = 512 + np.linalg.solve(jacobian, targets - centre)
         trim = gain.trim_search(evaluate)
         assert (trim.code_in, trim.code_out) == tuple(int(round(c)) for c in exact)
         assert trim.evaluations == 4
         assert trim.miss_db < 0.08
-    assert gain.trim_search(linear_chip((-5.3, 40.1))[0]).code_in == 259
-    assert gain.trim_search(linear_chip((-0.7, 45.9))[0]).code_in < 256
+        found.append((trim.code_in, trim.code_out))
+    assert found[0][0] < 512 < found[0][1]
+    assert found[1][1] < 512 < found[1][0]
 
 
-def test_trim_search_lifts_the_input_code_off_the_clamp():
+def test_trim_search_lifts_the_input_code_off_the_clamp_at_most_four_times():
     calls = []
-    linear, _ = linear_chip((-3.0, 43.0 + 0.2 * 128), calls)
+    linear = linear_chip((-3.0, 20.38, 43.0), calls)
 
     def evaluate(code_in, code_out):
         gains = linear(code_in, code_out)
-        return np.array([gains[0], 55.0]) if code_in > 150 else gains
+        return np.array([gains[0], gains[1], 55.0]) if code_in > 300 else gains
     gain.trim_search(evaluate)
-    assert calls[:4] == [(256, 256), (192, 256), (128, 256), (112, 256)]
+    assert calls[:6] == [(512, 512), (416, 512), (320, 512), (224, 512), (200, 512),
+                         (224, 464)]
 
+    calls.clear()
 
-def test_trim_search_probe_turns_at_code_0():
-    calls = []
-
-    def evaluate(code_in, code_out):
+    def clamped(code_in, code_out):
         calls.append((code_in, code_out))
-        return np.array([-3.0 + 0.1 * (code_out - 256), 55.0 + 0.01 * code_in])
-    gain.trim_search(evaluate)
-    assert calls[:7] == [(256, 256), (192, 256), (128, 256), (64, 256), (0, 256),
-                         (16, 256), (0, 224)]
+        return np.array([-3.0, 20.0, 55.0 + 0.01 * code_in])
+    gain.trim_search(clamped)
+    assert calls[:7] == [(512, 512), (416, 512), (320, 512), (224, 512), (128, 512),
+                         (104, 512), (128, 464)]
+
+
+def test_trim_probes_turn_round_before_code_0():
+    assert gain.trim_probes([512, 512]).tolist() == [-24, -48]
+    assert gain.trim_probes([20, 512]).tolist() == [24, -48]
+    assert gain.trim_probes([512, 47]).tolist() == [-24, 48]
+    assert gain.trim_probes([24, 48]).tolist() == [-24, -48]
 
 
 def test_trim_search_keeps_the_larger_miss_in_both_orders():
     # the gains never move, so the search stops on a singular Jacobian after
     # the two probes and keeps the centre with its larger miss of 0.5 dB
-    for gains in ((-2.5, 43.05), (-3.05, 43.5)):
+    for gains in ((-2.5, 20.98, 43.5), (-2.9, 20.98, 43.1)):
         trim = gain.trim_search(lambda code_in, code_out: np.array(gains))
-        assert (trim.code_in, trim.code_out, trim.evaluations) == (256, 256, 3)
+        assert (trim.code_in, trim.code_out, trim.evaluations) == (512, 512, 3)
         assert trim.miss_db == pytest.approx(0.5)
 
 
 def test_trim_search_fails_on_bad_gains():
     with pytest.raises(ModelError, match="not finite"):
-        gain.trim_search(lambda code_in, code_out: np.array([np.nan, 43.0]))
-    with pytest.raises(ModelError, match="3 gains"):
-        gain.trim_search(lambda code_in, code_out: np.array([-3.0, 43.0, 1.0]))
+        gain.trim_search(lambda code_in, code_out: np.array([np.nan, 20.0, 43.0]))
+    with pytest.raises(ModelError, match="2 gains"):
+        gain.trim_search(lambda code_in, code_out: np.array([-3.0, 43.0]))
 
 
 # --------------------------------------------------------------------------
@@ -405,11 +439,23 @@ def test_feed_resistances(tmp_path):
         bench.feed_resistances(str(tmp_path))
 
 
-def write_dac(path, unit=10e-9, flip=None):
+def test_trim_current(tmp_path):
+    path = tmp_path / "itrim.txt"
+    path.write_text("i_trim = 1.25e-06\n")
+    assert bench.trim_current(str(tmp_path)) == pytest.approx(1.25e-6)
+    path.write_text("i_trim = -1.25e-06\n")
+    with pytest.raises(bench.BenchError, match="not positive"):
+        bench.trim_current(str(tmp_path))
+    path.write_text("i_trim = 1.25e-06 A\n")
+    with pytest.raises(bench.BenchError, match="unparsable"):
+        bench.trim_current(str(tmp_path))
+
+
+def write_dac(path, unit=UNIT, flip=None):
     lines = []
-    for sense, sign, zero in (("tip", 1, -256), ("tin", -1, 255), ("top", 1, -256),
-                              ("ton", -1, 255)):
-        for step in range(10):
+    for sense, sign, zero in (("tip", 1, -512), ("tin", -1, 511), ("top", 1, -512),
+                              ("ton", -1, 511)):
+        for step in range(11):
             units = zero + (sign * 2 ** (step - 1) if step else 0)
             if (sense, step) == flip:
                 units = zero - sign
@@ -420,35 +466,49 @@ def write_dac(path, unit=10e-9, flip=None):
 def test_dac_outputs_from_single_bits(tmp_path):
     write_dac(tmp_path / "dac.txt")
     outputs = bench.dac_outputs(str(tmp_path))
-    assert outputs["tip"].current(300) == pytest.approx(44 * 10e-9)
-    assert outputs["tin"].current(300) == pytest.approx(-45 * 10e-9)
-    assert outputs["ton"].current(0) == pytest.approx(255 * 10e-9)
+    assert outputs["tip"].current(600) == pytest.approx(88 * UNIT)
+    assert outputs["tin"].current(600) == pytest.approx(-89 * UNIT)
+    assert outputs["top"].current(512) == pytest.approx(0.0, abs=1e-15)
+    assert outputs["ton"].current(0) == pytest.approx(511 * UNIT)
 
 
 def test_dac_outputs_fail_on_a_bit_of_the_wrong_sign_or_a_missing_line(tmp_path):
-    write_dac(tmp_path / "dac.txt", flip=("tin", 4))
+    write_dac(tmp_path / "dac.txt", flip=("tin", 10))
     with pytest.raises(bench.BenchError, match="lower the current in vtin"):
         bench.dac_outputs(str(tmp_path))
     write_dac(tmp_path / "dac.txt")
-    text = (tmp_path / "dac.txt").read_text().replace("top_9", "top_x")
+    text = (tmp_path / "dac.txt").read_text().replace("top_10", "top_x")
     (tmp_path / "dac.txt").write_text(text)
-    with pytest.raises(bench.BenchError, match="no value for top_9"):
+    with pytest.raises(bench.BenchError, match="no value for top_10"):
         bench.dac_outputs(str(tmp_path))
 
 
 def test_trim_decks():
     paths = ("header.spice", "cells.spice")
-    references = [bench.device_line(bench.TOP, "doogain", device) for device in ("xtri", "xtro")]
-    assert references[0].startswith("xtri") and "vbn" in references[0]
-    text = bench.dac_deck(paths, references)
-    assert text.count("\nop\n") == 10
+    references = bench.trim_references()
+    assert [line.split()[:3] for line in references] == [
+        ["xtrd", "itrim", "itrim"], ["xtri", "tri_ref", "itrim"], ["xtro", "tro_ref", "itrim"]]
+    text = bench.dac_deck(paths, references, 1.25e-6)
+    assert text.count("\nop\n") == 11
+    assert "itref 0 itrim dc 1.25e-06" in text
     assert 'echo "tip_0 = $&current" > dac.txt' in text
-    assert "alter eb8 gain = 1" in text
+    assert "alter eb9 gain = 1" in text and "eb10" not in text
+    assert "b9 trim_dac" in text
+    for deck in (bench.generator_deck(paths), bench.generator_deck(paths, trim=True)):
+        assert "ib_src2 itrim expgen" in deck and "vtrim itrim 0 0.6" in deck
     assert "itp" not in bench.generator_deck(paths)
-    assert "feed_n" in bench.generator_deck(paths, trim=True)
+    assert "i_trim" in bench.generator_deck(paths, trim=True)
     replica = bench.replica_deck(paths, [0.1], [7e-6], [8e-6], (0.6, 1.6), "trim0")
     assert "alter ibp dc = 7e-06" in replica and "alter ibn dc = 8e-06" in replica
     assert "wrdata trim0_0.dat gain" in replica
+
+
+def test_dac_pins_match_the_netlist():
+    with open(f"{ROOT}/netlist/trim_dac.spice") as handle:
+        pins = next(line for line in handle if line.startswith(".subckt trim_dac")).split()
+    assert pins[7:] == [f"d{k}" for k in range(gain.TRIM_BITS)]
+    assert bench.device_line(bench.TOP, "doogain", "xdti").split()[-2] == \
+        f"ti{gain.TRIM_BITS - 1}"
 
 
 def test_stages_extend_on_one_lattice(monkeypatch, tmp_path):
