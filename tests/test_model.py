@@ -46,6 +46,23 @@ def test_servo_target_rejects_bad_inputs():
         gain.servo_target(0.03, 0.12, float("nan"))
 
 
+def test_target_with_trims():
+    # V_ti = 6 mV leaves 24 mV at the input, so 0.12 V needs a gain of 5; an
+    # output shift of -12 mV asks 0.132 V of the replica, a gain of 4.4
+    assert gain.servo_target(0.03, 0.12, 0.0, V_ti=6e-3) == pytest.approx(5.0)
+    assert gain.servo_target(0.03, 0.12, 0.0, V_to=-12e-3) == pytest.approx(4.4)
+    assert gain.servo_target(0.03, 0.12, 0.0, V_ti=-6e-3) == pytest.approx(3.3333, abs=1e-4)
+    assert gain.servo_target(0.03, 0.12, 0.0, V_to=12e-3) == pytest.approx(3.6)
+    assert gain.servo_target(0.03, 0.12, 1e-3, 6e-3, -12e-3) == pytest.approx(131e-3 / 24e-3)
+
+
+def test_target_with_trims_rejects_a_reversed_input():
+    with pytest.raises(ModelError, match="V_a - V_ti must be positive"):
+        gain.servo_target(0.03, 0.12, 0.0, V_ti=0.03)
+    with pytest.raises(ModelError, match="V_to holds a value that is not finite"):
+        gain.servo_target(0.03, 0.12, 0.0, V_to=float("nan"))
+
+
 def test_ratio_rejects_zero_and_nan():
     with pytest.raises(ModelError):
         gain.ratio(0.0, 1e-6)
@@ -142,6 +159,141 @@ def test_gain_error_rejects_bad_lists():
         gain.gain_error_db([1.0, float("nan")], [1.0, 2.0])
     with pytest.raises(ModelError):
         gain.gain_error_db([], [])
+
+
+# --------------------------------------------------------------------------
+# Trims
+# --------------------------------------------------------------------------
+
+UNIT = 6e-9
+STEPS = UNIT * 2.0 ** np.arange(10)
+
+
+def test_dac_current_adds_the_set_bits():
+    # code 5 sets bits 0 and 2, five units; code 512 sets the MSB alone
+    assert gain.dac_current(5, -512 * UNIT, STEPS) == pytest.approx(-507 * UNIT)
+    assert gain.dac_current(512, -512 * UNIT, STEPS) == pytest.approx(0.0, abs=1e-15)
+    assert gain.dac_current(1023, 511 * UNIT, -STEPS) == pytest.approx(-512 * UNIT)
+
+
+def test_dac_current_rejects_bad_codes_and_steps():
+    for code in (1024, -1, 2.5, "a", True, None):
+        with pytest.raises(ModelError, match="not an integer from 0 to 1023"):
+            gain.dac_current(code, 0.0, STEPS)
+    with pytest.raises(ModelError, match="9 DAC bit steps, 10 expected"):
+        gain.dac_current(3, 0.0, STEPS[:9])
+    with pytest.raises(ModelError, match="not finite"):
+        gain.dac_current(3, 0.0, np.append(STEPS[:9], np.nan))
+
+
+def test_trim_bits_of_the_centre_and_the_ends():
+    assert gain.trim_bits(512).tolist() == [0] * 9 + [1]
+    assert gain.trim_bits(511).tolist() == [1] * 9 + [0]
+    assert gain.trim_bits(1023).sum() == 10
+
+
+def test_input_trim_voltage_of_a_code():
+    # code 600 of 6 nA units into 14 units of 640 ohm a side is 88.5 units
+    # round the loop of 28 units, 5.71 mV; code 423 is as much the other way
+    R = 14 * 640.0
+    for code, sign in ((600, 1), (423, -1)):
+        I_inn = (code - 512) * UNIT
+        I_inp = (511 - code) * UNIT
+        assert gain.input_trim_voltage(I_inn, I_inp, R, R) == pytest.approx(
+            sign * 88.5 * UNIT * 28 * 640.0)
+    with pytest.raises(ModelError, match="feed resistances must be positive"):
+        gain.input_trim_voltage(1e-7, -1e-7, 0.0, R)
+
+
+def test_trim_figures_of_known_laws():
+    # the nominal law reads 20 dB and 0.38 dB; a 2 dB shallower slope with a
+    # straight middle reads +0.4 dB, a 2 dB steeper one 1 dB higher -1.4 dB
+    assert gain.trim_figures([-3.0, 20.38, 43.0]) == pytest.approx([20.0, 0.38])
+    assert gain.trim_figures([-2.0, 20.0, 42.0]) == pytest.approx([20.0, 0.4])
+    assert gain.trim_figures([-3.0, 20.0, 45.0]) == pytest.approx([21.0, -1.4])
+
+
+def test_trim_figures_need_three_finite_gains():
+    with pytest.raises(ModelError, match="2 gains from a trim evaluation, 3 expected"):
+        gain.trim_figures([-3.0, 43.0])
+    with pytest.raises(ModelError, match="not finite"):
+        gain.trim_figures([-3.0, np.nan, 43.0])
+
+
+# Gains at x = 0, 1/2 and 1 per input and output code, the input trim acting
+# most at x = 1 and the output trim alike at every x
+CHIP = np.array([[0.005, 0.04], [0.03, 0.042], [0.06, 0.04]])
+
+
+def linear_chip(base, calls=None):
+    def evaluate(code_in, code_out):
+        if calls is not None:
+            calls.append((code_in, code_out))
+        return np.asarray(base) + CHIP @ (np.array([code_in, code_out]) - 512)
+    return evaluate
+
+
+def test_trim_search_on_a_linear_chip_in_both_directions():
+    # the centre, two probes, then one Newton step onto the rounded solution
+    targets = np.array([gain.TRIM_LEVEL, gain.TRIM_BLEND])
+    found = []
+    for base in ((-4.0, 18.0, 41.0), (-2.0, 21.5, 44.0)):
+        evaluate = linear_chip(base)
+        centre = gain.trim_figures(evaluate(512, 512))
+        jacobian = np.column_stack([gain.trim_figures(evaluate(513, 512)) - centre,
+                                    gain.trim_figures(evaluate(512, 513)) - centre])
+        exact = 512 + np.linalg.solve(jacobian, targets - centre)
+        trim = gain.trim_search(evaluate)
+        assert (trim.code_in, trim.code_out) == tuple(int(round(c)) for c in exact)
+        assert trim.evaluations == 4
+        assert trim.miss_db < 0.08
+        found.append((trim.code_in, trim.code_out))
+    assert found[0][0] < 512 < found[0][1]
+    assert found[1][1] < 512 < found[1][0]
+
+
+def test_trim_search_lifts_the_input_code_off_the_clamp_at_most_four_times():
+    calls = []
+    linear = linear_chip((-3.0, 20.38, 43.0), calls)
+
+    def evaluate(code_in, code_out):
+        gains = linear(code_in, code_out)
+        return np.array([gains[0], gains[1], 55.0]) if code_in > 300 else gains
+    gain.trim_search(evaluate)
+    assert calls[:6] == [(512, 512), (416, 512), (320, 512), (224, 512), (200, 512),
+                         (224, 464)]
+
+    calls.clear()
+
+    def clamped(code_in, code_out):
+        calls.append((code_in, code_out))
+        return np.array([-3.0, 20.0, 55.0 + 0.01 * code_in])
+    gain.trim_search(clamped)
+    assert calls[:7] == [(512, 512), (416, 512), (320, 512), (224, 512), (128, 512),
+                         (104, 512), (128, 464)]
+
+
+def test_trim_probes_turn_round_before_code_0():
+    assert gain.trim_probes([512, 512]).tolist() == [-24, -48]
+    assert gain.trim_probes([20, 512]).tolist() == [24, -48]
+    assert gain.trim_probes([512, 47]).tolist() == [-24, 48]
+    assert gain.trim_probes([24, 48]).tolist() == [-24, -48]
+
+
+def test_trim_search_keeps_the_larger_miss_in_both_orders():
+    # the gains never move, so the search stops on a singular Jacobian after
+    # the two probes and keeps the centre with its larger miss of 0.5 dB
+    for gains in ((-2.5, 20.98, 43.5), (-2.9, 20.98, 43.1)):
+        trim = gain.trim_search(lambda code_in, code_out: np.array(gains))
+        assert (trim.code_in, trim.code_out, trim.evaluations) == (512, 512, 3)
+        assert trim.miss_db == pytest.approx(0.5)
+
+
+def test_trim_search_fails_on_bad_gains():
+    with pytest.raises(ModelError, match="not finite"):
+        gain.trim_search(lambda code_in, code_out: np.array([np.nan, 20.0, 43.0]))
+    with pytest.raises(ModelError, match="2 gains"):
+        gain.trim_search(lambda code_in, code_out: np.array([-3.0, 43.0]))
 
 
 # --------------------------------------------------------------------------
@@ -258,6 +410,13 @@ def test_law_record_needs_the_nine_control_points(monkeypatch, capsys, tmp_path)
     assert "the points must be 8 k + 1" in capsys.readouterr().err
 
 
+def test_trim_needs_the_law(monkeypatch, capsys, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        monkeypatch.setenv(name, str(tmp_path))
+    assert bench.main(["--trim"]) == 1
+    assert "--trim needs --law" in capsys.readouterr().err
+
+
 def test_device_area_from_cell_netlist(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt dcoc a b\nxm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2\n"
@@ -265,3 +424,115 @@ def test_device_area_from_cell_netlist(tmp_path):
     assert bench.device_area(str(cells), "dcoc", "xm1") == (10.0, 2.0)
     with pytest.raises(bench.BenchError, match="no device xm4"):
         bench.device_area(str(cells), "dcoc", "xm4")
+
+
+def test_feed_resistances(tmp_path):
+    # 1 uA moves the input by +9.05 mV at rep_inp and -9.03 mV at rep_inn
+    path = tmp_path / "feeds.txt"
+    path.write_text("feed_zero = 0.1300\nfeed_p = 0.13905\nfeed_n = 0.12097\n")
+    assert bench.feed_resistances(str(tmp_path)) == pytest.approx((9030.0, 9050.0))
+    path.write_text("feed_zero = 0.1300\nfeed_p = 0.12095\nfeed_n = 0.12097\n")
+    with pytest.raises(bench.BenchError, match="not both positive"):
+        bench.feed_resistances(str(tmp_path))
+    path.write_text("feed_zero = 0.1300\nfeed_p = 0.13905\n")
+    with pytest.raises(bench.BenchError, match="no value for feed_n"):
+        bench.feed_resistances(str(tmp_path))
+
+
+def test_trim_current(tmp_path):
+    path = tmp_path / "itrim.txt"
+    path.write_text("i_trim = 1.25e-06\n")
+    assert bench.trim_current(str(tmp_path)) == pytest.approx(1.25e-6)
+    path.write_text("i_trim = -1.25e-06\n")
+    with pytest.raises(bench.BenchError, match="not positive"):
+        bench.trim_current(str(tmp_path))
+    path.write_text("i_trim = 1.25e-06 A\n")
+    with pytest.raises(bench.BenchError, match="unparsable"):
+        bench.trim_current(str(tmp_path))
+
+
+def write_dac(path, unit=UNIT, flip=None):
+    lines = []
+    for sense, sign, zero in (("tip", 1, -512), ("tin", -1, 511), ("top", 1, -512),
+                              ("ton", -1, 511)):
+        for step in range(11):
+            units = zero + (sign * 2 ** (step - 1) if step else 0)
+            if (sense, step) == flip:
+                units = zero - sign
+            lines.append(f"{sense}_{step} = {units * unit:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_dac_outputs_from_single_bits(tmp_path):
+    write_dac(tmp_path / "dac.txt")
+    outputs = bench.dac_outputs(str(tmp_path))
+    assert outputs["tip"].current(600) == pytest.approx(88 * UNIT)
+    assert outputs["tin"].current(600) == pytest.approx(-89 * UNIT)
+    assert outputs["top"].current(512) == pytest.approx(0.0, abs=1e-15)
+    assert outputs["ton"].current(0) == pytest.approx(511 * UNIT)
+
+
+def test_dac_outputs_fail_on_a_bit_of_the_wrong_sign_or_a_missing_line(tmp_path):
+    write_dac(tmp_path / "dac.txt", flip=("tin", 10))
+    with pytest.raises(bench.BenchError, match="lower the current in vtin"):
+        bench.dac_outputs(str(tmp_path))
+    write_dac(tmp_path / "dac.txt")
+    text = (tmp_path / "dac.txt").read_text().replace("top_10", "top_x")
+    (tmp_path / "dac.txt").write_text(text)
+    with pytest.raises(bench.BenchError, match="no value for top_10"):
+        bench.dac_outputs(str(tmp_path))
+
+
+def test_trim_decks():
+    paths = ("header.spice", "cells.spice")
+    references = bench.trim_references()
+    assert [line.split()[:3] for line in references] == [
+        ["xtrd", "itrim", "itrim"], ["xtri", "tri_ref", "itrim"], ["xtro", "tro_ref", "itrim"]]
+    text = bench.dac_deck(paths, references, 1.25e-6)
+    assert text.count("\nop\n") == 11
+    assert "itref 0 itrim dc 1.25e-06" in text
+    assert 'echo "tip_0 = $&current" > dac.txt' in text
+    assert "alter eb9 gain = 1" in text and "eb10" not in text
+    assert "b9 trim_dac" in text
+    for deck in (bench.generator_deck(paths), bench.generator_deck(paths, trim=True)):
+        assert "ib_src2 itrim expgen" in deck and "vtrim itrim 0 0.6" in deck
+    assert "itp" not in bench.generator_deck(paths)
+    assert "i_trim" in bench.generator_deck(paths, trim=True)
+    replica = bench.replica_deck(paths, [0.1], [7e-6], [8e-6], (0.6, 1.6), "trim0")
+    assert "alter ibp dc = 7e-06" in replica and "alter ibn dc = 8e-06" in replica
+    assert "wrdata trim0_0.dat gain" in replica
+
+
+def test_dac_pins_match_the_netlist():
+    with open(f"{ROOT}/netlist/trim_dac.spice") as handle:
+        pins = next(line for line in handle if line.startswith(".subckt trim_dac")).split()
+    assert pins[7:] == [f"d{k}" for k in range(gain.TRIM_BITS)]
+    assert bench.device_line(bench.TOP, "doogain", "xdti").split()[-2] == \
+        f"ti{gain.TRIM_BITS - 1}"
+
+
+def test_stages_extend_on_one_lattice(monkeypatch, tmp_path):
+    batches = []
+
+    def tables(folder, grid, name):
+        batches.append((name, np.round(grid, 6).tolist()))
+        return (grid, grid + 0j, {stage: grid for stage in bench.STAGE_NAMES},
+                {stage: grid for stage in bench.STAGE_NAMES})
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, text: None)
+    monkeypatch.setattr(bench, "stage_tables", tables)
+
+    stages = bench.Stages(str(tmp_path), ("header.spice", "cells.spice"))
+    # the first batch is the law's own grid, two steps below and three above
+    stages.cover([1.005, 1.045])
+    first = np.arange(1.005 - 0.04, 1.045 + 0.06, 0.02)
+    assert batches[0] == ("stage", np.round(first, 6).tolist())
+    stages.cover([1.02])
+    assert len(batches) == 1
+
+    # later batches fill the lattice out to two steps past the new vgains
+    stages.cover([0.99, 1.13])
+    assert batches[1] == ("stage1", [0.945] + np.round(np.arange(first[-1] + 0.02, 1.19, 0.02),
+                                                       6).tolist())
+    assert batches[1][1][-1] == pytest.approx(1.185)
+    assert np.diff(stages.grid) == pytest.approx(np.full(len(stages.grid) - 1, 0.02))
+    assert stages.network == pytest.approx(stages.grid)
