@@ -691,9 +691,10 @@ rather than FAIL.
    (``signoff sim`` over 30 samples at tt, schematic). Closing the rows needs
    a replica with a smaller offset relative to ``V_a``. The attempts are
    described in the note on the gain-law spread under ``doc/failures/``. The
-   model's law over 300 mismatch samples at tt gave 3.56 dB, +9.26 dB and
-   21.27 dB at 3 sigma before the common-mode repair (model record at commit
-   ca1c7a6, described in "doogain long records"), and was not rerun after it.
+   model's law over 300 mismatch samples at tt gives 3.06 dB, +9.31 dB and
+   22.93 dB at 3 sigma untrimmed, and 0.99 dB, -1.41 dB and 41.40 dB after
+   the trim search (model record at commit 20262a6, described in "doogain
+   long records", section 4).
    These rows judge the part as it comes, before trimming. After the trim
    search of section 4.3 the law meets the gain_law and range limits at
    3 sigma in the project's rows ``law_trimmed_error``, ``law_trimmed_low``
