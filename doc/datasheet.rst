@@ -141,7 +141,11 @@ The model predicts the gain at each control point from block simulations at
 the row's corner. The generator, loaded by the servo's resistor networks and
 amplifier, gives ``V_a``, ``V_b`` and the servo's input offset ``V_os``, so
 the replica must reach a gain of ``(V_b - V_os) / V_a``. The replica cell's
-large-signal gain against ``vgain`` then gives the servo's ``vgain``. The gain
+large-signal gain against ``vgain`` then gives the servo's ``vgain``, with
+the trim DACs' currents at the chain's centre codes added at the replica's
+inputs and outputs, and the input trim's common-mode current moving the
+replica's input common mode (see the note on the model's agreement at
+ss_cold under ``doc/failures/``). The gain
 and pole of each stage against ``vgain``, and the offset loop's path at
 5 MHz, give the chain's gain. The model also gives the input noise at full
 gain and the residual output offset at 3 sigma.

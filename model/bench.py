@@ -155,8 +155,8 @@ SUPPLY = ["vdd   vdd  0 {vdd}",
 def generator_deck(paths, points=POINTS, trim=False):
     """I_A and I_B at each control point into the servo's R_a and R_b, and the
     servo's balance with a linear stand-in for the replica. With trim, also
-    the trim reference current and the resistance from each replica input to
-    vcm that the input trim's currents see."""
+    the trim reference current, and the differential and common-mode
+    resistance from each replica input that the input trim's currents see."""
     circuit = SUPPLY + [
         "vctrl vctrl 0 0",
         "xgen  vdd 0 vctrl vref vbn vbp ia_src ia_snk ib_src1 ib_src2 itrim expgen",
@@ -202,31 +202,41 @@ def generator_deck(paths, points=POINTS, trim=False):
                     "op",
                     "let feed = v(rep_inp) - v(rep_inn)",
                     'echo "feed_zero = $&feed" > feeds.txt',
+                    "let common = (v(rep_inp) + v(rep_inn)) / 2",
+                    'echo "common_zero = $&common" > commons.txt',
                     "let current = i(vtrim)",
                     'echo "i_trim = $&current" > itrim.txt',
                     f"alter itp dc = {FEED_TEST:g}",
                     "op",
                     "let feed = v(rep_inp) - v(rep_inn)",
                     'echo "feed_p = $&feed" >> feeds.txt',
+                    "let common = (v(rep_inp) + v(rep_inn)) / 2",
+                    'echo "common_p = $&common" >> commons.txt',
                     "alter itp dc = 0",
                     f"alter itn dc = {FEED_TEST:g}",
                     "op",
                     "let feed = v(rep_inp) - v(rep_inn)",
-                    'echo "feed_n = $&feed" >> feeds.txt']
+                    'echo "feed_n = $&feed" >> feeds.txt',
+                    "let common = (v(rep_inp) + v(rep_inn)) / 2",
+                    'echo "common_n = $&common" >> commons.txt']
     return deck("doogain model: generator currents", setup(*paths, "netlist/expgen.spice"),
                 circuit, control)
 
 
-def replica_deck(paths, V_in, I_outp, I_outn, clamps, name="replica"):
+def replica_deck(paths, V_in, I_outp, I_outn, clamps, name="replica", V_cm=None):
     """The replica cell's large-signal gain against vgain at each input V_in,
-    with I_outp and I_outn into its outputs, from clamp to clamp."""
+    with I_outp and I_outn into its outputs, from clamp to clamp. V_cm, when
+    given, moves the inputs' common mode off vcm at each point."""
+    if V_cm is None:
+        V_cm = np.zeros(len(V_in))
     low = VGAIN_STEP * (math.floor(clamps[0] / VGAIN_STEP) - 2)
     high = VGAIN_STEP * (math.ceil(clamps[1] / VGAIN_STEP) + 2)
     circuit = SUPPLY + [
         "vgain vgain 0 1.0",
         "vva   va    0 0.1",
-        "brinp rep_inp 0 v = v(vcm) + v(va) / 2",
-        "brinn rep_inn 0 v = v(vcm) - v(va) / 2",
+        "vvc   vc    0 0",
+        "brinp rep_inp 0 v = v(vcm) + v(vc) + v(va) / 2",
+        "brinn rep_inn 0 v = v(vcm) + v(vc) - v(va) / 2",
         "xrep  vdd 0 vbn rep_inp rep_inn rep_outp rep_outn vgain vcm rep_mid rep_slw gain_cell",
         "xcmr  vdd 0 vbn vcm rep_mid rep_slw cm_slow",
         "ibp   0 rep_outp dc 10u",
@@ -234,6 +244,7 @@ def replica_deck(paths, V_in, I_outp, I_outn, clamps, name="replica"):
     control = []
     for k in range(len(V_in)):
         control += [f"alter vva dc = {V_in[k]:.9g}",
+                    f"alter vvc dc = {V_cm[k]:.9g}",
                     f"alter ibp dc = {I_outp[k]:.9g}",
                     f"alter ibn dc = {I_outn[k]:.9g}",
                     f"dc vgain {low:.4f} {high:.4f} {VGAIN_STEP}",
@@ -514,6 +525,18 @@ def feed_resistances(folder):
     return R_n, R_p
 
 
+def feed_commons(folder):
+    """C_n and C_p, the common-mode shift of the replica inputs per ampere
+    into rep_inn and rep_inp."""
+    found = values(folder, "commons.txt", ["common_zero", "common_p", "common_n"])
+    C_p = (found["common_p"] - found["common_zero"]) / FEED_TEST
+    C_n = (found["common_n"] - found["common_zero"]) / FEED_TEST
+    if not (C_n > 0 and C_p > 0):
+        raise BenchError(f"commons.txt: common-mode resistances {C_n:.4g} and {C_p:.4g} ohm "
+                         "are not both positive")
+    return C_n, C_p
+
+
 @dataclass
 class DacOutput:
     I_zero: float
@@ -677,8 +700,17 @@ def run(folder, header, cells, temp):
     chain_folder = os.path.join(folder, "chain")
     chain_run = start(chain_folder, "chain", chain_deck(paths))
     try:
-        law = law_model(folder, paths, POINTS, noise=True)
-        noise = input_noise(folder, law.vgain[-1], law.grid, law.A0, temp)
+        # The chain's trim pins stand at the centre codes, where the DACs'
+        # own mismatch-free offsets still act on the replica, so the model
+        # takes its law there too.
+        law = law_model(folder, paths, POINTS, trim=True)
+        centre = (gain.TRIM_CENTRE, gain.TRIM_CENTRE)
+        vgains = trimmed_vgains(folder, paths, law, trim_setup(folder, paths), centre,
+                                np.arange(POINTS), "centre")
+        law.stages.cover(vgains)
+        gain_db = law.stages.gain_db(vgains)
+        simulate(folder, "noise", stage_deck(paths, [], vgains[-1], "noise"))
+        noise = input_noise(folder, vgains[-1], law.grid, law.A0, temp)
         simulate(folder, "offset", offset_deck(paths))
         offset = output_offset(folder, cells)
     except BaseException:
@@ -691,20 +723,20 @@ def run(folder, header, cells, temp):
     for k in range(POINTS):
         print(f"point x {law.x[k]:.3f}: I_B/I_A {law.I_B[k] / law.I_A[k]:7.3f}  "
               f"dV {1e3 * gain.veb_difference(law.I_A[k], law.I_B[k], V_T):6.2f} mV  "
-              f"vgain {law.vgain[k]:.4f} V "
-              f"(chain {chain['vgain'][k]:.4f} V)  model {law.gain_db[k]:7.3f} dB  "
+              f"vgain {vgains[k]:.4f} V (codes 0: {law.vgain[k]:.4f} V, "
+              f"chain {chain['vgain'][k]:.4f} V)  model {gain_db[k]:7.3f} dB  "
               f"chain {chain['gain_db'][k]:7.3f} dB", file=sys.stderr)
 
-    return [("gain_error_db", gain.gain_error_db(law.gain_db, chain["gain_db"])),
-            ("model_gain_0_db", law.gain_db[0]),
+    return [("gain_error_db", gain.gain_error_db(gain_db, chain["gain_db"])),
+            ("model_gain_0_db", gain_db[0]),
             ("chain_gain_0_db", chain["gain_db"][0]),
-            ("model_gain_8_db", law.gain_db[-1]),
+            ("model_gain_8_db", gain_db[-1]),
             ("chain_gain_8_db", chain["gain_db"][-1]),
             ("delta_veb_8_mv",
              1e3 * float(gain.veb_difference(law.I_A[-1], law.I_B[-1], V_T))),
             ("servo_offset_uv", 1e6 * float(np.mean(law.V_os))),
             ("vgain_error_max_mv",
-             1e3 * float(np.max(np.abs(law.vgain - chain["vgain"])))),
+             1e3 * float(np.max(np.abs(vgains - chain["vgain"])))),
             ("input_noise_nv_rthz", noise),
             ("offset_3sigma_mv", offset)]
 
@@ -762,10 +794,14 @@ def law_model(folder, paths, points, noise=False, trim=False):
 
 def trimmed_vgains(folder, paths, law, trims, codes, points, name):
     """Servo vgain at the given control points with the trims at codes."""
-    feeds, dac = trims
-    V_ti = gain.input_trim_voltage(dac["tip"].current(codes[0]),
-                                   dac["tin"].current(codes[0]), *feeds)
+    feeds, commons, dac = trims
+    I_inn, I_inp = dac["tip"].current(codes[0]), dac["tin"].current(codes[0])
+    V_ti = gain.input_trim_voltage(I_inn, I_inp, *feeds)
     V_in = law.V_a[points] - V_ti
+
+    # The input trim's common-mode current moves the replica's input common
+    # mode, on which its gain depends at the slow corners.
+    V_cm = commons[0] * I_inn + commons[1] * I_inp
 
     # A replica input reversed by the trim can only drive its output away
     # from the target, so the servo rests on its upper clamp there.
@@ -775,7 +811,8 @@ def trimmed_vgains(folder, paths, law, trims, codes, points, name):
         simulate(folder, name,
                  replica_deck(paths, law.V_a[live] - V_ti,
                               law.I_B2[live] + dac["ton"].current(codes[1]),
-                              law.I_B[live] + dac["top"].current(codes[1]), law.clamps, name))
+                              law.I_B[live] + dac["top"].current(codes[1]), law.clamps, name,
+                              np.full(len(live), V_cm)))
         targets = gain.servo_target(law.V_a[live], law.V_b[live], law.V_os[live], V_ti)
         vgains[V_in > 0] = servo_solution(folder, targets, law.clamps, name)
     return vgains
@@ -786,10 +823,17 @@ def trim_references():
     return [device_line(TOP, "doogain", device) for device in TRIM_REFERENCES]
 
 
+def trim_setup(folder, paths):
+    """The feed resistances of the input trim, differential and common-mode,
+    and both DACs' output currents, after the generator deck has run with
+    trim."""
+    simulate(folder, "dac", dac_deck(paths, trim_references(), trim_current(folder)))
+    return feed_resistances(folder), feed_commons(folder), dac_outputs(folder)
+
+
 def trimmed_law(folder, paths, law):
     """The trim search on the model, and the law at the codes it finds."""
-    simulate(folder, "dac", dac_deck(paths, trim_references(), trim_current(folder)))
-    trims = (feed_resistances(folder), dac_outputs(folder))
+    trims = trim_setup(folder, paths)
     read = np.array([int(np.argmin(np.abs(law.x - x))) for x in gain.TRIM_POINTS])
     if not np.allclose(law.x[read], gain.TRIM_POINTS, atol=1e-6):
         raise BenchError("the law's control points do not hold x = 0, 1/2 and 1")

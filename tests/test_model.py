@@ -439,6 +439,19 @@ def test_feed_resistances(tmp_path):
         bench.feed_resistances(str(tmp_path))
 
 
+def test_feed_commons(tmp_path):
+    # 1 uA into rep_inp lifts the common mode by 5.02 mV, into rep_inn by 4.98 mV
+    path = tmp_path / "commons.txt"
+    path.write_text("common_zero = 1.2490\ncommon_p = 1.25402\ncommon_n = 1.25398\n")
+    assert bench.feed_commons(str(tmp_path)) == pytest.approx((4980.0, 5020.0))
+    path.write_text("common_zero = 1.2490\ncommon_p = 1.24398\ncommon_n = 1.25398\n")
+    with pytest.raises(bench.BenchError, match="not both positive"):
+        bench.feed_commons(str(tmp_path))
+    path.write_text("common_zero = 1.2490\ncommon_n = 1.25398\n")
+    with pytest.raises(bench.BenchError, match="no value for common_p"):
+        bench.feed_commons(str(tmp_path))
+
+
 def test_trim_current(tmp_path):
     path = tmp_path / "itrim.txt"
     path.write_text("i_trim = 1.25e-06\n")
@@ -501,6 +514,12 @@ def test_trim_decks():
     replica = bench.replica_deck(paths, [0.1], [7e-6], [8e-6], (0.6, 1.6), "trim0")
     assert "alter ibp dc = 7e-06" in replica and "alter ibn dc = 8e-06" in replica
     assert "wrdata trim0_0.dat gain" in replica
+    assert "alter vvc dc = 0\n" in replica
+    shifted = bench.replica_deck(paths, [0.1, 0.05], [7e-6] * 2, [8e-6] * 2, (0.6, 1.6),
+                                 "trim1", [-2.5e-3, -2.5e-3])
+    assert shifted.count("alter vvc dc = -0.0025\n") == 2
+    assert "brinn rep_inn 0 v = v(vcm) + v(vc) - v(va) / 2" in shifted
+    assert 'echo "common_n = $&common" >> commons.txt' in bench.generator_deck(paths, trim=True)
 
 
 def test_dac_pins_match_the_netlist():
