@@ -628,8 +628,10 @@ Broyden update of the sensitivities after each step, then lead to a level of
 20.0 dB and a blend of 0.38 dB, the untrimmed nominal's own. The search ends
 within 0.08 dB, at a step that changes no code, or after ten code pairs, and
 the best pair found is kept. Over 30 samples at tt the search took 5.6 code
-pairs on average and 8 at most, and the codes found lay from 400 to 640 for
-the input trim and from 314 to 659 for the output trim.
+pairs on average and 8 at most (``signoff sim`` of the ``law_trimmed``
+testbench at commit 078faf3, the same netlist), and the codes found lay from
+400 to 640 for the input trim and from 314 to 659 for the output trim (whole
+run at 8aca739, schematic with the extracted generator core).
 
 The law over mismatch, untrimmed and trimmed, is listed below at 3 sigma over
 30 samples at tt (schematic with the extracted generator core). The untrimmed

@@ -701,8 +701,8 @@ def run(folder, header, cells, temp):
     chain_run = start(chain_folder, "chain", chain_deck(paths))
     try:
         # The chain's trim pins stand at the centre codes, where the DACs'
-        # own mismatch-free offsets still act on the replica, so the model
-        # takes its law there too.
+        # own systematic currents, common mode included, still act on the
+        # replica, so the model takes its law there too.
         law = law_model(folder, paths, POINTS, trim=True)
         centre = (gain.TRIM_CENTRE, gain.TRIM_CENTRE)
         vgains = trimmed_vgains(folder, paths, law, trim_setup(folder, paths), centre,
