@@ -96,6 +96,62 @@ def test_trim_drift_picks_worst(run_dir, capsys, worst, sign):
     assert values[side] == pytest.approx(1.3, abs=1e-6)
 
 
+def bowed_law(x, bow_db, low_db, high_db):
+    """A law whose bow is orthogonal to every line, so its best-fit error is
+    known: 0.1458 of bow_db at both ends."""
+    centred = (x - 0.5) ** 2
+    return low_db + (high_db - low_db) * x + bow_db * (centred - centred.mean())
+
+
+@pytest.mark.parametrize("worst", TRIM_DRIFT_COLUMNS)
+def test_trim_drift_extremes(run_dir, capsys, worst):
+    x = np.arange(9) / 8
+    columns = {"x": x, "gain_db": bowed_law(x, 0.0, -1.0, 41.0)}
+    for name in TRIM_DRIFT_COLUMNS:
+        columns[name] = bowed_law(x, 2.0, -1.5, 41.5)
+    columns[worst] = bowed_law(x, 8.0, -0.2, 40.3)
+    write_dat(run_dir / "drift.dat", columns)
+    values = figures(capsys, "trim_drift")
+
+    # 8 (0.25 - 60/576) at the ends, against 0.29 dB elsewhere
+    assert values["extreme_error_db"] == pytest.approx(8 * (0.25 - 60 / 576), abs=1e-4)
+    low_end = -0.2 + 8 * (0.25 - 60 / 576)
+    assert values["extreme_low_db"] == pytest.approx(low_end, abs=1e-4)
+    assert values["extreme_high_db"] == pytest.approx(40.3 + 8 * (0.25 - 60 / 576), abs=1e-4)
+
+
+def test_trim_drift_extremes_pick_each_worst(run_dir, capsys):
+    x = np.arange(9) / 8
+    columns = {"x": x, "gain_db": 40 * x}
+    columns["cold_low_db"] = 40 * x + 0.7
+    columns["cold_high_db"] = 40 * x - 0.9
+    columns["hot_low_db"] = 40 * x
+    columns["hot_high_db"] = 40 * x
+    write_dat(run_dir / "drift.dat", columns)
+    values = figures(capsys, "trim_drift")
+    assert values["extreme_error_db"] == pytest.approx(0.0, abs=1e-9)
+    assert values["extreme_low_db"] == pytest.approx(0.7, abs=1e-9)
+    assert values["extreme_high_db"] == pytest.approx(39.1, abs=1e-9)
+
+    columns["cold_low_db"], columns["cold_high_db"] = columns["cold_high_db"], columns["cold_low_db"]
+    write_dat(run_dir / "drift.dat", columns)
+    swapped = figures(capsys, "trim_drift")
+    assert swapped["extreme_low_db"] == pytest.approx(0.7, abs=1e-9)
+    assert swapped["extreme_high_db"] == pytest.approx(39.1, abs=1e-9)
+
+
+def test_trim_drift_garbled(run_dir, capsys):
+    x = np.arange(9) / 8
+    columns = {"x": x, "gain_db": 40 * x}
+    for name in TRIM_DRIFT_COLUMNS:
+        columns[name] = 40 * x
+    write_dat(run_dir / "drift.dat", columns)
+    text = (run_dir / "drift.dat").read_text().splitlines()
+    text[4] = text[4].replace(text[4].split()[3], "nan?", 1)
+    (run_dir / "drift.dat").write_text("\n".join(text) + "\n")
+    fails(capsys, "trim_drift")
+
+
 def test_trim_drift_needs_every_corner(run_dir, capsys):
     x = np.arange(9) / 8
     columns = {"x": x, "gain_db": 44 * x}

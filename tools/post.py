@@ -16,6 +16,7 @@ from measure import MeasureError, read_table            # noqa: E402
 TONE_HZ      = 5e6
 REFERENCE_HZ = 5e6
 BANDWIDTH_FILES = [f"bw_{index}.dat" for index in range(9)]
+EXTREME_COLUMNS = ["cold_low_db", "cold_high_db", "hot_low_db", "hot_high_db"]
 
 
 def run_folder():
@@ -49,11 +50,19 @@ def post_drift(arguments):
 
 
 def post_trim_drift(arguments):
-    table = read_table(data_file("drift.dat"),
-                       ["x", "gain_db", "cold_low_db", "cold_high_db", "hot_low_db", "hot_high_db"])
+    table = read_table(data_file("drift.dat"), ["x", "gain_db"] + EXTREME_COLUMNS)
     low = measure.gain_drift(table["cold_low_db"], table["gain_db"], table["hot_low_db"])
     high = measure.gain_drift(table["cold_high_db"], table["gain_db"], table["hot_high_db"])
-    return [("max_db", max(low, high)), ("low_supply_db", low), ("high_supply_db", high)]
+
+    # law of the trimmed part at each extreme, codes held
+    laws = [measure.gain_law(table["x"], table[name]) for name in EXTREME_COLUMNS]
+    extremes = [
+        ("extreme_error_db", max(law["error_db"] for law in laws)),
+        ("extreme_low_db",   max(law["gain_low_db"] for law in laws)),
+        ("extreme_high_db",  min(law["gain_high_db"] for law in laws)),
+    ]
+    return [("max_db", max(low, high)), ("low_supply_db", low),
+            ("high_supply_db", high)] + extremes
 
 
 def post_bandwidth(arguments):
