@@ -63,36 +63,36 @@ echo "vgain_x0_v = $&vgain_x0_v"
 let margins = vector(32)
 let margins[0] = abs(@m.xdut.xrep.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrep.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[1] = abs(@m.xdut.xrep.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrep.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[2] = abs(@m.xdut.xrep.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrep.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[3] = abs(@m.xdut.xrep.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrep.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[2] = abs(@m.xdut.xrep.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrep.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[3] = abs(@m.xdut.xrep.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrep.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins[4] = abs(@m.xdut.xs1.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs1.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[5] = abs(@m.xdut.xs1.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs1.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[6] = abs(@m.xdut.xs1.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs1.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[7] = abs(@m.xdut.xs1.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs1.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[6] = abs(@m.xdut.xs1.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs1.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[7] = abs(@m.xdut.xs1.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs1.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins[8] = abs(@m.xdut.xs2a.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2a.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[9] = abs(@m.xdut.xs2a.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2a.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[10] = abs(@m.xdut.xs2a.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2a.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[11] = abs(@m.xdut.xs2a.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2a.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[10] = abs(@m.xdut.xs2a.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2a.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[11] = abs(@m.xdut.xs2a.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2a.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins[12] = abs(@m.xdut.xs2b.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2b.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[13] = abs(@m.xdut.xs2b.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2b.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[14] = abs(@m.xdut.xs2b.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2b.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[15] = abs(@m.xdut.xs2b.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2b.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[14] = abs(@m.xdut.xs2b.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2b.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[15] = abs(@m.xdut.xs2b.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2b.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins[16] = abs(@m.xdut.xs3a.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3a.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[17] = abs(@m.xdut.xs3a.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3a.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[18] = abs(@m.xdut.xs3a.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3a.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[19] = abs(@m.xdut.xs3a.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3a.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[18] = abs(@m.xdut.xs3a.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3a.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[19] = abs(@m.xdut.xs3a.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3a.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins[20] = abs(@m.xdut.xs3b.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3b.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[21] = abs(@m.xdut.xs3b.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3b.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[22] = abs(@m.xdut.xs3b.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3b.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[23] = abs(@m.xdut.xs3b.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3b.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[22] = abs(@m.xdut.xs3b.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3b.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[23] = abs(@m.xdut.xs3b.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3b.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins[24] = abs(@m.xdut.xs3c.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3c.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[25] = abs(@m.xdut.xs3c.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3c.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[26] = abs(@m.xdut.xs3c.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3c.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[27] = abs(@m.xdut.xs3c.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3c.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[26] = abs(@m.xdut.xs3c.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3c.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[27] = abs(@m.xdut.xs3c.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3c.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins[28] = abs(@m.xdut.xs3d.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3d.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[29] = abs(@m.xdut.xs3d.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3d.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[30] = abs(@m.xdut.xs3d.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3d.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[31] = abs(@m.xdut.xs3d.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3d.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[30] = abs(@m.xdut.xs3d.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3d.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[31] = abs(@m.xdut.xs3d.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3d.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let load_margin_x0 = vecmin(margins)
 
 * x = 1
@@ -112,36 +112,36 @@ echo "vgain_x1_v = $&vgain_x1_v"
 let margins = vector(32)
 let margins[0] = abs(@m.xdut.xrep.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrep.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[1] = abs(@m.xdut.xrep.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrep.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[2] = abs(@m.xdut.xrep.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrep.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[3] = abs(@m.xdut.xrep.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrep.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[2] = abs(@m.xdut.xrep.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrep.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[3] = abs(@m.xdut.xrep.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrep.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins[4] = abs(@m.xdut.xs1.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs1.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[5] = abs(@m.xdut.xs1.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs1.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[6] = abs(@m.xdut.xs1.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs1.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[7] = abs(@m.xdut.xs1.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs1.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[6] = abs(@m.xdut.xs1.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs1.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[7] = abs(@m.xdut.xs1.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs1.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins[8] = abs(@m.xdut.xs2a.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2a.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[9] = abs(@m.xdut.xs2a.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2a.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[10] = abs(@m.xdut.xs2a.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2a.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[11] = abs(@m.xdut.xs2a.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2a.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[10] = abs(@m.xdut.xs2a.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2a.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[11] = abs(@m.xdut.xs2a.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2a.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins[12] = abs(@m.xdut.xs2b.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2b.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[13] = abs(@m.xdut.xs2b.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2b.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[14] = abs(@m.xdut.xs2b.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2b.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[15] = abs(@m.xdut.xs2b.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2b.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[14] = abs(@m.xdut.xs2b.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2b.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[15] = abs(@m.xdut.xs2b.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2b.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins[16] = abs(@m.xdut.xs3a.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3a.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[17] = abs(@m.xdut.xs3a.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3a.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[18] = abs(@m.xdut.xs3a.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3a.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[19] = abs(@m.xdut.xs3a.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3a.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[18] = abs(@m.xdut.xs3a.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3a.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[19] = abs(@m.xdut.xs3a.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3a.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins[20] = abs(@m.xdut.xs3b.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3b.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[21] = abs(@m.xdut.xs3b.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3b.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[22] = abs(@m.xdut.xs3b.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3b.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[23] = abs(@m.xdut.xs3b.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3b.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[22] = abs(@m.xdut.xs3b.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3b.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[23] = abs(@m.xdut.xs3b.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3b.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins[24] = abs(@m.xdut.xs3c.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3c.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[25] = abs(@m.xdut.xs3c.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3c.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[26] = abs(@m.xdut.xs3c.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3c.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[27] = abs(@m.xdut.xs3c.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3c.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[26] = abs(@m.xdut.xs3c.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3c.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[27] = abs(@m.xdut.xs3c.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3c.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let margins[28] = abs(@m.xdut.xs3d.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3d.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let margins[29] = abs(@m.xdut.xs3d.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3d.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[30] = abs(@m.xdut.xs3d.xm8.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3d.xm8.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[31] = abs(@m.xdut.xs3d.xm9.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3d.xm9.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[30] = abs(@m.xdut.xs3d.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3d.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[31] = abs(@m.xdut.xs3d.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3d.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let load_margin_x1 = vecmin(margins)
 let load_margin_min_v = min(op1.load_margin_x0, load_margin_x1)
 echo "load_margin_min_v = $&load_margin_min_v"

@@ -35,11 +35,12 @@ xm15 vbp_loc slw vss vss sky130_fd_pr__nfet_01v8  w=2 l=4 ad=0.58 as=0.58 pd=4.6
 xcs  slw vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * common-mode loads
-* Fast CMFB path, three times the CMFB output branch, about 11 uA a side at tt.
+* Fast CMFB path, three times the CMFB output branch, about 12 uA a side at tt.
 * The slow path sets the DC, so a small ratio is enough. It keeps the gate load
-* on pcm small, and that pole above the fast crossover.
-xm8 outn pcm vdd vdd sky130_fd_pr__pfet_01v8     w=12 l=1 ad=3.5 as=3.5 pd=24.6 ps=24.6
-xm9 outp pcm vdd vdd sky130_fd_pr__pfet_01v8     w=12 l=1 ad=3.5 as=3.5 pd=24.6 ps=24.6
+* on pcm small, and that pole above the fast crossover. lvt, as the diode M14
+* that they copy.
+xm8 outn pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.5 as=3.5 pd=24.6 ps=24.6
+xm9 outp pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.5 as=3.5 pd=24.6 ps=24.6
 
 * split load
 * two units a side, the midpoint is the common-mode sense
@@ -49,13 +50,15 @@ xr3 mid  midb vss sky130_fd_pr__res_high_po w=1.41 l=14
 xr4 midb outn vss sky130_fd_pr__res_high_po w=1.41 l=14
 
 * CMFB amplifier
-* 10 uA tail. The narrow long pair drops vcmt to about 0.22 V, so it stays in
-* saturation at ss, -40 C, 1.62 V, where pcm sits near 0.39 V.
-xm10 cmd  mid vcmt vss sky130_fd_pr__nfet_01v8  w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xm11 pcm  vcm vcmt vss sky130_fd_pr__nfet_01v8  w=1 l=4 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xm12 vcmt vbn vss vss sky130_fd_pr__nfet_01v8   w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
-xm13 cmd  cmd vdd vdd sky130_fd_pr__pfet_01v8   w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
-xm14 pcm  pcm vdd vdd sky130_fd_pr__pfet_01v8   w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
+* One bias unit in the tail. The diodes are lvt because a pfet_01v8 diode
+* needs 1.24 V of V_SG at ss, -40 C, 1.62 V, which left pcm at 0.38 V and the
+* pair in triode at both ss corners. pcm now sits near 0.8 V there. The pair
+* is w=2 so that its V_GS leaves the tail in saturation at ff, 85 C.
+xm10 cmd  mid vcmt vss sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm11 pcm  vcm vcmt vss sky130_fd_pr__nfet_01v8     w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm12 vcmt vbn vss  vss sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.2  as=1.2  pd=8.6  ps=8.6
+xm13 cmd  cmd vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.2  as=1.2  pd=8.6  ps=8.6
+xm14 pcm  pcm vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.2  as=1.2  pd=8.6  ps=8.6
 
 * wire loads
 cw_dn   dn   vss 3f
