@@ -35,12 +35,13 @@ xm15 vbp_loc slw vss vss sky130_fd_pr__nfet_01v8  w=2 l=4 ad=0.58 as=0.58 pd=4.6
 xcs  slw vss sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * common-mode loads
-* Fast CMFB path, three times the CMFB output branch, about 12 uA a side at tt.
+* Fast CMFB path, twice the CMFB output branch, about 8 uA a side at tt.
 * The slow path sets the DC, so a small ratio is enough. It keeps the gate load
 * on pcm small, and that pole above the fast crossover. lvt, as the diode M14
-* that they copy.
-xm8 outn pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.5 as=3.5 pd=24.6 ps=24.6
-xm9 outp pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.5 as=3.5 pd=24.6 ps=24.6
+* that they copy. The ratio came down from three when the CMFB pair left
+* triode, because the stronger fast loop cost about 2 dB of HD3 at ff, -40 C.
+xm8 outn pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
+xm9 outp pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
 
 * split load
 * two units a side, the midpoint is the common-mode sense
