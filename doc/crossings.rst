@@ -301,9 +301,20 @@ ss_cold_lowrc     0.71 dB     -3.56 dB      41.82 dB       0.120 V
 ss_hot_lowrc      0.38 dB     -3.33 dB      42.19 dB       0.313 V
 ================  ==========  ============  =============  ==============
 
-The gain cell was not changed, so the fast CMFB path at ss_hot_lowrc was not
-run again and stays a listed miss in ``signoff/pending``. The other figures of
-section 2 were not rerun after the repairs.
+The other figures of section 2 were not rerun after the repairs.
+
+3.4 Fast CMFB path after the pair repair
+----------------------------------------
+
+The fast CMFB pair of the gain cell was in triode at both ss corners, and its
+mirror was moved to lvt devices (see Gain cell CMFB pair in triode at the slow
+corners). The ``cmfb_loop`` testbench was run again at ss_hot_lowrc with a
+scratch configuration that holds this crossing and that testbench alone. At
+commit 796ee98, before the repair, three cases still had no crossover (peaks
+-0.3 dB to -1.6 dB). At commit 5b7a63d every case crosses over. The fast path
+gives 117 deg at 10.7 MHz to 14.0 MHz, and the slow path of stage 1 sets the
+figure at 62.8 deg (schematic). The other testbenches were not rerun at the
+crossings.
 
 4. Scope
 ========

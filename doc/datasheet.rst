@@ -772,11 +772,10 @@ Crossing corners
    Each block's shortest testbench was run once, outside CI, at seven
    crossings of process, supply, temperature and passives (described in
    "doogain crossing corners"). The fast common-mode feedback path of the
-   gain cell has no loop-gain crossover at ss_hot_lowrc (peak -0.1 dB), which
-   the cmfb_loop testbench counts as a miss. The slow path holds the common
-   mode within 6.2 mV there (``signoff sim`` of the ``cmfb_loop`` and
-   ``headroom`` testbenches at commit 17e081b, schematic), and the cell is not
-   yet mended for this case.
+   gain cell had no loop-gain crossover at ss_hot_lowrc (peak -0.1 dB at
+   commit 17e081b). Since its pair was brought out of triode, the
+   ``cmfb_loop`` testbench gives 62.8 deg there (``signoff sim`` at commit
+   5b7a63d, schematic).
    The two gain-law misses at ss_cold_lowrc and ss_hot_lowrc closed after the
    ``I_A`` sink repair (0.71 dB and 0.38 dB, ``signoff sim`` of the ``law``
    testbench at commit 0fac86f, schematic with the extracted generator core).

@@ -17,6 +17,10 @@ The common mode is still held by the slow path, within 6.2 mV of ``vcm``
 there, and a loop whose gain never reaches unity cannot ring. The bench
 counts the missing crossover as a miss, so the case stays listed.
 
-Fix: none yet. The gain cell was not changed, because the fast path's gain
-also sets the common-mode margins at every locked corner, which would all
-have to be run again.
+Fix: the CMFB pair was in triode at both ss corners, which cut the fast
+path's gain there. With its mirror on lvt devices (see Gain cell CMFB pair in
+triode at the slow corners) every case crosses over at ss_hot_lowrc, the
+fast path with 117 deg and the slow path with 62.8 deg (``signoff sim`` of
+``cmfb_loop`` with a scratch configuration of this crossing at commit
+5b7a63d, schematic). At commit 796ee98 the same run still found three cases
+without a crossover.

@@ -138,3 +138,19 @@ ss_hot     54.7 deg    60.9 deg
 ff_cold    52.4 deg    53.8 deg
 ff_hot     52.5 deg    55.1 deg
 =========  ==========  ==========
+
+The headroom rows over 30 mismatch samples at ss_cold (``signoff sim`` of
+``headroom_mismatch`` at commit 5b7a63d, schematic with the extracted core)
+are given below beside the whole run at commit 8aca739, whose netlists are
+those of 796ee98. ss_hot was not run after the fix.
+
+============================  ===============  ==================  ==================
+Row                           Limit            Before, ss_cold     After, ss_cold
+============================  ===============  ==================  ==================
+tail_headroom_mismatch        at least 0.15 V  0.243 V, sample 22  0.242 V, sample 22
+load_headroom_mismatch        at least 0.05 V  not in the summary  0.180 V, sample 24
+cell_common_mode_mismatch     at most 20 mV    6.45 mV, sample 13  7.89 mV, sample 13
+============================  ===============  ==================  ==================
+
+The fix also gives the fast path a crossover at the crossing ss_hot_lowrc
+(see Fast CMFB path without a crossover at ss, 85 C, low passives).
