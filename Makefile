@@ -11,7 +11,7 @@ BENCHES := law drift bandwidth flatness highpass hd3 idle powerup headroom vcm_l
 
 .PHONY: all gmid layout layout-picture signoff pending typical corners mismatch records readme plots \
         records-noise records-hd3 records-law-temperature records-law-mismatch records-stretch records-dcoc \
-        test clean
+        records-divider test clean
 
 all: gmid signoff
 
@@ -59,7 +59,7 @@ RECORDS      := bench/records/records.toml
 RECORD_TEMPS := -40,-15,10,27,35,60,85
 
 records: records-noise records-hd3 records-law-temperature records-law-mismatch \
-         records-stretch records-dcoc
+         records-stretch records-dcoc records-divider
 
 records-noise: layout
 	signoff sim $(RECORDS) noise_spectrum --corner tt
@@ -83,6 +83,10 @@ records-law-mismatch: layout
 
 records-dcoc: layout
 	signoff sim $(RECORDS) dcoc_settle --corner tt
+
+records-divider: layout
+	signoff sim $(RECORDS) divider_ratio --corner tt,ss_cold,ff_hot -j 2 \
+	    --out build/signoff/records_divider
 
 records-stretch: layout
 	signoff sim $(CONFIG) noise

@@ -80,17 +80,35 @@ xmr2    iref_n iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92
 * vref over res_high_po, so the trims give a voltage on the servo's units
 * that holds over temperature, as a threshold offset does
 xmr5    itrim iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmr3    iref_n iref_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmr4    s1 iref_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* m I_P as a sink for pair 2, 4 : 4 units of 5 uA, W L = 64 um2 for matching
-xmn0    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn1    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn2    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn3    m_out m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmt0    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmt1    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmt2    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmt3    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The tails sit at the pairs' sources, 0.21 V to 0.29 V at ss and -40 C, and
+* these long devices still lose about 13 % of current per volt there. Each
+* diode therefore sits under a cascode gated from rdr1, sized at twice its
+* pair's unit, so its drain rests where the pair's sources are at x = 1/2.
+* With plain diodes at V_GS the tail of pair 1 ran 3.1 % to 2.3 % short of
+* I_ref, and pair 1's split ran high and clipped at x = 1.
+* Tail units w = 32 l = 8, because V_DS,sat of 0.14 V at w = 8 left them on
+* the knee at ss and -40 C.
+xmr3    iref_c iref_n vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmrc0   iref_n rdr1 iref_c vss sky130_fd_pr__nfet_01v8 w=52 l=2 ad=15.08 as=15.08 pd=104.58 ps=104.58
+xmrc1   iref_n rdr1 iref_c vss sky130_fd_pr__nfet_01v8 w=52 l=2 ad=15.08 as=15.08 pd=104.58 ps=104.58
+xmr4    s1 iref_n vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* m I_P as a sink for pair 2, 4 : 4 units, diodes under eight cascode units
+xmn0    m_cas m_out vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmn1    m_cas m_out vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmn2    m_cas m_out vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmn3    m_cas m_out vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmnc0   m_out rdr1 m_cas vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmnc1   m_out rdr1 m_cas vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmnc2   m_out rdr1 m_cas vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmnc3   m_out rdr1 m_cas vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmnc4   m_out rdr1 m_cas vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmnc5   m_out rdr1 m_cas vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmnc6   m_out rdr1 m_cas vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmnc7   m_out rdr1 m_cas vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmt0    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmt1    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmt2    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmt3    s2 m_out vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * I_x into R1, 4 : 4 units of up to 5 uA. L = 1 keeps the diode's V_SG near
 * 1.15 V at ss and -40 C, so ix_d stays above the divider cascodes' sources.
 * diode units
@@ -114,13 +132,16 @@ xkx     ix_d vbp ix_a vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.
 xko     base_a vbp ix_b vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58
 
 * ---- current divider ------------------------------------------------------
-* Both pairs share their gates and run at equal current density in weak
-* inversion, so pair 2 splits m I_P in the ratio I_ctrl/I_ref. The fixed
-* gates sit at 0.875 vref (divider tap rdr1), which leaves the tails 0.2 V of
-* V_DS and the I_x diode enough room at ss and -40 C.
+* Both pairs share their gates in weak inversion, so pair 2 splits m I_P in
+* the ratio I_ctrl/I_ref. The fixed gates sit at 0.875 vref (divider tap
+* rdr1), which leaves the tails 0.2 V of V_DS and the I_x diode enough room at
+* ss and -40 C.
+* Pair 1 at w = 52, so both pairs run at one current density at tt. m I_P is
+* PTAT and I_ref is not, and the pairs are near moderate inversion, so a
+* density ratio of 0.6 (w = 40 at ss and -40 C) bent the split by 0.7 %.
 * pair 1, tail I_ref
-xd1     x1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xd2     vdd rdr1 s1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd1     x1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=52 l=2 ad=15.08 as=15.08 pd=104.58 ps=104.58
+xd2     vdd rdr1 s1 vss sky130_fd_pr__nfet_01v8 w=52 l=2 ad=15.08 as=15.08 pd=104.58 ps=104.58
 * pair 2, tail m I_P, four units per side
 xd3a    x3 g1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xd3b    x3 g1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -133,7 +154,8 @@ xd4d    vdd rdr1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.5
 * Cascodes gated from g1 hold the drains of xd1 and xd3 at one level, so
 * drain-induced barrier lowering does not skew the copied ratio. They are
 * lvt, which leaves xd1 and xd3 about 0.15 V of V_DS.
-xc1     g1 g1 x1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* xc1 at w = 52 with its pair, so xd1 and xd3 keep one V_DS
+xc1     g1 g1 x1 vss sky130_fd_pr__nfet_01v8_lvt w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58
 xc3a    ix_d g1 x3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xc3b    ix_d g1 x3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xc3c    ix_d g1 x3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -258,6 +280,8 @@ cw_ref_div    ref_div vss 10f
 cw_ictrl_d    ictrl_d vss 4f
 cw_iref_d     iref_d vss 4f
 cw_iref_n     iref_n vss 4f
+cw_iref_c     iref_c vss 4f
+cw_m_cas      m_cas vss 10f
 cw_g1         g1 vss 10f
 cw_s1         s1 vss 4f
 cw_s2         s2 vss 10f
