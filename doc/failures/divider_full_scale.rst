@@ -142,7 +142,15 @@ In the trimmed part the last step at -40 C and 1.62 V is still the shortest,
 the rest of the chain gives 6.00, 5.94, 5.85, 5.78, 5.73, 5.72, 5.73 and
 5.76 dB, the same within 0.01 dB at 796ee98 and at 7aecdd9. The gain cells
 and the generator core therefore bow the law about its middle and do not
-shorten its top. The divider's 0.14 dB at the top and its mismatch in the
-samples make the rest (``law`` and ``divider_ratio`` testbenches at tt with
-``--at temp=-40 --at vdd=1.62``, schematic with the extracted generator
-core).
+shorten its top. The divider's 0.14 dB at the top and its mismatch make the
+rest (``law`` and ``divider_ratio`` testbenches at tt with ``--at temp=-40
+--at vdd=1.62``, schematic with the extracted generator core, commit
+7aecdd9).
+
+The divider record over the same 10 samples shows how. In 3 of them the
+mismatch of the ``I_ctrl`` mirror and the tail of pair 1 still drives pair 1
+off at ``x = 1``, and the ratio clips there. The worst, sample 7, takes
+0.61 dB off the last step in the divider alone, and its trimmed chain has
+the shortest last step (5.04 dB). A tail of pair 1 a few percent larger than
+``I_ref``, with the slope restored in the ``I_x`` mirror's widths, would keep
+pair 1 on in every sample. It was not tried.
