@@ -25,7 +25,7 @@ let jac      = vector(4)
 let best     = vector(3)
 let state    = vector(4)
 let target[0] = 20.0
-let target[1] = 0.38
+let target[1] = 0.28
 let code[0]   = 512
 let code[1]   = 512
 let probe[0]  = -24
@@ -62,7 +62,7 @@ let flag[0] = v(drift_flag)
 * gain at x = 0, 1/2 and 1 for each code pair, as a test program reads it
 * The trims set the law's level, the mean of its ends, and a blend of its bow
 * (the midpoint over that mean) and its slope, both against the untrimmed
-* nominal's 0.38 dB and 46 dB. The input trim moves the bow by about -0.2 dB
+* nominal's 0.28 dB and 46 dB (law at tt, commit dfa2140). The input trim moves the bow by about -0.2 dB
 * per dB of slope, so this weight splits the error between the two. Forcing
 * both ends bends the law of a sample whose slope is off, and holding the bow
 * alone lets its ends wander out of the range.

@@ -245,7 +245,7 @@ def input_noise(source_density, stage_density, stage_db):
 TRIM_BITS      = 10
 TRIM_CENTRE    = 512
 TRIM_LEVEL     = 20.0
-TRIM_BLEND     = 0.38
+TRIM_BLEND     = 0.28
 TRIM_SLOPE     = 46.0
 TRIM_WEIGHT    = 0.2
 TRIM_PROBES    = (-24, -48)

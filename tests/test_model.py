@@ -283,7 +283,7 @@ def test_trim_probes_turn_round_before_code_0():
 def test_trim_search_keeps_the_larger_miss_in_both_orders():
     # the gains never move, so the search stops on a singular Jacobian after
     # the two probes and keeps the centre with its larger miss of 0.5 dB
-    for gains in ((-2.5, 20.98, 43.5), (-2.9, 20.98, 43.1)):
+    for gains in ((-2.5, 20.88, 43.5), (-2.9, 20.88, 43.1)):
         trim = gain.trim_search(lambda code_in, code_out: np.array(gains))
         assert (trim.code_in, trim.code_out, trim.evaluations) == (512, 512, 3)
         assert trim.miss_db == pytest.approx(0.5)

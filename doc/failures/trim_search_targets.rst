@@ -35,6 +35,10 @@ moved to the generator's ``vref`` current (note on the trimmed drift), the
 same search gave 0.75 dB, -1.08 dB and 41.15 dB (``law_trimmed`` testbench
 at commit 3094755, schematic with the extracted core).
 
+The blend target follows the untrimmed nominal. The divider's full-scale
+repair took the nominal's blend from 0.38 dB to 0.28 dB (``law`` testbench at
+tt, commit dfa2140), and the search now aims at 0.28 dB.
+
 A trim that copies the cascode offset's own shape, a differential voltage on
 the replica's two cascode gates, would remove the trade. It needs the replica
 to have its own cell with split cascode gates and was not built.
