@@ -11,7 +11,7 @@ BENCHES := law drift bandwidth flatness highpass hd3 idle powerup headroom vcm_l
 
 .PHONY: all gmid layout layout-picture signoff pending typical corners mismatch records readme plots \
         records-noise records-hd3 records-law-temperature records-law-mismatch records-stretch records-dcoc \
-        records-divider test clean
+        records-divider records-cmfb test clean
 
 all: gmid signoff
 
@@ -59,7 +59,7 @@ RECORDS      := bench/records/records.toml
 RECORD_TEMPS := -40,-15,10,27,35,60,85
 
 records: records-noise records-hd3 records-law-temperature records-law-mismatch \
-         records-stretch records-dcoc records-divider
+         records-stretch records-dcoc records-divider records-cmfb
 
 records-noise: layout
 	signoff sim $(RECORDS) noise_spectrum --corner tt
@@ -87,6 +87,10 @@ records-dcoc: layout
 records-divider: layout
 	signoff sim $(RECORDS) divider_ratio --corner tt,ss_cold,ff_hot -j 2 \
 	    --out build/signoff/records_divider
+
+records-cmfb: layout
+	signoff sim $(RECORDS) cmfb_op --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 \
+	    --out build/signoff/records_cmfb
 
 records-stretch: layout
 	signoff sim $(CONFIG) noise
