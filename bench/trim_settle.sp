@@ -14,10 +14,12 @@ vdd   vdd   0 dc {vdd} pwl(0 0 10u {vdd})
 vref  vref  0 dc 1.0   pwl(0 0 10u 1.0)
 vctrl vctrl 0 dc 0.5   pwl(0 0 10u 0.5)
 
-* 200 ohm differential source at vcm, 30 mVppd at 5 MHz
+* 200 ohm differential source at vcm, 4 mVppd at 5 MHz
+* The tone is an eighth of the powerup bench's, because pair 2 sets about
+* 36 dB at mid control, where 30 mVppd would compress the output by 1.5 dB.
 ecm   cm    0 vcm 0 1
-vsp   sp    cm  dc 0 ac 0.5 sin(0 7.5m 5e6)
-vsn   cm    sn  dc 0 ac 0.5 sin(0 7.5m 5e6)
+vsp   sp    cm  dc 0 ac 0.5 sin(0 1m 5e6)
+vsn   cm    sn  dc 0 ac 0.5 sin(0 1m 5e6)
 rsp   sp    inp 100
 rsn   sn    inn 100
 
