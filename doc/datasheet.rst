@@ -588,32 +588,60 @@ differential current into the replica's outputs, which shifts the gain by
 nearly the same number of dB at every ``x``. Both DAC references are copies
 of the generator's ``vref`` current (``vref``/4 over res_high_po), so a code
 gives a voltage on the servo's resistor units that holds over temperature and
-supply, as the threshold offsets that it cancels do. The DACs are summarised
-below (``trim_reach`` testbench at tt, whole run at commit 8aca739, schematic with the
-extracted generator core).
+supply, as the threshold offsets that it cancels do.
 
-============== ========== ============ ============== ======================
-Trim           Unit       Full scale   Step at tt     Reach from code 512
-============== ========== ============ ============== ======================
-input          6.0 nA     +/-3.1 uA    0.124 dB up,   32.5 dB down at
-(``ti0..9``)                           0.123 dB down  ``x = 1``, up to the
-                                       at ``x = 1``   servo's clamp
-output         24 nA      +/-12 uA     0.064 dB up    21.8 dB up and more
-(``to0..9``)                           and down at    than 40 dB down at
-                                       ``x = 0``      ``x = 0``
-============== ========== ============ ============== ======================
+Each DAC has five binary low bits and a thermometer-coded top of 31 segments
+of 32 units, decoded by static CMOS gates in the cell. The segments up to
+code 512 and one set of low-bit sources sit on the gate line ``ref``, the
+upper segments and a second set of low-bit sources on ``refu``, and each line
+has its own reference diode of 256 units. The caller sets the unit of each
+half, so the output trim can move the gain down in smaller steps than up.
+The DACs are summarised below (``trim_reach`` testbench at tt, commit
+b2f1514, schematic with the extracted generator core).
+
+============== ============ ============ ======================
+Trim           Unit         Full scale,  Reach from code 512
+                            a side
+============== ============ ============ ======================
+input          6.0 nA       3.1 uA       32.5 dB down at
+(``ti0..9``)                             ``x = 1``, up to the
+                                         servo's clamp
+output         12 nA below  6.1 uA down, 25.2 dB down and
+(``to0..9``)   512, 24 nA   12.3 uA up   21.7 dB up at
+               above                     ``x = 0``
+============== ============ ============ ======================
 
 The need is 4 sigma of the untrimmed spread at each trim's end, 16.4 dB at
 ``x = 0`` and 24.0 dB at ``x = 1`` (sigmas from the 30 samples of
 ``law_mismatch`` in the whole run at a20a805). The row ``trim_reach`` holds
-the margin over it at every corner, and the row ``trim_step`` the largest
-change for one code either side of the centre, at most 0.2 dB. At the input
-trim's upward end the servo's upper clamp, about 9 dB above the law at
-``x = 1``, is reached first. A trim's effect in dB falls as 1/T, as an
-offset's does, so the reach is smallest at the hot corners and the step
-largest at the cold ones. The margin is 1.65 dB at ss_hot and the step
-0.188 dB at ff_cold (``trim_reach`` testbench at the five corners, commit
-8aca739, whole run, schematic with the extracted generator core).
+the margin over it at every corner, and counts a move only if ``vgain`` stays
+at least 50 mV from both servo clamps at every code read, so that no figure
+can come from a chain that is switched off. At the input trim's upward end
+the servo's upper clamp, about 9 dB above the law at ``x = 1``, is reached
+first. A trim's effect in dB falls as 1/T, as an offset's does, so the reach
+is smallest at the hot corners. The trim current holds over temperature
+while ``V_b`` rises with it, so a downward full scale that is enough at 85 C
+switched the chain off at -40 C when it equalled the upward one, which is
+why the output trim's lower half has half the unit. The margin is 1.15 dB
+at ss_hot, and ``vgain`` stays at least 283 mV from either clamp at every
+corner (``trim_reach`` testbench at the five corners, commit b2f1514,
+schematic with the extracted generator core).
+
+The row ``trim_step`` takes every one-code step of both DACs over their
+whole range, in LSB of its half, times the chain's own dB per code in that
+half (input trim at ``x = 1``, output trim at ``x = 0``), and holds the
+largest at 0.2 dB at 3 sigma over 30 mismatch samples at tt. In the DAC
+alone, three mismatch seeds at tt gave a largest step of 1.12 to 1.28 LSB
+over all 1023 steps (commit b2f1514, schematic).
+
+Each gate line is driven by a diode that carries about half of its own load,
+so the references settle soon after the supply ramp. After the ramp of the
+``powerup`` testbench with the codes of pair 2 (input 640, output 659), the
+DAC references, the generator's trim current and ``vgain`` are within 10 uV
+of their final values at 60 us at tt (transient probe at commit c1b5a17,
+schematic with the extracted generator core). The row ``trim_settle`` reads
+the tone gain at 79 us after the ramp at the extreme code pairs found at test
+and holds it within 0.2 dB of the settled gain at the same codes.
 
 The codes are found at test at 27 C and 1.8 V, as ``bench/trim.inc`` does
 it. The test program reads the gain at 5 MHz at ``x = 0``, ``1/2`` and ``1``
