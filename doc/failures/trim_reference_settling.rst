@@ -29,6 +29,16 @@ trims' currents remain copies of the generator's ``vref`` current. In the
 DAC alone under the same ramp the output is within 0.25 % of its final value
 at 45 us and within 0.03 % at 55 us at tt (commit b2f1514, schematic).
 
+In the chain after the ``powerup`` ramp with input code 640 and output code
+659, the four DAC references, the generator's trim current and ``vgain`` are
+within 10 uV of their final values at 60 us at tt (transient probe, commit
+b2f1514, schematic with the extracted core).
+
 The row ``trim_settle`` holds the tone gain of a trimmed part at 79 us after
 the supply ramp within 0.2 dB of its settled gain at the same codes, at the
-extreme code pairs found at test.
+extreme code pairs found at test. At tt it gives 0.0006 dB for input 400
+with output 314 (7.09 dB) and 0.022 dB for input 640 with output 659
+(36.2 dB) (commit c1b5a17, schematic with the extracted core). The first
+version of the testbench used the 30 mVppd tone of ``powerup``, which
+compressed the output by 1.5 dB at 36 dB of gain, so the tone is now
+4 mVppd.
