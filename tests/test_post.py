@@ -235,62 +235,6 @@ def test_trim_settle_needs_the_settled_gain(run_dir, capsys):
     assert "file not found" in fails(capsys, "trim_settle")
 
 
-def dnl_data(run_dir, in_bump=0.0, out_bump=0.0):
-    code = np.arange(1024.0)
-    in_diff = 12e-9 * (code - 512)
-    out_diff = np.where(code <= 512, 24e-9 * (code - 512), 48e-9 * (code - 512))
-    in_diff[700:] += in_bump * 12e-9
-    out_diff[700:] += out_bump * 48e-9
-    write_dat(run_dir / "trim_dnl.dat", {"v-sweep": code, "in_diff": in_diff,
-                                         "out_diff": out_diff})
-    write_dat(run_dir / "trim_dnl_gain.dat", {"code": [480.0, 512.0, 544.0],
-                                              "in_db": [38.0, 42.0, 46.8],
-                                              "out_db": [-5.6, -3.6, -1.6]})
-
-
-def test_trim_dnl_known_steps(run_dir, capsys):
-    dnl_data(run_dir)
-    values = figures(capsys, "trim_dnl")
-    assert values["in_step_db"] == pytest.approx(0.15, rel=1e-3)
-    assert values["out_step_db"] == pytest.approx(0.0625, rel=1e-3)
-    assert values["step_db"] == pytest.approx(0.15, rel=1e-3)
-    assert values["in_step_lsb"] == pytest.approx(1.0, rel=1e-3)
-    assert values["in_db_per_code"] == pytest.approx(0.15, rel=1e-3)
-
-
-@pytest.mark.parametrize("worse", ["in", "out"])
-def test_trim_dnl_picks_worse_trim(run_dir, capsys, worse):
-    dnl_data(run_dir, in_bump=1.5 if worse == "in" else 0.0,
-             out_bump=4.0 if worse == "out" else 0.0)
-    values = figures(capsys, "trim_dnl")
-    expected = {"in": 2.5 * 0.15, "out": 5.0 * 0.0625}
-    assert values[f"{worse}_step_db"] == pytest.approx(expected[worse], rel=2e-2)
-    assert values["step_db"] == pytest.approx(expected[worse], rel=2e-2)
-
-
-def test_trim_dnl_counts_a_falling_step(run_dir, capsys):
-    dnl_data(run_dir, in_bump=-3.0)
-    values = figures(capsys, "trim_dnl")
-    assert values["in_least_lsb"] < -1.5
-    assert values["in_step_db"] == pytest.approx(2.0 * 0.15, rel=3e-2)
-
-
-def test_trim_dnl_refuses_a_falling_dac(run_dir, capsys):
-    dnl_data(run_dir)
-    table = np.loadtxt(run_dir / "trim_dnl.dat", skiprows=1)
-    write_dat(run_dir / "trim_dnl.dat", {"v-sweep": table[:, 0], "in_diff": -table[:, 1],
-                                         "out_diff": table[:, 2]})
-    assert "does not rise" in fails(capsys, "trim_dnl")
-
-
-def test_trim_dnl_refuses_garbled_codes(run_dir, capsys):
-    dnl_data(run_dir)
-    write_dat(run_dir / "trim_dnl_gain.dat", {"code": [480.0, 512.0, 560.0],
-                                              "in_db": [38.0, 42.0, 46.8],
-                                              "out_db": [-5.6, -3.6, -1.6]})
-    assert "not evenly placed" in fails(capsys, "trim_dnl")
-
-
 @pytest.mark.parametrize("order", [("poor", "good"), ("good", "poor")])
 def test_loop_worst_in_either_order(run_dir, capsys, order):
     write_dat(run_dir / "good.dat", loop_sweep(100e6))

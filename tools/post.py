@@ -107,21 +107,6 @@ def post_trim_settle(arguments):
             ("steady_db", steady)]
 
 
-def post_trim_dnl(arguments):
-    chain = read_table(data_file("trim_dnl_gain.dat"), ["code", "in_db", "out_db"], min_rows=3)
-    dac = read_table(data_file("trim_dnl.dat"), ["v-sweep", "in_diff", "out_diff"])
-    figures = {}
-    for trim in ("in", "out"):
-        low, high = measure.slope_per_code(chain["code"], chain[f"{trim}_db"])
-        steps, upper = measure.dac_steps(dac["v-sweep"], dac[f"{trim}_diff"])
-        figures[f"{trim}_step_db"] = measure.largest_step_db(steps, upper, low, high)
-        figures[f"{trim}_step_lsb"] = float(np.max(steps))
-        figures[f"{trim}_least_lsb"] = float(np.min(steps))
-        figures[f"{trim}_db_per_code"] = max(abs(low), abs(high))
-    step = max(figures["in_step_db"], figures["out_step_db"])
-    return [("step_db", step)] + list(figures.items())
-
-
 def post_loop(arguments):
     if not arguments.files:
         raise MeasureError("loop needs at least one file")
@@ -171,7 +156,6 @@ BENCHES = {
     "hd3":       post_hd3,
     "powerup":   post_powerup,
     "trim_settle": post_trim_settle,
-    "trim_dnl":  post_trim_dnl,
     "loop":      post_loop,
     "span":      post_span,
     "startup":   post_startup,
