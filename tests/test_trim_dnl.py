@@ -80,6 +80,25 @@ def test_worse_trim_in_either_order(tmp_path, worse):
     assert found["step_db"] == pytest.approx(expected, rel=1e-6)
 
 
+def test_clamped_reading_takes_the_larger_slope(tmp_path):
+    write_run(tmp_path, chain={"code_read": [480.0, 512.0, 544.0],
+                               "in_read": [45.9, 49.9, 50.9],
+                               "out_read": [-4.6, -3.6, -1.84]})
+    found = values(tmp_path)
+    assert found["in_clamped"] == 1
+    assert found["in_db_per_code_high"] == pytest.approx(0.125, rel=1e-6)
+    assert found["in_step_db"] == pytest.approx(0.125, rel=1e-6)
+    assert found["out_clamped"] == 0
+
+
+def test_clamped_centre_fails(tmp_path):
+    write_run(tmp_path, chain={"code_read": [480.0, 512.0, 544.0],
+                               "in_read": [50.2, 51.0, 51.3],
+                               "out_read": [-4.6, -3.6, -1.84]})
+    with pytest.raises(trim_dnl.DnlError, match="clamp"):
+        trim_dnl.figures(str(tmp_path))
+
+
 def test_falling_chain_gain_fails(tmp_path):
     write_run(tmp_path, chain={"code_read": [480.0, 512.0, 544.0],
                                "in_read": [43.84, 40.0, 36.8],

@@ -39,6 +39,10 @@ HOLD       = 1.25
 # Codes read directly besides the probes, against which the composed
 # currents are checked: the carries about the centre, the top code and a
 # spread of others. The composition holds because the outputs are held.
+# The test program's mark of the servo's upper clamp at x = 1, where the
+# gain stops following the input trim.
+CLAMPED    = 50.5
+
 CHECKS     = (95, 255, 341, 479, 511, 543, 682, 767, 900, 1023)
 CHECK_LSB  = 0.01
 
@@ -209,7 +213,17 @@ def figures(folder):
 
     found = {}
     for trim in TRIMS:
-        low, high = measure.slope_per_code(chain["code_read"], chain[f"{trim}_read"], CENTRE)
+        read = chain[f"{trim}_read"]
+        low, high = measure.slope_per_code(chain["code_read"], read, CENTRE)
+
+        # A reading on the clamp understates its half's slope, so the upper
+        # half takes the larger of the two, and a clamped centre leaves none.
+        clamped = int(np.count_nonzero(read > CLAMPED))
+        if read[1] > CLAMPED:
+            raise DnlError(f"{NAMES[trim]} trim: the chain sits on the servo's clamp at the "
+                           f"centre code ({read[1]:.2f} dB), so it gives no dB per code")
+        if clamped:
+            high = max(low, high)
         if not (low > 0 and high > 0):
             raise MeasureError(f"{NAMES[trim]} trim: a higher code does not raise the chain "
                                f"gain ({low:.4g} and {high:.4g} dB a code)")
@@ -233,6 +247,7 @@ def figures(folder):
         found[f"{trim}_db_per_code_low"] = low
         found[f"{trim}_db_per_code_high"] = high
         found[f"{trim}_check_lsb"] = check
+        found[f"{trim}_clamped"] = float(clamped)
     step = max(found["in_step_db"], found["out_step_db"])
     return [("step_db", step)] + list(found.items())
 
