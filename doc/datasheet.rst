@@ -41,8 +41,8 @@ lies inside the loop. Every tail and amplifier current comes from a
 constant-gm reference built on a unit of the gain cells' load array, and a
 two-stage buffer with a PMOS output derives ``vcm`` from ``vref``.
 
-The blocks are listed below. Each is one hand-written SPICE subcircuit under
-``netlist/``.
+The blocks are listed below. Each is one SPICE subcircuit under ``netlist/``,
+hand-written except ``trim_dac``, which ``tools/trim_dac_netlist.py`` writes.
 
 ================ ===========================================================
 Block            Contents

@@ -28,10 +28,13 @@ def write_run(folder, in_bump=None, out_bump=None, chain=None, codes=None):
               {"code_read": codes,
                "in_read": ideal(codes, 6e-9, 6e-9, in_bump),
                "out_read": ideal(codes, 12e-9, 24e-9, out_bump)})
-    write_dat(folder / "trim_dnl_gain.dat", chain or
-              {"code_read": [480.0, 512.0, 544.0],
-               "in_read": [36.8, 40.0, 43.84],
-               "out_read": [-4.6, -3.6, -1.84]})
+    write_dat(folder / "trim_dnl_gain.dat", chain or window())
+
+
+def window(code_in=(480.0, 512.0, 544.0), in_read=(36.8, 40.0, 43.84),
+           code_out=(480.0, 512.0, 544.0), out_read=(-4.6, -3.6, -1.84)):
+    return {"code_in": code_in, "in_read": in_read, "code_out": code_out,
+            "out_read": out_read}
 
 
 def values(folder):
@@ -80,29 +83,34 @@ def test_worse_trim_in_either_order(tmp_path, worse):
     assert found["step_db"] == pytest.approx(expected, rel=1e-6)
 
 
-def test_clamped_reading_takes_the_larger_slope(tmp_path):
-    write_run(tmp_path, chain={"code_read": [480.0, 512.0, 544.0],
-                               "in_read": [45.9, 49.9, 50.9],
-                               "out_read": [-4.6, -3.6, -1.84]})
+def test_lifted_window_takes_the_larger_slope(tmp_path):
+    write_run(tmp_path, chain=window(code_in=(384.0, 416.0, 448.0),
+                                     in_read=(45.9, 49.9, 50.3)))
     found = values(tmp_path)
-    assert found["in_clamped"] == 1
+    assert found["in_window_code"] == 416
+    assert found["in_db_per_code_low"] == pytest.approx(0.125, rel=1e-6)
     assert found["in_db_per_code_high"] == pytest.approx(0.125, rel=1e-6)
     assert found["in_step_db"] == pytest.approx(0.125, rel=1e-6)
-    assert found["out_clamped"] == 0
+    assert found["out_window_code"] == 512
 
 
-def test_clamped_centre_fails(tmp_path):
-    write_run(tmp_path, chain={"code_read": [480.0, 512.0, 544.0],
-                               "in_read": [50.2, 51.0, 51.3],
-                               "out_read": [-4.6, -3.6, -1.84]})
+@pytest.mark.parametrize("codes", [(400.0, 432.0, 464.0), (544.0, 576.0, 608.0),
+                                   (0.0, 32.0, 64.0)])
+def test_window_off_its_lifts_fails(tmp_path, codes):
+    write_run(tmp_path, chain=window(code_in=codes))
+    with pytest.raises(MeasureError, match="lift of the centre"):
+        trim_dnl.figures(str(tmp_path))
+
+
+def test_clamped_reading_fails(tmp_path):
+    write_run(tmp_path, chain=window(code_in=(96.0, 128.0, 160.0),
+                                     in_read=(50.2, 51.0, 51.3)))
     with pytest.raises(trim_dnl.DnlError, match="clamp"):
         trim_dnl.figures(str(tmp_path))
 
 
 def test_falling_chain_gain_fails(tmp_path):
-    write_run(tmp_path, chain={"code_read": [480.0, 512.0, 544.0],
-                               "in_read": [43.84, 40.0, 36.8],
-                               "out_read": [-4.6, -3.6, -1.84]})
+    write_run(tmp_path, chain=window(in_read=(43.84, 40.0, 36.8)))
     with pytest.raises(MeasureError, match="does not raise"):
         trim_dnl.figures(str(tmp_path))
 
@@ -139,9 +147,7 @@ def test_garbled_inputs_fail(tmp_path):
     with pytest.raises(MeasureError, match="not those of the deck"):
         trim_dnl.figures(str(tmp_path))
 
-    write_run(tmp_path, chain={"code_read": [480.0, 512.0, 560.0],
-                               "in_read": [36.8, 40.0, 43.84],
-                               "out_read": [-4.6, -3.6, -1.84]})
+    write_run(tmp_path, chain=window(code_out=(480.0, 512.0, 560.0)))
     with pytest.raises(MeasureError, match="not evenly placed"):
         trim_dnl.figures(str(tmp_path))
 

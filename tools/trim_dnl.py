@@ -40,8 +40,10 @@ HOLD       = 1.25
 # currents are checked: the carries about the centre, the top code and a
 # spread of others. The composition holds because the outputs are held.
 # The test program's mark of the servo's upper clamp at x = 1, where the
-# gain stops following the input trim.
+# gain stops following the input trim, and its lift of the input code.
 CLAMPED    = 50.5
+LIFT       = 96
+LIFTS      = 4
 
 CHECKS     = (95, 255, 341, 479, 511, 543, 682, 767, 900, 1023)
 CHECK_LSB  = 0.01
@@ -56,10 +58,6 @@ class DnlError(Exception):
 # --------------------------------------------------------------------------
 # Decks
 # --------------------------------------------------------------------------
-
-def chain_codes():
-    return [CENTRE - SPAN, CENTRE, CENTRE + SPAN]
-
 
 def harness():
     """bench/chain.inc with its includes made absolute."""
@@ -83,31 +81,61 @@ def deck(title, header, cells, circuit, control):
 
 
 def chain_deck(header, cells):
-    """Chain gain at the centre code and SPAN codes either side, the input
-    trim at x = 1 and the output trim at x = 0, the other trim at the centre.
-    The centre pair serves both trims."""
-    codes = chain_codes()
-    control = ["let code   = vector(3)",
-               "let in_db  = vector(3)",
-               "let out_db = vector(3)"]
-    control += [f"let code[{k}] = {code}" for k, code in enumerate(codes)]
-    settings = [(CENTRE, CENTRE, [("in", 1), ("out", 1)])]
-    for k in (0, 2):
-        settings += [(codes[k], CENTRE, [("in", k)]), (CENTRE, codes[k], [("out", k)])]
-    for code_in, code_out, reads in settings:
-        control += [f"alterparam trim_in  = {code_in}",
-                    f"alterparam trim_out = {code_out}",
-                    "reset"]
-        for trim, k in reads:
-            control += [f"alter vctrl dc = {CONTROL[trim]:g}",
-                        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                        f"let {trim}_db[{k}] = db(v(outp) - v(outn))"]
+    """Chain gain at a window of three codes SPAN apart for each trim, the
+    input trim at x = 1 and the output trim at x = 0, the other trim at the
+    centre. The input window starts at the centre and moves down by LIFT
+    codes while its top reading sits on the servo's clamp, at most LIFTS
+    times, as the test program's search does."""
+    control = ["let in_code  = vector(3)",
+               "let out_code = vector(3)",
+               "let in_db    = vector(3)",
+               "let out_db   = vector(3)",
+               "let lifts    = vector(1)",
+               f"let middle = {CENTRE}",
+               "",
+               "* output trim about the centre at x = 0",
+               "alter vctrl dc = 0"]
+    for k in range(3):
+        code = CENTRE + (k - 1) * SPAN
+        control += [f"let out_code[{k}] = {code}",
+                    f"alterparam trim_in  = {CENTRE}",
+                    f"alterparam trim_out = {code}",
+                    "reset",
+                    f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                    f"let out_db[{k}] = db(v(outp) - v(outn))"]
+    control += ["",
+                "* input trim at x = 1, its window off the clamp",
+                "alter vctrl dc = 1",
+                f"alterparam trim_out = {CENTRE}",
+                "while 1",
+                "  let now_code = middle + " + str(SPAN),
+                "  alterparam trim_in = $&now_code",
+                "  reset",
+                f"  ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                "  let in_db[2] = db(v(outp) - v(outn))",
+                f"  if in_db[2] < {CLAMPED}",
+                "    break",
+                "  end",
+                f"  if lifts[0] > {LIFTS - 1}",
+                "    break",
+                "  end",
+                "  let lifts[0] = lifts[0] + 1",
+                f"  let middle = middle - {LIFT}",
+                "end"]
+    for k in (0, 1):
+        control += [f"let now_code = middle + {(k - 1) * SPAN}",
+                    "alterparam trim_in = $&now_code",
+                    "reset",
+                    f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                    f"let in_db[{k}] = db(v(outp) - v(outn))"]
+    control += [f"let in_code[{k}] = middle + {(k - 1) * SPAN}" for k in range(3)]
     control += ["setplot new",
-                "let code_read = const.code",
+                "let code_in   = const.in_code",
                 "let in_read   = const.in_db",
+                "let code_out  = const.out_code",
                 "let out_read  = const.out_db",
-                "setscale code_read",
-                "wrdata trim_dnl_gain.dat in_read out_read"]
+                "setscale code_in",
+                "wrdata trim_dnl_gain.dat in_read code_out out_read"]
     return deck("doogain trim step: chain gain about the centre codes", header, cells,
                 harness(), control)
 
@@ -202,28 +230,36 @@ def simulate(folder, name, text):
 def figures(folder):
     """step_db, the larger of both trims' largest step in dB, and its parts."""
     chain = read_table(os.path.join(folder, "trim_dnl_gain.dat"),
-                       ["code_read", "in_read", "out_read"], min_rows=3)
+                       ["code_in", "in_read", "code_out", "out_read"], min_rows=3)
     codes = dac_codes()
     dac = read_table(os.path.join(folder, "trim_dnl_dac.dat"),
                      ["code_read", "in_read", "out_read"], min_rows=len(codes))
-    if len(chain["code_read"]) != 3:
-        raise MeasureError(f"trim_dnl_gain.dat: {len(chain['code_read'])} rows, 3 expected")
+    if len(chain["code_in"]) != 3:
+        raise MeasureError(f"trim_dnl_gain.dat: {len(chain['code_in'])} rows, 3 expected")
     if not np.array_equal(dac["code_read"], codes):
         raise MeasureError("trim_dnl_dac.dat: the codes are not those of the deck")
 
     found = {}
     for trim in TRIMS:
+        window = chain[f"code_{trim}"]
         read = chain[f"{trim}_read"]
-        low, high = measure.slope_per_code(chain["code_read"], read, CENTRE)
+        if np.any(read > CLAMPED):
+            raise DnlError(f"{NAMES[trim]} trim: the chain sits on the servo's clamp at "
+                           f"codes {window.tolist()} ({read.max():.2f} dB), so it gives no "
+                           "dB per code")
+        middle = window[1]
+        lift = CENTRE - middle
+        if trim == "out" and lift:
+            raise MeasureError("the output trim's window is not about the centre code")
+        if lift < 0 or lift % LIFT or lift > LIFT * LIFTS:
+            raise MeasureError(f"{NAMES[trim]} trim: window about code {middle:g} is not "
+                               "a lift of the centre")
+        low, high = measure.slope_per_code(window, read, middle)
 
-        # A reading on the clamp understates its half's slope, so the upper
-        # half takes the larger of the two, and a clamped centre leaves none.
-        clamped = int(np.count_nonzero(read > CLAMPED))
-        if read[1] > CLAMPED:
-            raise DnlError(f"{NAMES[trim]} trim: the chain sits on the servo's clamp at the "
-                           f"centre code ({read[1]:.2f} dB), so it gives no dB per code")
-        if clamped:
-            high = max(low, high)
+        # A lifted window lies below the centre and holds both of its
+        # slopes, so both halves of the DAC take the larger.
+        if lift:
+            low = high = max(low, high)
         if not (low > 0 and high > 0):
             raise MeasureError(f"{NAMES[trim]} trim: a higher code does not raise the chain "
                                f"gain ({low:.4g} and {high:.4g} dB a code)")
@@ -247,7 +283,7 @@ def figures(folder):
         found[f"{trim}_db_per_code_low"] = low
         found[f"{trim}_db_per_code_high"] = high
         found[f"{trim}_check_lsb"] = check
-        found[f"{trim}_clamped"] = float(clamped)
+        found[f"{trim}_window_code"] = float(middle)
     step = max(found["in_step_db"], found["out_step_db"])
     return [("step_db", step)] + list(found.items())
 
