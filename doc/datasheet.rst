@@ -655,7 +655,8 @@ trim has no effect, the input code is lowered by 96 first, at most four
 times. Two further code pairs (input code -24, then output code -48) give the
 four sensitivities. Newton steps, at most 144 codes a trim, rounded, with a
 Broyden update of the sensitivities after each step, then lead to a level of
-20.0 dB and a blend of 0.38 dB, the untrimmed nominal's own. The search ends
+20.0 dB and a blend of 0.28 dB, the untrimmed nominal's own (``law``
+testbench at tt, commit dfa2140). The search ends
 within 0.08 dB, at a step that changes no code, or after ten code pairs, and
 the best pair found is kept. Over 30 samples at tt the search took 5.6 code
 pairs on average and 8 at most (``signoff sim`` of the ``law_trimmed``
