@@ -14,12 +14,13 @@ vdd   vdd   0 dc {vdd} pwl(0 0 10u {vdd})
 vref  vref  0 dc 1.0   pwl(0 0 10u 1.0)
 vctrl vctrl 0 dc 0.5   pwl(0 0 10u 0.5)
 
-* 200 ohm differential source at vcm, 4 mVppd at 5 MHz
-* The tone is an eighth of the powerup bench's, because pair 2 sets about
-* 36 dB at mid control, where 30 mVppd would compress the output by 1.5 dB.
+* 200 ohm differential source at vcm, 1 mVppd at 5 MHz
+* The tone is a thirtieth of the powerup bench's, because pair 2 sets 36 dB
+* at mid control at tt and 41 dB at ss_cold, where 4 mVppd gave -42 dBc of
+* HD3 and compressed the tone by about 0.2 dB against the settled ac gain.
 ecm   cm    0 vcm 0 1
-vsp   sp    cm  dc 0 ac 0.5 sin(0 1m 5e6)
-vsn   cm    sn  dc 0 ac 0.5 sin(0 1m 5e6)
+vsp   sp    cm  dc 0 ac 0.5 sin(0 0.25m 5e6)
+vsn   cm    sn  dc 0 ac 0.5 sin(0 0.25m 5e6)
 rsp   sp    inp 100
 rsn   sn    inn 100
 
