@@ -32,9 +32,10 @@ def write_run(folder, in_bump=None, out_bump=None, chain=None, codes=None):
 
 
 def window(code_in=(480.0, 512.0, 544.0), in_read=(36.8, 40.0, 43.84),
-           code_out=(480.0, 512.0, 544.0), out_read=(-4.6, -3.6, -1.84)):
-    return {"code_in": code_in, "in_read": in_read, "code_out": code_out,
-            "out_read": out_read}
+           code_out=(480.0, 512.0, 544.0), out_read=(-4.6, -3.6, -1.84),
+           in_vctrl=(1.0, 1.0, 1.0), out_vctrl=(0.0, 0.0, 0.0)):
+    return {"code_in": code_in, "in_read": in_read, "in_vctrl": in_vctrl,
+            "code_out": code_out, "out_read": out_read, "out_vctrl": out_vctrl}
 
 
 def values(folder):
@@ -99,6 +100,14 @@ def test_lifted_window_takes_the_larger_slope(tmp_path):
 def test_window_off_its_lifts_fails(tmp_path, codes):
     write_run(tmp_path, chain=window(code_in=codes))
     with pytest.raises(MeasureError, match="lift of the centre"):
+        trim_dnl.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("control", [{"in_vctrl": (1.0, 0.5, 1.0)},
+                                     {"out_vctrl": (0.5, 0.5, 0.5)}])
+def test_reading_at_the_wrong_control_fails(tmp_path, control):
+    write_run(tmp_path, chain=window(**control))
+    with pytest.raises(MeasureError, match="not"):
         trim_dnl.figures(str(tmp_path))
 
 

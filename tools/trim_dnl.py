@@ -90,52 +90,62 @@ def chain_deck(header, cells):
                "let out_code = vector(3)",
                "let in_db    = vector(3)",
                "let out_db   = vector(3)",
-               "let lifts    = vector(1)",
+               "let lifts    = 0",
+               "let in_x     = vector(3)",
+               "let out_x    = vector(3)",
                f"let middle = {CENTRE}",
                "",
                "* output trim about the centre at x = 0",
-               "alter vctrl dc = 0"]
+               "* Every reset puts vctrl back to the harness's value, so it is set",
+               "* after each one and read back beside the gain."]
     for k in range(3):
         code = CENTRE + (k - 1) * SPAN
         control += [f"let out_code[{k}] = {code}",
                     f"alterparam trim_in  = {CENTRE}",
                     f"alterparam trim_out = {code}",
                     "reset",
+                    f"alter vctrl dc = {CONTROL['out']:g}",
                     f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                    f"let out_db[{k}] = db(v(outp) - v(outn))"]
+                    f"let out_db[{k}] = db(v(outp) - v(outn))",
+                    f"let out_x[{k}] = @vctrl[dc]"]
     control += ["",
                 "* input trim at x = 1, its window off the clamp",
-                "alter vctrl dc = 1",
                 f"alterparam trim_out = {CENTRE}",
                 "while 1",
                 "  let now_code = middle + " + str(SPAN),
                 "  alterparam trim_in = $&now_code",
                 "  reset",
+                f"  alter vctrl dc = {CONTROL['in']:g}",
                 f"  ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
                 "  let in_db[2] = db(v(outp) - v(outn))",
+                "  let in_x[2] = @vctrl[dc]",
                 f"  if in_db[2] < {CLAMPED}",
                 "    break",
                 "  end",
-                f"  if lifts[0] > {LIFTS - 1}",
+                f"  if lifts > {LIFTS - 1}",
                 "    break",
                 "  end",
-                "  let lifts[0] = lifts[0] + 1",
+                "  let lifts = lifts + 1",
                 f"  let middle = middle - {LIFT}",
                 "end"]
     for k in (0, 1):
         control += [f"let now_code = middle + {(k - 1) * SPAN}",
                     "alterparam trim_in = $&now_code",
                     "reset",
+                    f"alter vctrl dc = {CONTROL['in']:g}",
                     f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-                    f"let in_db[{k}] = db(v(outp) - v(outn))"]
+                    f"let in_db[{k}] = db(v(outp) - v(outn))",
+                    f"let in_x[{k}] = @vctrl[dc]"]
     control += [f"let in_code[{k}] = middle + {(k - 1) * SPAN}" for k in range(3)]
     control += ["setplot new",
                 "let code_in   = const.in_code",
                 "let in_read   = const.in_db",
                 "let code_out  = const.out_code",
                 "let out_read  = const.out_db",
+                "let in_vctrl  = const.in_x",
+                "let out_vctrl = const.out_x",
                 "setscale code_in",
-                "wrdata trim_dnl_gain.dat in_read code_out out_read"]
+                "wrdata trim_dnl_gain.dat in_read in_vctrl code_out out_read out_vctrl"]
     return deck("doogain trim step: chain gain about the centre codes", header, cells,
                 harness(), control)
 
@@ -230,7 +240,8 @@ def simulate(folder, name, text):
 def figures(folder):
     """step_db, the larger of both trims' largest step in dB, and its parts."""
     chain = read_table(os.path.join(folder, "trim_dnl_gain.dat"),
-                       ["code_in", "in_read", "code_out", "out_read"], min_rows=3)
+                       ["code_in", "in_read", "in_vctrl", "code_out", "out_read", "out_vctrl"],
+                       min_rows=3)
     codes = dac_codes()
     dac = read_table(os.path.join(folder, "trim_dnl_dac.dat"),
                      ["code_read", "in_read", "out_read"], min_rows=len(codes))
@@ -243,6 +254,9 @@ def figures(folder):
     for trim in TRIMS:
         window = chain[f"code_{trim}"]
         read = chain[f"{trim}_read"]
+        if not np.allclose(chain[f"{trim}_vctrl"], CONTROL[trim], atol=1e-9):
+            raise MeasureError(f"{NAMES[trim]} trim: read at vctrl "
+                               f"{chain[trim + '_vctrl'].tolist()}, not {CONTROL[trim]:g} V")
         if np.any(read > CLAMPED):
             raise DnlError(f"{NAMES[trim]} trim: the chain sits on the servo's clamp at "
                            f"codes {window.tolist()} ({read.max():.2f} dB), so it gives no "
