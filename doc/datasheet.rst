@@ -632,7 +632,15 @@ whole range, in LSB of its half, times the chain's own dB per code in that
 half (input trim at ``x = 1``, output trim at ``x = 0``), and holds the
 largest at 0.2 dB at 3 sigma over 30 mismatch samples at tt. In the DAC
 alone, three mismatch seeds at tt gave a largest step of 1.12 to 1.28 LSB
-over all 1023 steps (commit b2f1514, schematic).
+over all 1023 steps (commit b2f1514, schematic). The input trim moves the
+chain by 0.10 dB to 0.16 dB a code at ``x = 1``, so the row is not met yet
+(section 7).
+
+Each DAC alone keeps ``vgain`` clear of both servo clamps at its end codes
+at every corner. Both DACs at code 0 together are outside the trims' need
+and do not keep it clear: at ss_cold the chain then reads -55 dB at
+``x = 0`` and -34 dB at ``x = 1`` (``law`` testbench, commit 9360cf7,
+schematic with the extracted core).
 
 Each gate line is driven by a diode that carries about half of its own load,
 so the references settle soon after the supply ramp. After the ramp of the
@@ -798,6 +806,15 @@ rather than FAIL.
    corner. The cell's saturated gain caps it, as the plan expected, because
    50 dB needs a cell gain of 7.2 against ``gm_sat R_L`` of 6.5. The row gates
    nothing.
+
+``trim_step``
+   The largest one-code step of the trims over 30 mismatch samples at tt
+   misses 0.2 dB at 3 sigma. Over 3 samples it reads 0.262 dB (``signoff
+   sim`` of ``trim_dnl`` at commit 4685d0e, schematic with the extracted
+   core). The input trim moves the chain by 0.10 dB to 0.16 dB a code at
+   ``x = 1``, and the segmented DAC's largest step is 1.21 to 1.28 LSB. The
+   note on the carries under mismatch under ``doc/failures/`` gives the
+   cause.
 
 Crossing corners
    Each block's shortest testbench was run once, outside CI, at seven

@@ -25,3 +25,15 @@ The row ``trim_step`` now reads every step of both DACs in each of 30
 mismatch samples at tt (``trim_dnl`` testbench), converts it to dB with the
 chain's own dB per code in each half, and holds the largest at 0.2 dB at
 3 sigma.
+
+The row is not met yet. Over 3 samples at tt the largest step reads 0.12 dB
+to 0.19 dB, 0.262 dB at 3 sigma (``signoff sim`` of ``trim_dnl`` at commit
+4685d0e, schematic with the extracted core). Every sample's largest step is
+on the input trim at ``x = 1``, where the chain moves 0.10 dB to 0.16 dB a
+code, so the DAC's largest step of 1.21 to 1.28 LSB is enough to miss. The
+first figure of the testbench, 0.11 dB over 4 samples, was wrong, because its
+chain deck read the input trim at ``x = 0`` after a reset. A smaller input
+unit would cut the input trim's reach below its need (28.7 dB down at ss_hot
+against 24.0 dB, so at most 16 % less unit). The fix needs an eleventh bit or
+a finer unit near the centre of the input trim.
+
