@@ -630,9 +630,34 @@ schematic with the extracted generator core).
 The row ``trim_step`` takes every one-code step of both DACs over their
 whole range, in LSB of its half, times the chain's own dB per code in that
 half (input trim at ``x = 1``, output trim at ``x = 0``), and holds the
-largest at 0.2 dB at 3 sigma over 30 mismatch samples at tt. In the DAC
-alone, three mismatch seeds at tt gave a largest step of 1.12 to 1.28 LSB
-over all 1023 steps (commit b2f1514, schematic).
+largest at 0.2 dB at 3 sigma over 30 mismatch samples at tt. Its command
+testbench ``trim_dnl`` runs two decks a sample on one core, in 64 s to
+102 s. The chain deck reads the gain at the centre code and 32 codes either
+side of it for each trim, the other trim at its centre. Where the input
+trim's top reading is above 50.5 dB, on the servo's clamp, its window moves
+down by 96 codes at a time, at most four times, and both halves take the
+window's larger slope. The DAC deck holds the outputs of two DAC copies at
+1.25 V, feeds them their nominal reference currents and reads them at every
+segment level and every low bit of each half. Every code is composed from
+these, and ten codes read directly must agree within 0.01 LSB. They agree
+within 1.2e-7 LSB because the held outputs make the DAC the sum of its
+sources. The copies are separate instances, so their mismatch is drawn apart
+from that of the chain's own DACs.
+
+The figures over 30 samples at tt are listed below (commit 1f5cdeb, schematic
+with the extracted core). The row misses at 3 sigma, set by the input trim,
+whose dB per code at ``x = 1`` grows with the sample's own gain at the
+centre code.
+
+=========================== ================ ================
+Figure                      Input trim       Output trim
+=========================== ================ ================
+Largest step                1.13 to 1.49 LSB 1.11 to 1.45 LSB
+Smallest step               0.36 to 0.81 LSB 0.54 to 0.89 LSB
+dB per code below centre    0.075 to 0.159   0.021 to 0.046
+dB per code above centre    0.081 to 0.163   0.041 to 0.085
+Largest step, 3 sigma       0.243 dB         0.115 dB
+=========================== ================ ================
 
 Each gate line is driven by a diode that carries about half of its own load,
 so the references settle soon after the supply ramp. After the ramp of the
@@ -657,27 +682,32 @@ four sensitivities. Newton steps, at most 144 codes a trim, rounded, with a
 Broyden update of the sensitivities after each step, then lead to a level of
 20.0 dB and a blend of 0.38 dB, the untrimmed nominal's own. The search ends
 within 0.08 dB, at a step that changes no code, or after ten code pairs, and
-the best pair found is kept. Over 30 samples at tt the search took 5.6 code
-pairs on average and 8 at most (``signoff sim`` of the ``law_trimmed``
-testbench at commit 078faf3, the same netlist), and the codes found lay from
-400 to 640 for the input trim and from 314 to 659 for the output trim (whole
-run at 8aca739, schematic with the extracted generator core).
+the best pair found is kept. With the segmented DACs, over 30 samples at tt,
+the search took 6.1 code pairs on average, and the codes found lay from 395
+to 644 for the input trim and from 301 to 664 for the output trim
+(``signoff sim`` of the ``law_trimmed`` testbench at commit ffbfb36,
+schematic with the extracted core). One sample (9) used all ten pairs and
+ended 2.3 dB off its targets, because a Newton step put the servo on its
+upper clamp at ``x = 1`` and the Broyden update took the clamped readings.
 
 The law over mismatch, untrimmed and trimmed, is listed below at 3 sigma over
-30 samples at tt (schematic with the extracted generator core). The untrimmed
-figures are those of the whole run at 8aca739, with both DACs at their
-centre codes, whose own mismatch adds to the replica's offset (the run at
-a20a805, before the DACs, gave 1.89 dB, +8.64 dB and 22.0 dB). The trimmed
-figures come from the ``law_trimmed`` and ``trimmed_drift`` testbenches of
-the same run. The drift row is judged in every one of its 10 samples.
+30 samples at tt (schematic with the extracted core). The untrimmed figures
+are those of the whole run at 8aca739, with both DACs at their centre codes,
+whose own mismatch adds to the replica's offset (the run at a20a805, before
+the DACs, gave 1.89 dB, +8.64 dB and 22.0 dB). The trimmed figures come from
+``signoff sim`` of the ``law_trimmed`` testbench at commit ffbfb36 and of the
+``trimmed_drift`` testbench at commit ffe2666, both with the segmented DACs.
+The drift row is judged in every one of its 10 samples. The gain at
+``x = 0`` misses by the one sample whose search failed, and the other 29 lie
+from -4.52 dB to -2.02 dB.
 
 ======================== ============= ============= =========
 Figure                   Untrimmed     Trimmed       Limit
 ======================== ============= ============= =========
-Law error                3.41 dB       0.73 dB       1.0 dB
-Gain at ``x = 0``        +8.99 dB      -1.11 dB      0 dB
-Gain at ``x = 1``        22.6 dB       41.16 dB      40 dB
-Drift, codes held        not run       1.10 dB       1.5 dB
+Law error                3.41 dB       0.95 dB       1.0 dB
+Gain at ``x = 0``        +8.99 dB      +0.27 dB      0 dB
+Gain at ``x = 1``        22.6 dB       41.05 dB      40 dB
+Drift, codes held        not run       1.43 dB       1.5 dB
 ======================== ============= ============= =========
 
 The drift row moves each sample from 27 C and 1.8 V to -40 C and 85 C at

@@ -42,3 +42,21 @@ with output 314 (7.09 dB) and 0.022 dB for input 640 with output 659
 version of the testbench used the 30 mVppd tone of ``powerup``, which
 compressed the output by 1.5 dB at 36 dB of gain, so the tone is now
 4 mVppd.
+
+At ss_cold the 4 mVppd tone still read 0.233 dB below the settled gain for
+pair 2, which sets 41.0 dB there (commit 136a7aa). The record held -41.9 dBc
+of HD3, so nearly all of it was compression of the tone against the
+small-signal ``ac`` gain, not settling. The tone is now 1 mVppd, and the
+same run gave 0.047 dB (commit 7ad4406).
+
+The row at the corners is listed below (``trim_settle`` testbench, schematic
+with the extracted core).
+
+========= ========== ========== ========= ==================
+Corner    Pair 1     Pair 2     Tone      Commit
+========= ========== ========== ========= ==================
+tt        0.0006 dB  0.022 dB   4 mVppd   ffe2666
+ss_cold   0.025 dB   0.047 dB   1 mVppd   7ad4406
+ss_hot    0.0012 dB  0.013 dB   4 mVppd   136a7aa
+========= ========== ========== ========= ==================
+
