@@ -663,12 +663,44 @@ Each gate line is driven by a diode that carries about half of its own load,
 so the references settle soon after the supply ramp. After the ramp of the
 ``powerup`` testbench with the codes of pair 2 (input 640, output 659), the
 DAC references, the generator's trim current and ``vgain`` are within 10 uV
-of their final values at 60 us at tt (transient probe at commit b2f1514,
-schematic with the extracted generator core), so a trimmed part reaches its
-final gain within 0.2 dB in at most 60 us at tt. The row ``trim_settle``
-reads the tone gain at 79 us after the ramp at the extreme code pairs found
-at test and holds it within 0.2 dB of the settled gain at the same codes. At
-tt it reads 0.0006 dB and 0.022 dB for the two pairs (commit c1b5a17).
+of their final values at 60 us at tt (transient probe at commit b2f1514). At
+ss_cold the references are within 10 uV at 66 us and ``vgain`` within 1 mV
+at 55 us (transient probe at commit 1f5cdeb). Both probes simulate the
+schematic with the extracted core.
+
+The row ``trim_settle`` reads the tone gain at 79 us after the ramp at the
+extreme code pairs found at test and holds it within 0.2 dB of the settled
+``ac`` gain at the same codes. The tone is 1 mVppd, because pair 2 sets 41 dB
+at mid control at ss_cold, where 4 mVppd compressed the tone by 0.2 dB. The
+row is met at every corner, as listed below (``signoff sim`` of the
+``trim_settle`` testbench, schematic with the extracted core). The runs at tt
+and ss_hot used the 4 mVppd tone, with at most -57.5 dBc of HD3.
+
+========= ============ ============ ==========
+Corner    Pair 1       Pair 2       Commit
+========= ============ ============ ==========
+tt        0.0006 dB    0.022 dB     ffe2666
+ss_cold   0.025 dB     0.047 dB     7ad4406
+ss_hot    0.0012 dB    0.013 dB     136a7aa
+ff_cold   0.00004 dB   0.013 dB     1f5cdeb
+ff_hot    0.00003 dB   0.00004 dB   0a8c988
+========= ============ ============ ==========
+
+The chain rows that the DACs touch at the centre codes were run again at tt
+and ss_cold with the segmented DACs, as listed below (``signoff sim`` at
+commit 1f5cdeb, schematic with the extracted core). Against the whole run at 8aca739 the supply current rose
+by 12 uA at tt.
+
+======================== =========== =========== ==================
+Row                      tt          ss_cold     Limit
+======================== =========== =========== ==================
+gain_law                 0.252 dB    0.520 dB    at most 1 dB
+gain_range_low           -3.55 dB    -3.27 dB    at most 0 dB
+gain_range_high          42.52 dB    42.66 dB    at least 40 dB
+function                 19.96 dB    20.29 dB    18 dB to 22 dB
+supply_current           1.830 mA    1.322 mA    at most 2.5 mA
+model_agreement          0.142 dB    0.275 dB    at most 0.5 dB
+======================== =========== =========== ==================
 
 The codes are found at test at 27 C and 1.8 V, as ``bench/trim.inc`` does
 it. The test program reads the gain at 5 MHz at ``x = 0``, ``1/2`` and ``1``
@@ -814,9 +846,27 @@ rather than FAIL.
    the trim search (model record at commit 20262a6, described in "doogain
    long records", section 4).
    These rows judge the part as it comes, before trimming. After the trim
-   search of section 4.3 the law meets the gain_law and range limits at
-   3 sigma in the project's rows ``law_trimmed_error``, ``law_trimmed_low``
-   and ``law_trimmed_high``.
+   search of section 4.3 the law meets the gain_law limit and the upper end
+   of the range at 3 sigma in the project's rows ``law_trimmed_error`` and
+   ``law_trimmed_high``.
+
+``law_trimmed_low`` and ``trimmed_extreme_low``
+   With the segmented DACs the trimmed gain at ``x = 0`` reads +0.27 dB at
+   3 sigma over 30 samples (``signoff sim`` at commit ffbfb36), and +3.48 dB
+   at the temperature and supply extremes over 10 samples (commit ffe2666).
+   One sample sets both. Its search put the servo on its upper clamp at
+   ``x = 1`` with one Newton step, the Broyden update then took the clamped
+   readings, and the search ended after ten code pairs 2.3 dB off its
+   targets. The other 29 samples lie from -4.52 dB to -2.02 dB. The search is
+   not yet mended. ``trimmed_extreme_error`` reads 1.94 dB in the same run,
+   with the same sample worst.
+
+``trim_step``
+   The largest one-code step reads 0.243 dB at 3 sigma over 30 samples at tt
+   (section 4.3). The DAC carries are mended, and the input trim sets the
+   miss, because its dB per code at ``x = 1`` grows with each sample's own
+   gain at the centre code. A smaller input unit, held against the reach at
+   ss_hot, was not tried.
 
 ``noise`` (stretch)
    The input-referred noise at 5 MHz and full gain, an estimate from

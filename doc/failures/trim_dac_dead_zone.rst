@@ -42,3 +42,10 @@ ss_hot    17.55 dB    18.23 dB  28.66 dB   1.15 dB     283 mV
 ff_cold   46.36 dB    26.55 dB  38.56 dB   10.15 dB    308 mV
 ff_hot    19.01 dB    18.90 dB  29.26 dB   2.50 dB     327 mV
 ========= =========== ========= ========== =========== ==============
+
+The same testbench at tt on the netlist written by its generator gave the
+same figures, a margin of 5.25 dB with 377 mV of room to a clamp
+(``signoff sim`` at commit 0a8c988, schematic with the extracted core). The
+other corners were not run again, because the circuit has not changed since
+commit b2f1514.
+

@@ -58,5 +58,14 @@ Corner    Pair 1     Pair 2     Tone      Commit
 tt        0.0006 dB  0.022 dB   4 mVppd   ffe2666
 ss_cold   0.025 dB   0.047 dB   1 mVppd   7ad4406
 ss_hot    0.0012 dB  0.013 dB   4 mVppd   136a7aa
+ff_cold   0.00004 dB 0.013 dB   1 mVppd   1f5cdeb
+ff_hot    0.00003 dB 0.00004 dB 1 mVppd   0a8c988
 ========= ========== ========== ========= ==================
+
+At tt and ss_hot the 4 mVppd tone gave -57.5 dBc of HD3 or less, so those
+runs were not repeated. In a transient probe at ss_cold with the codes of
+pair 2 and no tone, the four DAC references were within 10 uV of their
+operating point at 66 us after the start of the supply ramp, and ``vgain``
+within 1 mV at 55 us and within 0.1 mV at 80 us (commit 1f5cdeb, schematic
+with the extracted core).
 
