@@ -56,6 +56,7 @@ mismatch:
 	signoff sim $(CONFIG) law_mismatch --corner tt --samples 30
 	signoff sim $(CONFIG) law_trimmed --corner tt --samples 30
 	signoff sim $(CONFIG) trimmed_drift --corner tt --samples 10
+	signoff sim $(CONFIG) trim_dnl --corner tt --samples 30
 	signoff sim $(CONFIG) headroom_mismatch --corner ss_cold,ss_hot --samples 30
 
 # long records outside CI, written up in doc/records.rst
