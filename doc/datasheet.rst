@@ -41,8 +41,8 @@ lies inside the loop. Every tail and amplifier current comes from a
 constant-gm reference built on a unit of the gain cells' load array, and a
 two-stage buffer with a PMOS output derives ``vcm`` from ``vref``.
 
-The blocks are listed below. Each is one SPICE subcircuit under ``netlist/``,
-hand-written except ``trim_dac``, which ``tools/trim_dac_netlist.py`` writes.
+The blocks are listed below. Each is one hand-written SPICE subcircuit under
+``netlist/``.
 
 ================ ===========================================================
 Block            Contents
@@ -588,125 +588,32 @@ differential current into the replica's outputs, which shifts the gain by
 nearly the same number of dB at every ``x``. Both DAC references are copies
 of the generator's ``vref`` current (``vref``/4 over res_high_po), so a code
 gives a voltage on the servo's resistor units that holds over temperature and
-supply, as the threshold offsets that it cancels do.
+supply, as the threshold offsets that it cancels do. The DACs are summarised
+below (``trim_reach`` testbench at tt, whole run at commit 8aca739, schematic with the
+extracted generator core).
 
-Each DAC has five binary low bits and a thermometer-coded top of 31 segments
-of 32 units, decoded by static CMOS gates in the cell. The segments up to
-code 512 and one set of low-bit sources sit on the gate line ``ref``, the
-upper segments and a second set of low-bit sources on ``refu``, and each line
-has its own reference diode of 256 units. The caller sets the unit of each
-half, so the output trim can move the gain down in smaller steps than up.
-The DACs are summarised below (``trim_reach`` testbench at tt, commit
-b2f1514, schematic with the extracted generator core).
-
-============== ============ ============ ======================
-Trim           Unit         Full scale,  Reach from code 512
-                            a side
-============== ============ ============ ======================
-input          6.0 nA       3.1 uA       32.5 dB down at
-(``ti0..9``)                             ``x = 1``, up to the
-                                         servo's clamp
-output         12 nA below  6.1 uA down, 25.2 dB down and
-(``to0..9``)   512, 24 nA   12.3 uA up   21.7 dB up at
-               above                     ``x = 0``
-============== ============ ============ ======================
+============== ========== ============ ============== ======================
+Trim           Unit       Full scale   Step at tt     Reach from code 512
+============== ========== ============ ============== ======================
+input          6.0 nA     +/-3.1 uA    0.124 dB up,   32.5 dB down at
+(``ti0..9``)                           0.123 dB down  ``x = 1``, up to the
+                                       at ``x = 1``   servo's clamp
+output         24 nA      +/-12 uA     0.064 dB up    21.8 dB up and more
+(``to0..9``)                           and down at    than 40 dB down at
+                                       ``x = 0``      ``x = 0``
+============== ========== ============ ============== ======================
 
 The need is 4 sigma of the untrimmed spread at each trim's end, 16.4 dB at
 ``x = 0`` and 24.0 dB at ``x = 1`` (sigmas from the 30 samples of
 ``law_mismatch`` in the whole run at a20a805). The row ``trim_reach`` holds
-the margin over it at every corner, and counts a move only if ``vgain`` stays
-at least 50 mV from both servo clamps at every code read, so that no figure
-can come from a chain that is switched off. At the input trim's upward end
-the servo's upper clamp, about 9 dB above the law at ``x = 1``, is reached
-first. A trim's effect in dB falls as 1/T, as an offset's does, so the reach
-is smallest at the hot corners. The trim current holds over temperature
-while ``V_b`` rises with it, so a downward full scale that is enough at 85 C
-switched the chain off at -40 C when it equalled the upward one, which is
-why the output trim's lower half has half the unit. The margin is 1.15 dB
-at ss_hot, and ``vgain`` stays at least 283 mV from either clamp at every
-corner (``trim_reach`` testbench at the five corners, commit b2f1514,
-schematic with the extracted generator core).
-
-The row ``trim_step`` takes every one-code step of both DACs over their
-whole range, in LSB of its half, times the chain's own dB per code in that
-half (input trim at ``x = 1``, output trim at ``x = 0``), and holds the
-largest at 0.2 dB at 3 sigma over 30 mismatch samples at tt. Its command
-testbench ``trim_dnl`` runs two decks a sample on one core, in 64 s to
-102 s. The chain deck reads the gain at the centre code and 32 codes either
-side of it for each trim, the other trim at its centre. Where the input
-trim's top reading is above 50.5 dB, on the servo's clamp, its window moves
-down by 96 codes at a time, at most four times, and both halves take the
-window's larger slope. The DAC deck holds the outputs of two DAC copies at
-1.25 V, feeds them their nominal reference currents and reads them at every
-segment level and every low bit of each half. Every code is composed from
-these, and ten codes read directly must agree within 0.01 LSB. They agree
-within 1.2e-7 LSB because the held outputs make the DAC the sum of its
-sources. The copies are separate instances, so their mismatch is drawn apart
-from that of the chain's own DACs.
-
-The figures over 30 samples at tt are listed below (commit 1f5cdeb, schematic
-with the extracted core). The row misses at 3 sigma, set by the input trim,
-whose dB per code at ``x = 1`` grows with the sample's own gain at the
-centre code.
-
-=========================== ================ ================
-Figure                      Input trim       Output trim
-=========================== ================ ================
-Largest step                1.13 to 1.49 LSB 1.11 to 1.45 LSB
-Smallest step               0.36 to 0.81 LSB 0.54 to 0.89 LSB
-dB per code below centre    0.075 to 0.159   0.021 to 0.046
-dB per code above centre    0.081 to 0.163   0.041 to 0.085
-Largest step, 3 sigma       0.243 dB         0.115 dB
-=========================== ================ ================
-
-Each DAC alone keeps ``vgain`` clear of both servo clamps at its end codes
-at every corner. Both DACs at code 0 together are outside the trims' need
-and do not keep it clear: at ss_cold the chain then reads -55 dB at
-``x = 0`` and -34 dB at ``x = 1`` (``law`` testbench, commit 9360cf7,
-schematic with the extracted core).
-
-Each gate line is driven by a diode that carries about half of its own load,
-so the references settle soon after the supply ramp. After the ramp of the
-``powerup`` testbench with the codes of pair 2 (input 640, output 659), the
-DAC references, the generator's trim current and ``vgain`` are within 10 uV
-of their final values at 60 us at tt (transient probe at commit b2f1514). At
-ss_cold the references are within 10 uV at 66 us and ``vgain`` within 1 mV
-at 55 us (transient probe at commit 1f5cdeb). Both probes simulate the
-schematic with the extracted core.
-
-The row ``trim_settle`` reads the tone gain at 79 us after the ramp at the
-extreme code pairs found at test and holds it within 0.2 dB of the settled
-``ac`` gain at the same codes. The tone is 1 mVppd, because pair 2 sets 41 dB
-at mid control at ss_cold, where 4 mVppd compressed the tone by 0.2 dB. The
-row is met at every corner, as listed below (``signoff sim`` of the
-``trim_settle`` testbench, schematic with the extracted core). The runs at tt
-and ss_hot used the 4 mVppd tone, with at most -57.5 dBc of HD3.
-
-========= ============ ============ ==========
-Corner    Pair 1       Pair 2       Commit
-========= ============ ============ ==========
-tt        0.0006 dB    0.022 dB     ffe2666
-ss_cold   0.025 dB     0.047 dB     7ad4406
-ss_hot    0.0012 dB    0.013 dB     136a7aa
-ff_cold   0.00004 dB   0.013 dB     1f5cdeb
-ff_hot    0.00003 dB   0.00004 dB   0a8c988
-========= ============ ============ ==========
-
-The chain rows that the DACs touch at the centre codes were run again at tt
-and ss_cold with the segmented DACs, as listed below (``signoff sim`` at
-commit 1f5cdeb, schematic with the extracted core). Against the whole run at 8aca739 the supply current rose
-by 12 uA at tt.
-
-======================== =========== =========== ==================
-Row                      tt          ss_cold     Limit
-======================== =========== =========== ==================
-gain_law                 0.252 dB    0.520 dB    at most 1 dB
-gain_range_low           -3.55 dB    -3.27 dB    at most 0 dB
-gain_range_high          42.52 dB    42.66 dB    at least 40 dB
-function                 19.96 dB    20.29 dB    18 dB to 22 dB
-supply_current           1.830 mA    1.322 mA    at most 2.5 mA
-model_agreement          0.142 dB    0.275 dB    at most 0.5 dB
-======================== =========== =========== ==================
+the margin over it at every corner, and the row ``trim_step`` the largest
+change for one code either side of the centre, at most 0.2 dB. At the input
+trim's upward end the servo's upper clamp, about 9 dB above the law at
+``x = 1``, is reached first. A trim's effect in dB falls as 1/T, as an
+offset's does, so the reach is smallest at the hot corners and the step
+largest at the cold ones. The margin is 1.65 dB at ss_hot and the step
+0.188 dB at ff_cold (``trim_reach`` testbench at the five corners, commit
+8aca739, whole run, schematic with the extracted generator core).
 
 The codes are found at test at 27 C and 1.8 V, as ``bench/trim.inc`` does
 it. The test program reads the gain at 5 MHz at ``x = 0``, ``1/2`` and ``1``
@@ -721,32 +628,27 @@ Broyden update of the sensitivities after each step, then lead to a level of
 20.0 dB and a blend of 0.28 dB, the untrimmed nominal's own (``law``
 testbench at tt, commit dfa2140). The search ends
 within 0.08 dB, at a step that changes no code, or after ten code pairs, and
-the best pair found is kept. With the segmented DACs, over 30 samples at tt,
-the search took 6.1 code pairs on average, and the codes found lay from 395
-to 644 for the input trim and from 301 to 664 for the output trim
-(``signoff sim`` of the ``law_trimmed`` testbench at commit ffbfb36,
-schematic with the extracted core). One sample (9) used all ten pairs and
-ended 2.3 dB off its targets, because a Newton step put the servo on its
-upper clamp at ``x = 1`` and the Broyden update took the clamped readings.
+the best pair found is kept. Over 30 samples at tt the search took 5.6 code
+pairs on average and 8 at most (``signoff sim`` of the ``law_trimmed``
+testbench at commit 078faf3, the same netlist), and the codes found lay from
+400 to 640 for the input trim and from 314 to 659 for the output trim (whole
+run at 8aca739, schematic with the extracted generator core).
 
 The law over mismatch, untrimmed and trimmed, is listed below at 3 sigma over
-30 samples at tt (schematic with the extracted core). The untrimmed figures
-are those of the whole run at 8aca739, with both DACs at their centre codes,
-whose own mismatch adds to the replica's offset (the run at a20a805, before
-the DACs, gave 1.89 dB, +8.64 dB and 22.0 dB). The trimmed figures come from
-``signoff sim`` of the ``law_trimmed`` testbench at commit ffbfb36 and of the
-``trimmed_drift`` testbench at commit ffe2666, both with the segmented DACs.
-The drift row is judged in every one of its 10 samples. The gain at
-``x = 0`` misses by the one sample whose search failed, and the other 29 lie
-from -4.52 dB to -2.02 dB.
+30 samples at tt (schematic with the extracted generator core). The untrimmed
+figures are those of the whole run at 8aca739, with both DACs at their
+centre codes, whose own mismatch adds to the replica's offset (the run at
+a20a805, before the DACs, gave 1.89 dB, +8.64 dB and 22.0 dB). The trimmed
+figures come from the ``law_trimmed`` and ``trimmed_drift`` testbenches of
+the same run. The drift row is judged in every one of its 10 samples.
 
 ======================== ============= ============= =========
 Figure                   Untrimmed     Trimmed       Limit
 ======================== ============= ============= =========
-Law error                3.41 dB       0.95 dB       1.0 dB
-Gain at ``x = 0``        +8.99 dB      +0.27 dB      0 dB
-Gain at ``x = 1``        22.6 dB       41.05 dB      40 dB
-Drift, codes held        not run       1.43 dB       1.5 dB
+Law error                3.41 dB       0.73 dB       1.0 dB
+Gain at ``x = 0``        +8.99 dB      -1.11 dB      0 dB
+Gain at ``x = 1``        22.6 dB       41.16 dB      40 dB
+Drift, codes held        not run       1.10 dB       1.5 dB
 ======================== ============= ============= =========
 
 The drift row moves each sample from 27 C and 1.8 V to -40 C and 85 C at
@@ -853,27 +755,9 @@ rather than FAIL.
    the trim search (model record at commit 20262a6, described in "doogain
    long records", section 4).
    These rows judge the part as it comes, before trimming. After the trim
-   search of section 4.3 the law meets the gain_law limit and the upper end
-   of the range at 3 sigma in the project's rows ``law_trimmed_error`` and
-   ``law_trimmed_high``.
-
-``law_trimmed_low`` and ``trimmed_extreme_low``
-   With the segmented DACs the trimmed gain at ``x = 0`` reads +0.27 dB at
-   3 sigma over 30 samples (``signoff sim`` at commit ffbfb36), and +3.48 dB
-   at the temperature and supply extremes over 10 samples (commit ffe2666).
-   One sample sets both. Its search put the servo on its upper clamp at
-   ``x = 1`` with one Newton step, the Broyden update then took the clamped
-   readings, and the search ended after ten code pairs 2.3 dB off its
-   targets. The other 29 samples lie from -4.52 dB to -2.02 dB. The search is
-   not yet mended. ``trimmed_extreme_error`` reads 1.94 dB in the same run,
-   with the same sample worst.
-
-``trim_step``
-   The largest one-code step reads 0.243 dB at 3 sigma over 30 samples at tt
-   (section 4.3). The DAC carries are mended, and the input trim sets the
-   miss, because its dB per code at ``x = 1`` grows with each sample's own
-   gain at the centre code. A smaller input unit, held against the reach at
-   ss_hot, was not tried.
+   search of section 4.3 the law meets the gain_law and range limits at
+   3 sigma in the project's rows ``law_trimmed_error``, ``law_trimmed_low``
+   and ``law_trimmed_high``.
 
 ``noise`` (stretch)
    The input-referred noise at 5 MHz and full gain, an estimate from
@@ -884,15 +768,6 @@ rather than FAIL.
    corner. The cell's saturated gain caps it, as the plan expected, because
    50 dB needs a cell gain of 7.2 against ``gm_sat R_L`` of 6.5. The row gates
    nothing.
-
-``trim_step``
-   The largest one-code step of the trims over 30 mismatch samples at tt
-   misses 0.2 dB at 3 sigma. Over 3 samples it reads 0.262 dB (``signoff
-   sim`` of ``trim_dnl`` at commit 4685d0e, schematic with the extracted
-   core). The input trim moves the chain by 0.10 dB to 0.16 dB a code at
-   ``x = 1``, and the segmented DAC's largest step is 1.21 to 1.28 LSB. The
-   note on the carries under mismatch under ``doc/failures/`` gives the
-   cause.
 
 Crossing corners
    Each block's shortest testbench was run once, outside CI, at seven
