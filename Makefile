@@ -9,7 +9,7 @@ CORE       := signoff/expgen_core.toml
 BENCHES := law drift bandwidth flatness highpass hd3 idle powerup headroom vcm_load noise \
            span trim_reach servo_loop cmfb_loop dcoc_loop generator_loop vcm_loop startup model
 
-.PHONY: all gmid layout layout-picture signoff pending typical corners mismatch records readme plots \
+.PHONY: all gmid trim-dac layout layout-picture signoff pending typical corners mismatch records readme plots \
         records-noise records-hd3 records-law-temperature records-law-mismatch records-stretch records-dcoc \
         records-divider records-cmfb test clean
 
@@ -18,6 +18,10 @@ all: gmid signoff
 # gm/ID tables
 gmid:
 	$(PYTHON) tools/gmid.py
+
+# trim DAC netlist, written from its generator
+trim-dac:
+	$(PYTHON) tools/trim_dac_netlist.py
 
 # drawn generator core
 layout:
@@ -52,6 +56,7 @@ mismatch:
 	signoff sim $(CONFIG) law_mismatch --corner tt --samples 30
 	signoff sim $(CONFIG) law_trimmed --corner tt --samples 30
 	signoff sim $(CONFIG) trimmed_drift --corner tt --samples 10
+	signoff sim $(CONFIG) trim_dnl --corner tt --samples 30
 	signoff sim $(CONFIG) headroom_mismatch --corner ss_cold,ss_hot --samples 30
 
 # long records outside CI, written up in doc/records.rst

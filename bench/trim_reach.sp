@@ -1,43 +1,56 @@
-* doogain full-scale reach and centre step of the two replica trims at 5 MHz
+* doogain full-scale reach of the two replica trims at 5 MHz
 
 .include bench/chain.inc
 
-.control
-let gains = vector(9)
-let codes = vector(18)
-let ends  = vector(9)
+* ----------------------------------------------------------------------------
+* servo clamps
+* ----------------------------------------------------------------------------
 
-* centre, output trim at both ends, input trim at its low end, then one
-* code either side of the centre for each trim at the end where it acts most
-let codes[0]  = 512
-let codes[1]  = 512
-let codes[2]  = 512
-let codes[3]  = 0
-let codes[4]  = 512
-let codes[5]  = 1023
-let codes[6]  = 0
-let codes[7]  = 512
-let codes[8]  = 512
-let codes[9]  = 512
-let codes[10] = 511
-let codes[11] = 512
-let codes[12] = 513
-let codes[13] = 512
-let codes[14] = 512
-let codes[15] = 511
-let codes[16] = 512
-let codes[17] = 513
+* A second servo with its own bias, its replica outputs forced 5 mV apart
+* either way, so that its output rests on each clamp in turn.
+xbiasc vdd 0 vref vcmc vbnc vbpc bias
+xservc vdd 0 vbnc vbpc vcmc vcmc vcmc vcmc vcmc crinp crinn croutp croutn vgainc servo
+ecrn   croutn 0 vcmc 0 1
+vcrp   croutp croutn dc 5m
+
+.control
+* every vector made before the first analysis, so that it stays in the
+* const plot
+let gains   = vector(5)
+let vgains  = vector(5)
+let codes   = vector(10)
+let ends    = vector(5)
+let clamps  = vector(2)
+let rooms   = vector(10)
+let margins = vector(3)
+let k = 0
+
+op
+let clamps[0] = v(vgainc)
+alter vcrp dc = -5m
+op
+let clamps[1] = v(vgainc)
+print clamps
+
+* centre and both ends of the output trim at x = 0, centre and low end of
+* the input trim at x = 1, whose upward move meets the upper clamp first
+let codes[0] = 512
+let codes[1] = 512
+let codes[2] = 512
+let codes[3] = 0
+let codes[4] = 512
+let codes[5] = 1023
+let codes[6] = 512
+let codes[7] = 512
+let codes[8] = 0
+let codes[9] = 512
 let ends[0] = 0
 let ends[1] = 0
 let ends[2] = 0
 let ends[3] = 1
 let ends[4] = 1
-let ends[5] = 1
-let ends[6] = 1
-let ends[7] = 0
-let ends[8] = 0
 let k = 0
-while k < 9
+while k < 5
   let now_in  = codes[2 * k]
   let now_out = codes[2 * k + 1]
   let now_x   = ends[k]
@@ -45,44 +58,47 @@ while k < 9
   alterparam trim_out = $&now_out
   reset
   alter vctrl dc = $&now_x
+  op
+  let vgains[k] = v(xdut.vgain)
   ac lin 1 5e6 5e6
   let gains[k] = db(v(outp) - v(outn))
   let k = k + 1
 end
 
+* room to either clamp at every point read
+let k = 0
+while k < 5
+  let rooms[2 * k]     = vgains[k] - vecmin(clamps)
+  let rooms[2 * k + 1] = vecmax(clamps) - vgains[k]
+  let k = k + 1
+end
+setplot new
+let clamp_low_v   = vecmin(const.clamps)
+let clamp_high_v  = vecmax(const.clamps)
+let clamp_room_mv = 1e3 * vecmin(const.rooms)
+let out_down_db   = const.gains[0] - const.gains[1]
+let out_up_db     = const.gains[2] - const.gains[0]
+let in_down_db    = const.gains[3] - const.gains[4]
+echo "clamp_low_v = $&clamp_low_v"
+echo "clamp_high_v = $&clamp_high_v"
+echo "clamp_room_mv = $&clamp_room_mv"
+echo "out_down_db = $&out_down_db"
+echo "out_up_db = $&out_up_db"
+echo "in_down_db = $&in_down_db"
+print const.vgains
+
 * margins over the need, 4 sigma of the untrimmed spread at each end
-let out_down_db = gains[0] - gains[1]
-let out_up_db   = gains[2] - gains[0]
-let in_down_db  = gains[4] - gains[3]
+* A move that ends within 50 mV of a clamp comes from a chain that is
+* switched off or saturated, so no margin is printed and the row fails.
 let margins = vector(3)
 let margins[0] = out_down_db - 16.4
 let margins[1] = out_up_db - 16.4
 let margins[2] = in_down_db - 24.0
 let margin_db = vecmin(margins)
-
-* largest single-code step about the centre, the mid-code carry included
-let steps = vector(4)
-let steps[0] = abs(gains[4] - gains[5])
-let steps[1] = abs(gains[6] - gains[4])
-let steps[2] = abs(gains[0] - gains[7])
-let steps[3] = abs(gains[8] - gains[0])
-let in_step_db  = vecmax(steps[0,1])
-let out_step_db = vecmax(steps[2,3])
-let step_db     = vecmax(steps)
-echo "out_down_db = $&out_down_db"
-echo "out_up_db = $&out_up_db"
-echo "in_down_db = $&in_down_db"
-echo "margin_db = $&margin_db"
-echo "in_step_db = $&in_step_db"
-echo "out_step_db = $&out_step_db"
-echo "step_db = $&step_db"
-let in_step_down_db  = steps[0]
-let in_step_up_db    = steps[1]
-let out_step_down_db = steps[2]
-let out_step_up_db   = steps[3]
-echo "in_step_down_db = $&in_step_down_db"
-echo "in_step_up_db = $&in_step_up_db"
-echo "out_step_down_db = $&out_step_down_db"
-echo "out_step_up_db = $&out_step_up_db"
+if clamp_room_mv >= 50
+  echo "margin_db = $&margin_db"
+else
+  echo "trim_reach: vgain within 50 mV of a servo clamp, no margin"
+end
 .endc
 .end

@@ -31,7 +31,7 @@ SOURCE_OHM      = 200.0
 VGAIN_STEP      = 0.02
 FEED_TEST       = 1e-6
 DAC_SENSES      = ("tip", "tin", "top", "ton")
-TRIM_REFERENCES = ("xtrd", "xtri", "xtro")
+TRIM_REFERENCES = ("xtrd", "xtri", "xtriu", "xtro", "xtrou")
 STAGE_NAMES     = ("stage1_db", "stage2_db", "stage3_db")
 TOP             = os.path.join(ROOT, "netlist", "doogain.spice")
 
@@ -379,9 +379,9 @@ def offset_deck(paths):
 
 
 def dac_deck(paths, references, I_trim):
-    """Output currents of both trim DACs at code 0 and with each bit alone,
-    every output held at vcm, the references fed with the generator's trim
-    current I_trim."""
+    """Output currents of both trim DACs at every segment level and with each
+    low bit alone in both halves, every output held at vcm, the references
+    fed with the generator's trim current I_trim."""
     bits = " ".join(f"b{k}" for k in range(gain.TRIM_BITS))
     circuit = SUPPLY + [
         "vvss  vss  0 0",
@@ -396,23 +396,20 @@ def dac_deck(paths, references, I_trim):
         "vtin  ti_n hold 0",
         "vtop  to_p hold 0",
         "vton  to_n hold 0",
-        f"xdti  vdd vss tri_ref ti_p ti_n {bits} trim_dac",
-        f"xdto  vdd vss tro_ref to_p to_n {bits} trim_dac",
+        f"xdti  vdd vss tri_ref tri_refu ti_p ti_n {bits} trim_dac",
+        f"xdto  vdd vss tro_ref tro_refu to_p to_n {bits} trim_dac",
         "",
         "* code pins, vdd when set",
         *[f"eb{k}   b{k}   0 vdd 0 0" for k in range(gain.TRIM_BITS)]]
     control = []
     redirect = ">"
-    for step in range(gain.TRIM_BITS + 1):
-        if step:
-            control.append(f"alter eb{step - 1} gain = 1")
+    for code in gain.trim_probe_codes():
+        control += [f"alter eb{k} gain = {bit}" for k, bit in enumerate(gain.trim_bits(code))]
         control.append("op")
         for sense in DAC_SENSES:
             control += [f"let current = i(v{sense})",
-                        f'echo "{sense}_{step} = $&current" {redirect} dac.txt']
+                        f'echo "{sense}_{code} = $&current" {redirect} dac.txt']
             redirect = ">>"
-        if step:
-            control.append(f"alter eb{step - 1} gain = 0")
     return deck("doogain model: trim DAC currents", setup(*paths), circuit, control)
 
 
@@ -539,30 +536,36 @@ def feed_commons(folder):
 
 @dataclass
 class DacOutput:
-    I_zero: float
-    I_steps: np.ndarray
+    levels: np.ndarray
+    steps_low: np.ndarray
+    steps_high: np.ndarray
 
     def current(self, code):
-        return gain.dac_current(code, self.I_zero, self.I_steps)
+        return gain.dac_current(code, self.levels, self.steps_low, self.steps_high)
 
 
 def dac_outputs(folder):
-    """Each DAC output's current at code 0 and each bit's step from there, by
-    sense source: ti_p into rep_inn, ti_n into rep_inp, to_p into rep_outn and
-    to_n into rep_outp."""
-    names = [f"{sense}_{step}" for sense in DAC_SENSES
-             for step in range(gain.TRIM_BITS + 1)]
-    found = values(folder, "dac.txt", names)
+    """Each DAC output's current at every segment level and each low bit's
+    step in both halves, by sense source: ti_p into rep_inn, ti_n into
+    rep_inp, to_p into rep_outn and to_n into rep_outp."""
+    codes = gain.trim_probe_codes()
+    found = values(folder, "dac.txt", [f"{sense}_{code}" for sense in DAC_SENSES
+                                       for code in codes])
+    segment = 2 ** gain.TRIM_LOW_BITS
+    count = 2 ** (gain.TRIM_BITS - gain.TRIM_LOW_BITS)
     outputs = {}
     for sense in DAC_SENSES:
-        currents = np.array([found[f"{sense}_{step}"]
-                             for step in range(gain.TRIM_BITS + 1)])
-        steps = currents[1:] - currents[0]
+        read = {code: found[f"{sense}_{code}"] for code in codes}
+        levels = np.array([read[segment * m] for m in range(count)])
+        steps_low = np.array([read[2 ** k] - read[0] for k in range(gain.TRIM_LOW_BITS)])
+        steps_high = np.array([read[gain.TRIM_CENTRE + 2 ** k] - read[gain.TRIM_CENTRE]
+                               for k in range(gain.TRIM_LOW_BITS)])
         towards = 1 if sense.endswith("p") else -1
-        if np.any(towards * steps <= 0):
-            raise BenchError(f"dac.txt: a set bit does not {'raise' if towards > 0 else 'lower'}"
-                             f" the current in v{sense}")
-        outputs[sense] = DacOutput(float(currents[0]), steps)
+        if (np.any(towards * np.diff(levels) <= 0) or np.any(towards * steps_low <= 0)
+                or np.any(towards * steps_high <= 0)):
+            raise BenchError(f"dac.txt: a higher code does not "
+                             f"{'raise' if towards > 0 else 'lower'} the current in v{sense}")
+        outputs[sense] = DacOutput(levels, steps_low, steps_high)
     return outputs
 
 

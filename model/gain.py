@@ -243,6 +243,7 @@ def input_noise(source_density, stage_density, stage_db):
 # --------------------------------------------------------------------------
 
 TRIM_BITS      = 10
+TRIM_LOW_BITS  = 5
 TRIM_CENTRE    = 512
 TRIM_LEVEL     = 20.0
 TRIM_BLEND     = 0.28
@@ -270,15 +271,34 @@ def trim_bits(code):
     return np.array([(int(code) >> k) & 1 for k in range(TRIM_BITS)])
 
 
-def dac_current(code, I_zero, I_steps):
-    """I(code) = I(0) + the sum of the steps of the set bits, at one output of
-    a trim DAC. Each bit steers its own source from one output to the other,
-    so the steps add."""
-    I_zero = float(_finite(I_zero, "DAC current at code 0"))
-    I_steps = _finite(I_steps, "DAC bit steps")
-    if I_steps.shape != (TRIM_BITS,):
-        raise ModelError(f"{I_steps.size} DAC bit steps, {TRIM_BITS} expected")
-    return I_zero + float(trim_bits(code) @ I_steps)
+def trim_probe_codes():
+    """The codes at which a trim DAC's output is read: every segment level
+    (multiples of 32, code 0 included) and each low bit alone above code 0
+    and above code 512."""
+    segment = 2 ** TRIM_LOW_BITS
+    levels = [segment * m for m in range(2 ** (TRIM_BITS - TRIM_LOW_BITS))]
+    low = [2 ** k for k in range(TRIM_LOW_BITS)]
+    high = [TRIM_CENTRE + 2 ** k for k in range(TRIM_LOW_BITS)]
+    return levels + low + high
+
+
+def dac_current(code, levels, steps_low, steps_high):
+    """I(code) at one output of a trim DAC: the segment level of the top five
+    bits plus the steps of the set low bits. The low bits have one set of
+    sources below code 512 and another above it, so each half has its own
+    steps, read from code 0 and from code 512."""
+    bits = trim_bits(code)
+    levels = _finite(levels, "DAC segment levels")
+    steps_low = _finite(steps_low, "DAC low-bit steps below the centre")
+    steps_high = _finite(steps_high, "DAC low-bit steps above the centre")
+    if levels.shape != (2 ** (TRIM_BITS - TRIM_LOW_BITS),):
+        raise ModelError(f"{levels.size} DAC segment levels, "
+                         f"{2 ** (TRIM_BITS - TRIM_LOW_BITS)} expected")
+    if steps_low.shape != (TRIM_LOW_BITS,) or steps_high.shape != (TRIM_LOW_BITS,):
+        raise ModelError(f"{steps_low.size} and {steps_high.size} DAC low-bit steps, "
+                         f"{TRIM_LOW_BITS} each expected")
+    steps = steps_high if code >= TRIM_CENTRE else steps_low
+    return float(levels[int(code) >> TRIM_LOW_BITS] + bits[:TRIM_LOW_BITS] @ steps)
 
 
 def input_trim_voltage(I_inn, I_inp, R_n, R_p):

@@ -22,16 +22,25 @@ xcmr   vdd vss vbn vcm rep_mid rep_slw cm_slow
 * about the same number of dB at every x. Both references are copies of the
 * generator's vref current, so a trim is a voltage on res_high_po that holds
 * over temperature and supply, as the threshold offsets that it cancels do.
-* Fingers of w=0.5 keep the copies in one model bin. Thirteen fingers on the
-* diode set the units: ten bits of them reach the need at 85 C, where a dB
-* costs more current, and keep the input step under 0.2 dB at -40 C.
+* Fingers of w=0.5 keep the copies in one model bin, 96 nA each from the
+* thirteen fingers of the diode.
 xtrd   itrim itrim vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=8 nf=13 ad=1.89 as=1.89 pd=14.8 ps=14.8
-* input trim, about 6.0 nA a unit, 3.1 uA full scale
-xtri   tri_ref itrim vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xdti   vdd vss tri_ref rep_inn rep_inp ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 ti8 ti9 trim_dac
-* output trim, about 24 nA a unit, 12 uA full scale
-xtro   tro_ref itrim vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdto   vdd vss tro_ref rep_outn rep_outp to0 to1 to2 to3 to4 to5 to6 to7 to8 to9 trim_dac
+
+* input trim
+* 6.0 nA a code from code 256 up and 14 nA below it. At 12 nA a code the
+* step at x = 1 reached 0.19 dB at -40 C, while the far end of the range
+* must still take 24 dB off at 85 C, where a code moves the gain least.
+xtri   tri_ref  itrim vss vss sky130_fd_pr__nfet_01v8 w=7 l=8 nf=14 ad=2.03 as=2.03 pd=22.1 ps=22.1
+xtriu  tri_refu itrim vss vss sky130_fd_pr__nfet_01v8 w=15 l=8 nf=30 ad=4.35 as=4.35 pd=47.4 ps=47.4
+xdti   vdd vss tri_ref tri_refu rep_inn rep_inp ti0 ti1 ti2 ti3 ti4 ti5 ti6 ti7 ti8 ti9 trim_dac_in
+
+* output trim
+* 24 nA a code below code 512 and 48 nA above it. The lower line at 48 nA
+* switched the chain off below code 200 at ss_cold, while the upper line
+* needs its 48 nA to lift the gain 16.4 dB at ss_hot.
+xtro   tro_ref  itrim vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=32 ad=4.64 as=4.64 pd=50.6 ps=50.6
+xtrou  tro_refu itrim vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=64 ad=9.28 as=9.28 pd=101 ps=101
+xdto   vdd vss tro_ref tro_refu rep_outn rep_outp to0 to1 to2 to3 to4 to5 to6 to7 to8 to9 trim_dac_out
 
 * stage 1, one unit
 xs1    vdd vss vbn inp  inn  s1p  s1n  vgain vcm s1m s1w gain_cell

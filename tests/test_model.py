@@ -166,24 +166,28 @@ def test_gain_error_rejects_bad_lists():
 # --------------------------------------------------------------------------
 
 UNIT = 6e-9
-STEPS = UNIT * 2.0 ** np.arange(10)
+LEVELS = UNIT * (np.arange(32) * 32 - 512.0)
+STEPS = UNIT * 2.0 ** np.arange(5)
 
 
-def test_dac_current_adds_the_set_bits():
-    # code 5 sets bits 0 and 2, five units; code 512 sets the MSB alone
-    assert gain.dac_current(5, -512 * UNIT, STEPS) == pytest.approx(-507 * UNIT)
-    assert gain.dac_current(512, -512 * UNIT, STEPS) == pytest.approx(0.0, abs=1e-15)
-    assert gain.dac_current(1023, 511 * UNIT, -STEPS) == pytest.approx(-512 * UNIT)
+def test_dac_current_adds_the_level_and_the_low_bits():
+    # code 5 sets bits 0 and 2 on level 0, code 517 the same on level 16
+    assert gain.dac_current(5, LEVELS, STEPS, 2 * STEPS) == pytest.approx(-507 * UNIT)
+    assert gain.dac_current(512, LEVELS, STEPS, 2 * STEPS) == pytest.approx(0.0, abs=1e-15)
+    assert gain.dac_current(517, LEVELS, STEPS, 2 * STEPS) == pytest.approx(10 * UNIT)
+    assert gain.dac_current(1023, LEVELS, STEPS, STEPS) == pytest.approx(511 * UNIT)
 
 
-def test_dac_current_rejects_bad_codes_and_steps():
+def test_dac_current_rejects_bad_codes_and_tables():
     for code in (1024, -1, 2.5, "a", True, None):
         with pytest.raises(ModelError, match="not an integer from 0 to 1023"):
-            gain.dac_current(code, 0.0, STEPS)
-    with pytest.raises(ModelError, match="9 DAC bit steps, 10 expected"):
-        gain.dac_current(3, 0.0, STEPS[:9])
+            gain.dac_current(code, LEVELS, STEPS, STEPS)
+    with pytest.raises(ModelError, match="31 DAC segment levels, 32 expected"):
+        gain.dac_current(3, LEVELS[:31], STEPS, STEPS)
+    with pytest.raises(ModelError, match="4 each expected|5 each expected"):
+        gain.dac_current(3, LEVELS, STEPS[:4], STEPS)
     with pytest.raises(ModelError, match="not finite"):
-        gain.dac_current(3, 0.0, np.append(STEPS[:9], np.nan))
+        gain.dac_current(3, LEVELS, STEPS, np.append(STEPS[:4], np.nan))
 
 
 def test_trim_bits_of_the_centre_and_the_ends():
@@ -468,15 +472,15 @@ def write_dac(path, unit=UNIT, flip=None):
     lines = []
     for sense, sign, zero in (("tip", 1, -512), ("tin", -1, 511), ("top", 1, -512),
                               ("ton", -1, 511)):
-        for step in range(11):
-            units = zero + (sign * 2 ** (step - 1) if step else 0)
-            if (sense, step) == flip:
+        for code in gain.trim_probe_codes():
+            units = zero + sign * code
+            if (sense, code) == flip:
                 units = zero - sign
-            lines.append(f"{sense}_{step} = {units * unit:.6e}")
+            lines.append(f"{sense}_{code} = {units * unit:.6e}")
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_dac_outputs_from_single_bits(tmp_path):
+def test_dac_outputs_from_levels_and_bits(tmp_path):
     write_dac(tmp_path / "dac.txt")
     outputs = bench.dac_outputs(str(tmp_path))
     assert outputs["tip"].current(600) == pytest.approx(88 * UNIT)
@@ -485,14 +489,14 @@ def test_dac_outputs_from_single_bits(tmp_path):
     assert outputs["ton"].current(0) == pytest.approx(511 * UNIT)
 
 
-def test_dac_outputs_fail_on_a_bit_of_the_wrong_sign_or_a_missing_line(tmp_path):
-    write_dac(tmp_path / "dac.txt", flip=("tin", 10))
+def test_dac_outputs_fail_on_a_step_of_the_wrong_sign_or_a_missing_line(tmp_path):
+    write_dac(tmp_path / "dac.txt", flip=("tin", 528))
     with pytest.raises(bench.BenchError, match="lower the current in vtin"):
         bench.dac_outputs(str(tmp_path))
     write_dac(tmp_path / "dac.txt")
-    text = (tmp_path / "dac.txt").read_text().replace("top_10", "top_x")
+    text = (tmp_path / "dac.txt").read_text().replace("top_992", "top_x")
     (tmp_path / "dac.txt").write_text(text)
-    with pytest.raises(bench.BenchError, match="no value for top_10"):
+    with pytest.raises(bench.BenchError, match="no value for top_992"):
         bench.dac_outputs(str(tmp_path))
 
 
@@ -500,9 +504,10 @@ def test_trim_decks():
     paths = ("header.spice", "cells.spice")
     references = bench.trim_references()
     assert [line.split()[:3] for line in references] == [
-        ["xtrd", "itrim", "itrim"], ["xtri", "tri_ref", "itrim"], ["xtro", "tro_ref", "itrim"]]
+        ["xtrd", "itrim", "itrim"], ["xtri", "tri_ref", "itrim"], ["xtriu", "tri_refu", "itrim"],
+        ["xtro", "tro_ref", "itrim"], ["xtrou", "tro_refu", "itrim"]]
     text = bench.dac_deck(paths, references, 1.25e-6)
-    assert text.count("\nop\n") == 11
+    assert text.count("\nop\n") == 42
     assert "itref 0 itrim dc 1.25e-06" in text
     assert 'echo "tip_0 = $&current" > dac.txt' in text
     assert "alter eb9 gain = 1" in text and "eb10" not in text
@@ -525,7 +530,7 @@ def test_trim_decks():
 def test_dac_pins_match_the_netlist():
     with open(f"{ROOT}/netlist/trim_dac.spice") as handle:
         pins = next(line for line in handle if line.startswith(".subckt trim_dac")).split()
-    assert pins[7:] == [f"d{k}" for k in range(gain.TRIM_BITS)]
+    assert pins[8:] == [f"d{k}" for k in range(gain.TRIM_BITS)]
     assert bench.device_line(bench.TOP, "doogain", "xdti").split()[-2] == \
         f"ti{gain.TRIM_BITS - 1}"
 

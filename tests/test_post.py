@@ -206,6 +206,35 @@ def test_tone_benches(run_dir, capsys, bench):
         assert set(values) == {"gain_db"}
 
 
+def tone_record(gain_db):
+    time = np.arange(1001) * 2e-9 + 79e-6
+    phase = 2 * math.pi * 5e6 * time
+    vin = 0.015 * np.sin(phase)
+    vout = 10 ** (gain_db / 20) * vin + 1e-6 * np.sin(3 * phase)
+    return {"time": time, "vout": vout, "vin": vin}
+
+
+@pytest.mark.parametrize("tone_db, steady_db", [(19.5, 20.0), (20.0, 19.5)])
+def test_trim_settle_either_side(run_dir, capsys, tone_db, steady_db):
+    write_dat(run_dir / "trim_settle.dat", tone_record(tone_db))
+    write_dat(run_dir / "trim_settle_ac.dat", {"frequency": [5e6], "steady_db": [steady_db]})
+    values = figures(capsys, "trim_settle")
+    assert values["settle_db"] == pytest.approx(0.5, abs=1e-4)
+    assert values["gain_db"] == pytest.approx(tone_db, abs=1e-4)
+    assert values["steady_db"] == pytest.approx(steady_db, abs=1e-9)
+
+
+def test_trim_settle_needs_the_tone_frequency(run_dir, capsys):
+    write_dat(run_dir / "trim_settle.dat", tone_record(20.0))
+    write_dat(run_dir / "trim_settle_ac.dat", {"frequency": [1e6], "steady_db": [20.0]})
+    assert "not 5e+06 Hz" in fails(capsys, "trim_settle")
+
+
+def test_trim_settle_needs_the_settled_gain(run_dir, capsys):
+    write_dat(run_dir / "trim_settle.dat", tone_record(20.0))
+    assert "file not found" in fails(capsys, "trim_settle")
+
+
 @pytest.mark.parametrize("order", [("poor", "good"), ("good", "poor")])
 def test_loop_worst_in_either_order(run_dir, capsys, order):
     write_dat(run_dir / "good.dat", loop_sweep(100e6))

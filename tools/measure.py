@@ -189,6 +189,17 @@ def value_at(frequency, values, target_hz):
     return float(np.interp(math.log(target_hz), np.log(frequency), values))
 
 
+def single_point(frequency, values, target_hz, tolerance=1e-6):
+    """The value of a one-point sweep, which must sit at target_hz."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if frequency.shape != (1,) or values.shape != (1,):
+        raise MeasureError(f"{frequency.size} sweep points, one expected")
+    if abs(frequency[0] - target_hz) > tolerance * target_hz:
+        raise MeasureError(f"sweep point at {frequency[0]:g} Hz, not {target_hz:g} Hz")
+    return float(values[0])
+
+
 def upper_corner(frequency, mag_db, reference_hz=5e6, drop_db=3.0):
     """First frequency above reference_hz where mag_db falls drop_db below
     its value at reference_hz."""
@@ -324,6 +335,60 @@ def tone_figures(time, vout, vin, tone_hz=5e6):
         "vout_mvppd": 2.0 * out_first * 1e3,
         "gain_db":    20.0 * math.log10(out_first / in_first),
     }
+
+
+# --------------------------------------------------------------------------
+# Trim DACs
+# --------------------------------------------------------------------------
+
+def dac_steps(code, current, centre=512):
+    """Every one-code step of a DAC in LSB of its own half.
+
+    The LSB below the centre is (I(centre) - I(0)) / centre and above it
+    (I(top) - I(centre)) / (top - centre), because the two halves may have
+    different units. The step from centre - 1 to centre counts in the lower
+    half. Returns the steps and whether each lies in the upper half.
+    """
+    code = np.asarray(code, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if code.shape != current.shape or len(code) < 4:
+        raise MeasureError("a DAC sweep needs one current per code, four or more codes")
+    if not np.array_equal(code, np.arange(len(code))):
+        raise MeasureError("DAC sweep codes are not 0, 1, 2 and so on")
+    if not 0 < centre < len(code) - 1:
+        raise MeasureError(f"centre code {centre} is not inside the sweep")
+    low = (current[centre] - current[0]) / centre
+    high = (current[-1] - current[centre]) / (len(code) - 1 - centre)
+    if not (low > 0 and high > 0):
+        raise MeasureError("DAC current does not rise from code 0 to the centre and on to "
+                           "the top")
+    steps = np.diff(current)
+    upper = np.arange(len(steps)) >= centre
+    return np.where(upper, steps / high, steps / low), upper
+
+
+def largest_step_db(steps, upper, slope_low_db, slope_high_db):
+    """Largest one-code change in dB, each step in LSB times the chain's dB
+    per code in its half."""
+    steps = np.asarray(steps, dtype=float)
+    upper = np.asarray(upper, dtype=bool)
+    if steps.shape != upper.shape or steps.size == 0:
+        raise MeasureError("one half flag per DAC step is needed")
+    slopes = np.where(upper, abs(slope_high_db), abs(slope_low_db))
+    return float(np.max(np.abs(steps) * slopes))
+
+
+def slope_per_code(code, gain_db, centre=512):
+    """The chain's dB per code just below and just above the centre, from
+    its gain at centre - n, centre and centre + n."""
+    code = np.asarray(code, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if code.shape != (3,) or gain_db.shape != (3,):
+        raise MeasureError("three chain gains, below, at and above the centre, are needed")
+    span = centre - code[0]
+    if not (span > 0 and code[1] == centre and code[2] == centre + span):
+        raise MeasureError(f"chain codes {code.tolist()} are not evenly placed about {centre}")
+    return (gain_db[1] - gain_db[0]) / span, (gain_db[2] - gain_db[1]) / span
 
 
 # --------------------------------------------------------------------------

@@ -8,6 +8,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import measure                                          # noqa: E402
@@ -96,6 +98,15 @@ def post_powerup(arguments):
     return [("gain_db", figures["gain_db"])]
 
 
+def post_trim_settle(arguments):
+    table = read_table(data_file("trim_settle.dat"), ["time", "vout", "vin"])
+    tone = measure.tone_figures(table["time"], table["vout"], table["vin"], TONE_HZ)
+    sweep = read_table(data_file("trim_settle_ac.dat"), ["frequency", "steady_db"], min_rows=1)
+    steady = measure.single_point(sweep["frequency"], sweep["steady_db"], TONE_HZ)
+    return [("settle_db", abs(tone["gain_db"] - steady)), ("gain_db", tone["gain_db"]),
+            ("steady_db", steady)]
+
+
 def post_loop(arguments):
     if not arguments.files:
         raise MeasureError("loop needs at least one file")
@@ -144,6 +155,7 @@ BENCHES = {
     "highpass":  post_highpass,
     "hd3":       post_hd3,
     "powerup":   post_powerup,
+    "trim_settle": post_trim_settle,
     "loop":      post_loop,
     "span":      post_span,
     "startup":   post_startup,
