@@ -31,6 +31,9 @@ SOURCE_OHM      = 200.0
 VGAIN_STEP      = 0.02
 FEED_TEST       = 1e-6
 DAC_SENSES      = ("tip", "tin", "top", "ton")
+DAC_SPLITS      = {"tip": gain.TRIM_SPLIT_IN, "tin": gain.TRIM_SPLIT_IN,
+                   "top": gain.TRIM_SPLIT_OUT, "ton": gain.TRIM_SPLIT_OUT}
+DAC_LEAK        = 0.01
 TRIM_REFERENCES = ("xtrd", "xtri", "xtriu", "xtro", "xtrou")
 STAGE_NAMES     = ("stage1_db", "stage2_db", "stage3_db")
 TOP             = os.path.join(ROOT, "netlist", "doogain.spice")
@@ -380,8 +383,8 @@ def offset_deck(paths):
 
 def dac_deck(paths, references, I_trim):
     """Output currents of both trim DACs at every segment level and with each
-    low bit alone in both halves, every output held at vcm, the references
-    fed with the generator's trim current I_trim."""
+    low bit alone above code 0 and above each split, every output held at
+    vcm, the references fed with the generator's trim current I_trim."""
     bits = " ".join(f"b{k}" for k in range(gain.TRIM_BITS))
     circuit = SUPPLY + [
         "vvss  vss  0 0",
@@ -396,8 +399,8 @@ def dac_deck(paths, references, I_trim):
         "vtin  ti_n hold 0",
         "vtop  to_p hold 0",
         "vton  to_n hold 0",
-        f"xdti  vdd vss tri_ref tri_refu ti_p ti_n {bits} trim_dac",
-        f"xdto  vdd vss tro_ref tro_refu to_p to_n {bits} trim_dac",
+        f"xdti  vdd vss tri_ref tri_refu ti_p ti_n {bits} trim_dac_in",
+        f"xdto  vdd vss tro_ref tro_refu to_p to_n {bits} trim_dac_out",
         "",
         "* code pins, vdd when set",
         *[f"eb{k}   b{k}   0 vdd 0 0" for k in range(gain.TRIM_BITS)]]
@@ -539,15 +542,17 @@ class DacOutput:
     levels: np.ndarray
     steps_low: np.ndarray
     steps_high: np.ndarray
+    split: int
 
     def current(self, code):
-        return gain.dac_current(code, self.levels, self.steps_low, self.steps_high)
+        return gain.dac_current(code, self.levels, self.steps_low, self.steps_high,
+                                self.split)
 
 
 def dac_outputs(folder):
     """Each DAC output's current at every segment level and each low bit's
-    step in both halves, by sense source: ti_p into rep_inn, ti_n into
-    rep_inp, to_p into rep_outn and to_n into rep_outp."""
+    step below and above its DAC's split, by sense source: ti_p into rep_inn,
+    ti_n into rep_inp, to_p into rep_outn and to_n into rep_outp."""
     codes = gain.trim_probe_codes()
     found = values(folder, "dac.txt", [f"{sense}_{code}" for sense in DAC_SENSES
                                        for code in codes])
@@ -556,16 +561,33 @@ def dac_outputs(folder):
     outputs = {}
     for sense in DAC_SENSES:
         read = {code: found[f"{sense}_{code}"] for code in codes}
+        split = DAC_SPLITS[sense]
         levels = np.array([read[segment * m] for m in range(count)])
         steps_low = np.array([read[2 ** k] - read[0] for k in range(gain.TRIM_LOW_BITS)])
-        steps_high = np.array([read[gain.TRIM_CENTRE + 2 ** k] - read[gain.TRIM_CENTRE]
+        steps_high = np.array([read[split + 2 ** k] - read[split]
                                for k in range(gain.TRIM_LOW_BITS)])
         towards = 1 if sense.endswith("p") else -1
-        if (np.any(towards * np.diff(levels) <= 0) or np.any(towards * steps_low <= 0)
-                or np.any(towards * steps_high <= 0)):
-            raise BenchError(f"dac.txt: a higher code does not "
+        if np.any(towards * np.diff(levels) <= 0):
+            raise BenchError(f"dac.txt: a higher segment does not "
                              f"{'raise' if towards > 0 else 'lower'} the current in v{sense}")
-        outputs[sense] = DacOutput(levels, steps_low, steps_high)
+        outputs[sense] = DacOutput(levels, steps_low, steps_high, split)
+
+    # low bits
+    # A low bit steers between outp and vss, so it must raise the current at
+    # outp and leave outn within DAC_LEAK of the smallest step at outp.
+    for sense in DAC_SENSES:
+        output = outputs[sense]
+        steps = np.concatenate((output.steps_low, output.steps_high))
+        if sense.endswith("p"):
+            if np.any(steps <= 0):
+                raise BenchError(f"dac.txt: a set low bit does not raise the current "
+                                 f"in v{sense}")
+            continue
+        partner = outputs[sense[:-1] + "p"]
+        smallest = min(partner.steps_low[0], partner.steps_high[0])
+        if np.any(np.abs(steps) > DAC_LEAK * smallest):
+            raise BenchError(f"dac.txt: a set low bit moves the current in v{sense} by "
+                             f"{np.max(np.abs(steps)) / smallest:.3g} of an LSB")
     return outputs
 
 

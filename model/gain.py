@@ -243,8 +243,10 @@ def input_noise(source_density, stage_density, stage_db):
 # --------------------------------------------------------------------------
 
 TRIM_BITS      = 10
-TRIM_LOW_BITS  = 5
+TRIM_LOW_BITS  = 7
 TRIM_CENTRE    = 512
+TRIM_SPLIT_IN  = 256
+TRIM_SPLIT_OUT = 512
 TRIM_LEVEL     = 20.0
 TRIM_BLEND     = 0.28
 TRIM_SLOPE     = 46.0
@@ -273,31 +275,36 @@ def trim_bits(code):
 
 def trim_probe_codes():
     """The codes at which a trim DAC's output is read: every segment level
-    (multiples of 32, code 0 included) and each low bit alone above code 0
-    and above code 512."""
+    (multiples of 128, code 0 included) and each low bit alone above code 0,
+    above the input DAC's split and above the output DAC's."""
     segment = 2 ** TRIM_LOW_BITS
-    levels = [segment * m for m in range(2 ** (TRIM_BITS - TRIM_LOW_BITS))]
-    low = [2 ** k for k in range(TRIM_LOW_BITS)]
-    high = [TRIM_CENTRE + 2 ** k for k in range(TRIM_LOW_BITS)]
-    return levels + low + high
+    levels = {segment * m for m in range(2 ** (TRIM_BITS - TRIM_LOW_BITS))}
+    bits = {base + 2 ** k for base in (0, TRIM_SPLIT_IN, TRIM_SPLIT_OUT)
+            for k in range(TRIM_LOW_BITS)}
+    return sorted(levels | bits)
 
 
-def dac_current(code, levels, steps_low, steps_high):
-    """I(code) at one output of a trim DAC: the segment level of the top five
-    bits plus the steps of the set low bits. The low bits have one set of
-    sources below code 512 and another above it, so each half has its own
-    steps, read from code 0 and from code 512."""
+def dac_current(code, levels, steps_low, steps_high, split):
+    """I(code) at one output of a trim DAC: the segment level of the top three
+    bits plus the steps of the set low bits. The low bits' gate line changes
+    at the split code, so their steps read from code 0 hold below the split
+    and those read from the split hold from there up."""
     bits = trim_bits(code)
     levels = _finite(levels, "DAC segment levels")
-    steps_low = _finite(steps_low, "DAC low-bit steps below the centre")
-    steps_high = _finite(steps_high, "DAC low-bit steps above the centre")
+    steps_low = _finite(steps_low, "DAC low-bit steps below the split")
+    steps_high = _finite(steps_high, "DAC low-bit steps above the split")
+    segment = 2 ** TRIM_LOW_BITS
     if levels.shape != (2 ** (TRIM_BITS - TRIM_LOW_BITS),):
         raise ModelError(f"{levels.size} DAC segment levels, "
                          f"{2 ** (TRIM_BITS - TRIM_LOW_BITS)} expected")
     if steps_low.shape != (TRIM_LOW_BITS,) or steps_high.shape != (TRIM_LOW_BITS,):
         raise ModelError(f"{steps_low.size} and {steps_high.size} DAC low-bit steps, "
                          f"{TRIM_LOW_BITS} each expected")
-    steps = steps_high if code >= TRIM_CENTRE else steps_low
+    if (isinstance(split, bool) or not isinstance(split, (int, np.integer))
+            or not 0 < split < 2 ** TRIM_BITS or split % segment):
+        raise ModelError(f"DAC split {split!r} is not a segment level above code 0")
+
+    steps = steps_high if code >= split else steps_low
     return float(levels[int(code) >> TRIM_LOW_BITS] + bits[:TRIM_LOW_BITS] @ steps)
 
 

@@ -374,6 +374,78 @@ def test_tone_refuses_too_few_samples():
 
 
 # --------------------------------------------------------------------------
+# Trim DACs
+# --------------------------------------------------------------------------
+
+def split_dac(split=4, low=14e-9, high=6e-9, top=9):
+    code = np.arange(top + 1)
+    return code, low * np.minimum(code, split) + high * np.maximum(code - split, 0)
+
+
+def test_dac_steps_in_lsb_of_each_part():
+    code, current = split_dac()
+    current[6] += 3e-9
+    current[2] += 7e-9
+    steps, upper = measure.dac_steps(code, current, 4)
+    assert steps == pytest.approx([1, 1.5, 0.5, 1, 1, 1.5, 0.5, 1, 1])
+    assert upper.tolist() == [False] * 4 + [True] * 5
+
+
+def test_dac_step_onto_the_split_counts_below_it():
+    # 28 nA onto code 4 is 1.6 LSB of 17.5 nA below the split, not 4.7 of 6 nA
+    code, current = split_dac()
+    current[4:] += 14e-9
+    steps, upper = measure.dac_steps(code, current, 4)
+    assert steps == pytest.approx([0.8, 0.8, 0.8, 1.6, 1, 1, 1, 1, 1])
+    assert not upper[3] and upper[4]
+
+
+def test_dac_steps_keep_a_falling_step_negative():
+    code, current = split_dac()
+    current[2] += 21e-9
+    steps, _ = measure.dac_steps(code, current, 4)
+    assert steps[:3] == pytest.approx([1, 2.5, -0.5])
+
+
+@pytest.mark.parametrize("split", [0, 9, 10, 2.5, True])
+def test_dac_steps_refuse_a_split_outside(split):
+    code, current = split_dac()
+    with pytest.raises(MeasureError, match="split code"):
+        measure.dac_steps(code, current, split)
+
+
+def test_dac_steps_refuse_bad_sweeps():
+    code, current = split_dac()
+    with pytest.raises(MeasureError, match="does not rise"):
+        measure.dac_steps(code, -current, 4)
+    with pytest.raises(MeasureError, match="one current per code"):
+        measure.dac_steps(code, current[:-1], 4)
+    with pytest.raises(MeasureError, match="not 0, 1, 2"):
+        measure.dac_steps(code + 1, current, 4)
+
+
+@pytest.mark.parametrize("low, high, expected", [(0.1, 0.2, 0.4), (0.2, 0.1, 0.6),
+                                                 (-0.2, 0.1, 0.6)])
+def test_largest_step_db_in_either_order(low, high, expected):
+    steps = np.array([1.0, -3.0, 2.0, 1.0])
+    upper = np.array([False, False, True, True])
+    assert measure.largest_step_db(steps, upper, low, high) == pytest.approx(expected)
+    with pytest.raises(MeasureError, match="part flag"):
+        measure.largest_step_db(steps, upper[:3], low, high)
+
+
+def test_slope_per_code_either_side_of_the_middle():
+    low, high = measure.slope_per_code([160, 192, 224], [30.0, 33.2, 36.56], 192)
+    assert (low, high) == pytest.approx((0.1, 0.105))
+    low, high = measure.slope_per_code([480, 512, 544], [36.8, 40.0, 43.2], 512)
+    assert (low, high) == pytest.approx((0.1, 0.1))
+    with pytest.raises(MeasureError, match="not evenly placed"):
+        measure.slope_per_code([480, 512, 560], [36.8, 40.0, 43.2], 512)
+    with pytest.raises(MeasureError, match="three chain gains"):
+        measure.slope_per_code([480, 512], [36.8, 40.0], 512)
+
+
+# --------------------------------------------------------------------------
 # Start-up
 # --------------------------------------------------------------------------
 

@@ -165,29 +165,63 @@ def test_gain_error_rejects_bad_lists():
 # Trims
 # --------------------------------------------------------------------------
 
-UNIT = 6e-9
-LEVELS = UNIT * (np.arange(32) * 32 - 512.0)
-STEPS = UNIT * 2.0 ** np.arange(5)
+UNIT      = 6e-9
+UNIT_LOW  = 14e-9
+SPLIT     = 256
+STEPS_LOW = UNIT_LOW * 2.0 ** np.arange(7)
+STEPS     = UNIT * 2.0 ** np.arange(7)
+
+
+def linear(code, unit_low=UNIT_LOW, unit_high=UNIT, split=SPLIT):
+    """A DAC of one unit below the split and another from there up, zero at
+    code 512."""
+    def above_zero(code):
+        return unit_low * min(code, split) + unit_high * max(code - split, 0)
+    return above_zero(code) - above_zero(512)
+
+
+LEVELS = np.array([linear(128 * m) for m in range(8)])
+
+
+def test_trim_probe_codes():
+    assert gain.trim_probe_codes() == [
+        0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 257, 258, 260, 264, 272, 288, 320, 384,
+        512, 513, 514, 516, 520, 528, 544, 576, 640, 768, 896]
 
 
 def test_dac_current_adds_the_level_and_the_low_bits():
-    # code 5 sets bits 0 and 2 on level 0, code 517 the same on level 16
-    assert gain.dac_current(5, LEVELS, STEPS, 2 * STEPS) == pytest.approx(-507 * UNIT)
-    assert gain.dac_current(512, LEVELS, STEPS, 2 * STEPS) == pytest.approx(0.0, abs=1e-15)
-    assert gain.dac_current(517, LEVELS, STEPS, 2 * STEPS) == pytest.approx(10 * UNIT)
-    assert gain.dac_current(1023, LEVELS, STEPS, STEPS) == pytest.approx(511 * UNIT)
+    # code 5 is 5 units of 14 nA on level 0, code 300 is 44 units of 6 nA on
+    # level 256, 512 below the centre at 14 nA and 6 nA
+    assert gain.dac_current(5, LEVELS, STEPS_LOW, STEPS, SPLIT) == pytest.approx(-5050e-9)
+    assert gain.dac_current(255, LEVELS, STEPS_LOW, STEPS, SPLIT) == pytest.approx(-1550e-9)
+    assert gain.dac_current(256, LEVELS, STEPS_LOW, STEPS, SPLIT) == pytest.approx(-1536e-9)
+    assert gain.dac_current(300, LEVELS, STEPS_LOW, STEPS, SPLIT) == pytest.approx(-1272e-9)
+    assert gain.dac_current(1023, LEVELS, STEPS_LOW, STEPS, SPLIT) == pytest.approx(3066e-9)
+    for code in range(1024):
+        assert gain.dac_current(code, LEVELS, STEPS_LOW, STEPS, SPLIT) == \
+            pytest.approx(linear(code), abs=1e-15)
 
 
-def test_dac_current_rejects_bad_codes_and_tables():
+def test_dac_current_takes_the_steps_of_its_side_of_the_split():
+    # the same tables split at 512 put code 300's low bits on 14 nA
+    assert gain.dac_current(300, LEVELS, STEPS_LOW, STEPS, 512) == pytest.approx(-920e-9)
+    assert gain.dac_current(600, LEVELS, STEPS_LOW, STEPS, 512) == pytest.approx(528e-9)
+    assert gain.dac_current(600, LEVELS, STEPS, STEPS_LOW, 512) == pytest.approx(1232e-9)
+
+
+def test_dac_current_rejects_bad_codes_tables_and_splits():
     for code in (1024, -1, 2.5, "a", True, None):
         with pytest.raises(ModelError, match="not an integer from 0 to 1023"):
-            gain.dac_current(code, LEVELS, STEPS, STEPS)
-    with pytest.raises(ModelError, match="31 DAC segment levels, 32 expected"):
-        gain.dac_current(3, LEVELS[:31], STEPS, STEPS)
-    with pytest.raises(ModelError, match="4 each expected|5 each expected"):
-        gain.dac_current(3, LEVELS, STEPS[:4], STEPS)
+            gain.dac_current(code, LEVELS, STEPS_LOW, STEPS, SPLIT)
+    with pytest.raises(ModelError, match="7 DAC segment levels, 8 expected"):
+        gain.dac_current(3, LEVELS[:7], STEPS_LOW, STEPS, SPLIT)
+    with pytest.raises(ModelError, match="6 and 7 DAC low-bit steps, 7 each expected"):
+        gain.dac_current(3, LEVELS, STEPS_LOW[:6], STEPS, SPLIT)
     with pytest.raises(ModelError, match="not finite"):
-        gain.dac_current(3, LEVELS, STEPS, np.append(STEPS[:4], np.nan))
+        gain.dac_current(3, LEVELS, STEPS_LOW, np.append(STEPS[:6], np.nan), SPLIT)
+    for split in (0, 200, 1024, 256.5, True, None, "256"):
+        with pytest.raises(ModelError, match="is not a segment level"):
+            gain.dac_current(3, LEVELS, STEPS_LOW, STEPS, split)
 
 
 def test_trim_bits_of_the_centre_and_the_ends():
@@ -468,35 +502,77 @@ def test_trim_current(tmp_path):
         bench.trim_current(str(tmp_path))
 
 
-def write_dac(path, unit=UNIT, flip=None):
+def outputs(code, unit_low, unit_high, split):
+    """outp and outn of a trim DAC as drawn: segments of 64 units between the
+    outputs, the low bits between outp and vss, and the centre sinks."""
+    outp = outn = 0.0
+    for segment in range(1, 8):
+        current = 64 * (unit_low if 128 * (segment - 1) < split else unit_high)
+        if code >> 7 >= segment:
+            outp += current
+        else:
+            outn += current
+        if segment <= 4:
+            outp -= current
+        else:
+            outn -= current
+    outp += (code & 127) * (unit_low if code < split else unit_high)
+    return outp, outn
+
+
+DAC_UNITS = {"tip": (14e-9, 6e-9, 256), "tin": (14e-9, 6e-9, 256),
+             "top": (24e-9, 48e-9, 512), "ton": (24e-9, 48e-9, 512)}
+
+
+def write_dac(path, change=None):
+    """dac.txt of both DACs, one probe moved by change = (sense, code, amps)."""
     lines = []
-    for sense, sign, zero in (("tip", 1, -512), ("tin", -1, 511), ("top", 1, -512),
-                              ("ton", -1, 511)):
+    for sense, (unit_low, unit_high, split) in DAC_UNITS.items():
         for code in gain.trim_probe_codes():
-            units = zero + sign * code
-            if (sense, code) == flip:
-                units = zero - sign
-            lines.append(f"{sense}_{code} = {units * unit:.6e}")
+            current = outputs(code, unit_low, unit_high, split)[sense.endswith("n")]
+            if change and change[:2] == (sense, code):
+                current += change[2]
+            lines.append(f"{sense}_{code} = {current:.9e}")
     path.write_text("\n".join(lines) + "\n")
 
 
 def test_dac_outputs_from_levels_and_bits(tmp_path):
     write_dac(tmp_path / "dac.txt")
-    outputs = bench.dac_outputs(str(tmp_path))
-    assert outputs["tip"].current(600) == pytest.approx(88 * UNIT)
-    assert outputs["tin"].current(600) == pytest.approx(-89 * UNIT)
-    assert outputs["top"].current(512) == pytest.approx(0.0, abs=1e-15)
-    assert outputs["ton"].current(0) == pytest.approx(511 * UNIT)
+    found = bench.dac_outputs(str(tmp_path))
+    assert {sense: output.split for sense, output in found.items()} == \
+        {"tip": 256, "tin": 256, "top": 512, "ton": 512}
+
+    # code 300 is 44 units of 6 nA above the input DAC's split and 300 units
+    # of 24 nA on the output DAC
+    assert found["tip"].current(300) == pytest.approx(-504e-9)
+    assert found["tin"].current(300) == pytest.approx(768e-9)
+    assert found["top"].current(300) == pytest.approx(-2016e-9)
+    assert found["ton"].current(300) == pytest.approx(3072e-9)
+    assert found["tip"].current(600) - found["tin"].current(600) == pytest.approx(88 * 6e-9)
+    assert found["top"].current(600) - found["ton"].current(600) == pytest.approx(88 * 48e-9)
+    for sense, (unit_low, unit_high, split) in DAC_UNITS.items():
+        for code in range(0, 1024, 7):
+            assert found[sense].current(code) == pytest.approx(
+                outputs(code, unit_low, unit_high, split)[sense.endswith("n")], abs=1e-15)
 
 
-def test_dac_outputs_fail_on_a_step_of_the_wrong_sign_or_a_missing_line(tmp_path):
-    write_dac(tmp_path / "dac.txt", flip=("tin", 528))
-    with pytest.raises(bench.BenchError, match="lower the current in vtin"):
+@pytest.mark.parametrize("change, message", [
+    (("tin", 384, 2e-6), "higher segment does not lower the current in vtin"),
+    (("top", 640, -4e-6), "higher segment does not raise the current in vtop"),
+    (("tip", 260, -30e-9), "low bit does not raise the current in vtip"),
+    (("ton", 8, 10e-9), "low bit moves the current in vton"),
+    (("tin", 264, -0.1e-9), "low bit moves the current in vtin")])
+def test_dac_outputs_fail_on_a_step_of_the_wrong_sign(tmp_path, change, message):
+    write_dac(tmp_path / "dac.txt", change)
+    with pytest.raises(bench.BenchError, match=message):
         bench.dac_outputs(str(tmp_path))
+
+
+def test_dac_outputs_fail_on_a_missing_line(tmp_path):
     write_dac(tmp_path / "dac.txt")
-    text = (tmp_path / "dac.txt").read_text().replace("top_992", "top_x")
+    text = (tmp_path / "dac.txt").read_text().replace("top_896", "top_x")
     (tmp_path / "dac.txt").write_text(text)
-    with pytest.raises(bench.BenchError, match="no value for top_992"):
+    with pytest.raises(bench.BenchError, match="no value for top_896"):
         bench.dac_outputs(str(tmp_path))
 
 
@@ -507,11 +583,12 @@ def test_trim_decks():
         ["xtrd", "itrim", "itrim"], ["xtri", "tri_ref", "itrim"], ["xtriu", "tri_refu", "itrim"],
         ["xtro", "tro_ref", "itrim"], ["xtrou", "tro_refu", "itrim"]]
     text = bench.dac_deck(paths, references, 1.25e-6)
-    assert text.count("\nop\n") == 42
+    assert text.count("\nop\n") == 29
     assert "itref 0 itrim dc 1.25e-06" in text
     assert 'echo "tip_0 = $&current" > dac.txt' in text
     assert "alter eb9 gain = 1" in text and "eb10" not in text
-    assert "b9 trim_dac" in text
+    assert "xdti  vdd vss tri_ref tri_refu ti_p ti_n" in text
+    assert "b9 trim_dac_in\n" in text and "b9 trim_dac_out\n" in text
     for deck in (bench.generator_deck(paths), bench.generator_deck(paths, trim=True)):
         assert "ib_src2 itrim expgen" in deck and "vtrim itrim 0 0.6" in deck
     assert "itp" not in bench.generator_deck(paths)
@@ -527,12 +604,16 @@ def test_trim_decks():
     assert 'echo "common_n = $&common" >> commons.txt' in bench.generator_deck(paths, trim=True)
 
 
-def test_dac_pins_match_the_netlist():
-    with open(f"{ROOT}/netlist/trim_dac.spice") as handle:
-        pins = next(line for line in handle if line.startswith(".subckt trim_dac")).split()
+@pytest.mark.parametrize("name, instance", [("trim_dac_in", "xdti"),
+                                            ("trim_dac_out", "xdto")])
+def test_dac_pins_match_the_netlist(name, instance):
+    with open(f"{ROOT}/netlist/{name}.spice") as handle:
+        pins = next(line for line in handle if line.startswith(".subckt")).split()
+    assert pins[1:8] == [name, "vdd", "vss", "ref", "refu", "outp", "outn"]
     assert pins[8:] == [f"d{k}" for k in range(gain.TRIM_BITS)]
-    assert bench.device_line(bench.TOP, "doogain", "xdti").split()[-2] == \
-        f"ti{gain.TRIM_BITS - 1}"
+    line = bench.device_line(bench.TOP, "doogain", instance).split()
+    assert line[-1] == name
+    assert line[-2] == f"t{instance[-1]}{gain.TRIM_BITS - 1}"
 
 
 def test_stages_extend_on_one_lattice(monkeypatch, tmp_path):

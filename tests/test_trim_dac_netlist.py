@@ -9,7 +9,10 @@ import pytest
 
 import trim_dac_netlist
 
-NETLIST = os.path.join(trim_dac_netlist.ROOT, "netlist", "trim_dac.spice")
+DACS  = tuple(trim_dac_netlist.DACS)
+SPLIT = {"trim_dac_in": 256, "trim_dac_out": 512}
+CODES = [0, 1, 127, 128, 129, 255, 256, 257, 383, 384, 511, 512, 513, 640, 767, 768, 1000,
+         1023]
 
 
 def devices(text):
@@ -56,42 +59,81 @@ def logic(text, code):
     return level
 
 
-def test_generator_writes_the_committed_netlist():
-    with open(NETLIST) as handle:
-        assert handle.read() == trim_dac_netlist.netlist()
+def conducting(found, level):
+    """Names of the devices whose gate turns them on."""
+    return {name for name, (drain, gate, source, model, *_) in found.items()
+            if level.get(gate) == (0 if "pfet" in model else 1)}
 
 
-def test_check_fails_on_an_edited_netlist(tmp_path):
-    path = tmp_path / "trim_dac.spice"
-    path.write_text(trim_dac_netlist.netlist().replace("w=32 l=20", "w=31 l=20", 1))
-    assert trim_dac_netlist.main([str(path), "--check"]) == 1
-    assert trim_dac_netlist.main([str(tmp_path / "none.spice"), "--check"]) == 1
-    path.write_text(trim_dac_netlist.netlist())
-    assert trim_dac_netlist.main([str(path), "--check"]) == 0
+@pytest.mark.parametrize("name", DACS)
+def test_generator_writes_the_committed_netlist(name):
+    with open(os.path.join(trim_dac_netlist.NETLISTS, f"{name}.spice")) as handle:
+        assert handle.read() == trim_dac_netlist.netlist(name)
 
 
-def test_units_on_each_line():
-    found = devices(trim_dac_netlist.netlist())
-    units = {"ref": 0, "refu": 0}
-    for name, (drain, gate, source, model, width, length, fingers) in found.items():
-        if length == trim_dac_netlist.UNIT_LENGTH and gate in units and name not in ("xmr", "xmru"):
-            assert width == fingers
+def test_check_fails_on_an_edited_or_missing_netlist(tmp_path):
+    for name in DACS:
+        (tmp_path / f"{name}.spice").write_text(trim_dac_netlist.netlist(name))
+    assert trim_dac_netlist.main([str(tmp_path), "--check"]) == 0
+
+    path = tmp_path / "trim_dac_out.spice"
+    path.write_text(trim_dac_netlist.netlist("trim_dac_out").replace("w=32 l=20", "w=30 l=20", 1))
+    assert trim_dac_netlist.main([str(tmp_path), "--check"]) == 1
+    path.unlink()
+    assert trim_dac_netlist.main([str(tmp_path), "--check"]) == 1
+
+
+@pytest.mark.parametrize("name, ref, refu, diodes", [
+    ("trim_dac_in", 2 * 64 + 64, 5 * 64 + 64, (96, 480)),
+    ("trim_dac_out", 4 * 64 + 64, 3 * 64 + 64, (128, 128))])
+def test_units_on_each_line(name, ref, refu, diodes):
+    split = SPLIT[name]
+    found = devices(trim_dac_netlist.netlist(name))
+    units = {"ref": 0, "refu": 0, "gate": 0}
+    for device, (drain, gate, source, model, width, length, fingers) in found.items():
+        if length == trim_dac_netlist.UNIT_LENGTH and device not in ("xmr", "xmru"):
+            assert width == trim_dac_netlist.UNIT_WIDTH * fingers, device
             units[gate] += fingers
-    assert units["ref"] == 16 * 32 + 31 + 128
-    assert units["refu"] == 15 * 32 + 31 + 128
-    assert found["xmkp"][6] == 512 and found["xmkn"][6] == 31 and found["xmku"][6] == 511
+    assert units == {"ref": ref, "refu": refu, "gate": 127}
+    for segment in range(1, 8):
+        line = "ref" if 128 * (segment - 1) < split else "refu"
+        assert found[f"xms{segment}"][1] == line, segment
+    assert (found["xmr"][6], found["xmru"][6]) == diodes
+    assert found["xmr"][:3] == ("ref", "ref", "vdd")
+    assert found["xmru"][:3] == ("refu", "refu", "vdd")
 
 
-@pytest.mark.parametrize("code", [0, 1, 31, 32, 33, 480, 511, 512, 513, 543, 544, 1000, 1023])
-def test_decoder_and_low_bit_enables(code):
-    level = logic(trim_dac_netlist.netlist(), code)
-    for segment in range(1, 32):
-        on = int((code >> 5) >= segment)
-        assert (level[f"t{segment}"], level[f"tb{segment}"]) == (on, 1 - on), segment
-    upper = code >= 512
-    for bit in range(5):
-        on = (code >> bit) & 1
-        assert level[f"gl{bit}"] == (on and not upper)
-        assert level[f"glb{bit}"] == 1 - (on and not upper)
-        assert level[f"gh{bit}"] == (on and upper)
-        assert level[f"ghb{bit}"] == 1 - (on and upper)
+@pytest.mark.parametrize("name, sinks", [
+    ("trim_dac_in", {"xmd": 64, "xmdu": 64, "xmkp": 128, "xmkpu": 128, "xmkn": 192}),
+    ("trim_dac_out", {"xmd": 64, "xmdu": 64, "xmkp": 256, "xmkn": 192})])
+def test_sink_fingers(name, sinks):
+    found = devices(trim_dac_netlist.netlist(name))
+    fingers = {device: item[6] for device, item in found.items() if "nfet" in item[3]
+               and item[5] == trim_dac_netlist.SINK_LENGTH}
+    assert fingers == sinks
+    assert found["xmkp"][:2] == ("outp", "cp")
+    assert found["xmkn"][:2] == ("outn", "cu")
+    if "xmkpu" in found:
+        assert found["xmkpu"][:2] == ("outp", "cu")
+
+
+@pytest.mark.parametrize("name", DACS)
+@pytest.mark.parametrize("code", CODES)
+def test_decoder_and_gate_line(name, code):
+    text = trim_dac_netlist.netlist(name)
+    found = devices(text)
+    level = logic(text, code)
+    on = conducting(found, level)
+    for segment in range(1, 8):
+        steered = int((code >> 7) >= segment)
+        assert (level[f"t{segment}"], level[f"tb{segment}"]) == (steered, 1 - steered)
+        assert (f"xsp{segment}" in on, f"xsn{segment}" in on) == (steered, not steered)
+    for bit in range(7):
+        bit_set = (code >> bit) & 1
+        assert (f"xbp{bit}" in on, f"xbn{bit}" in on) == (bit_set, not bit_set)
+
+    upper = code >= SPLIT[name]
+    lines = {found[device][2] for device in ("xmglp", "xmgln", "xmgup", "xmgun")
+             if device in on}
+    assert lines == {"refu" if upper else "ref"}
+    assert {"xmgup", "xmgun"} <= on if upper else {"xmglp", "xmgln"} <= on

@@ -341,13 +341,13 @@ def tone_figures(time, vout, vin, tone_hz=5e6):
 # Trim DACs
 # --------------------------------------------------------------------------
 
-def dac_steps(code, current, centre=512):
-    """Every one-code step of a DAC in LSB of its own half.
+def dac_steps(code, current, split):
+    """Every one-code step of a DAC in LSB of its own part.
 
-    The LSB below the centre is (I(centre) - I(0)) / centre and above it
-    (I(top) - I(centre)) / (top - centre), because the two halves may have
-    different units. The step from centre - 1 to centre counts in the lower
-    half. Returns the steps and whether each lies in the upper half.
+    The LSB below the split is (I(split) - I(0)) / split and above it
+    (I(top) - I(split)) / (top - split), because the two parts may have
+    different units. The step from split - 1 to split counts in the lower
+    part. Returns the steps and whether each lies in the upper part.
     """
     code = np.asarray(code, dtype=float)
     current = np.asarray(current, dtype=float)
@@ -355,25 +355,26 @@ def dac_steps(code, current, centre=512):
         raise MeasureError("a DAC sweep needs one current per code, four or more codes")
     if not np.array_equal(code, np.arange(len(code))):
         raise MeasureError("DAC sweep codes are not 0, 1, 2 and so on")
-    if not 0 < centre < len(code) - 1:
-        raise MeasureError(f"centre code {centre} is not inside the sweep")
-    low = (current[centre] - current[0]) / centre
-    high = (current[-1] - current[centre]) / (len(code) - 1 - centre)
+    if isinstance(split, bool) or split != int(split) or not 0 < split < len(code) - 1:
+        raise MeasureError(f"split code {split} is not inside the sweep")
+    split = int(split)
+    low = (current[split] - current[0]) / split
+    high = (current[-1] - current[split]) / (len(code) - 1 - split)
     if not (low > 0 and high > 0):
-        raise MeasureError("DAC current does not rise from code 0 to the centre and on to "
+        raise MeasureError("DAC current does not rise from code 0 to the split and on to "
                            "the top")
     steps = np.diff(current)
-    upper = np.arange(len(steps)) >= centre
+    upper = np.arange(len(steps)) >= split
     return np.where(upper, steps / high, steps / low), upper
 
 
 def largest_step_db(steps, upper, slope_low_db, slope_high_db):
     """Largest one-code change in dB, each step in LSB times the chain's dB
-    per code in its half."""
+    per code in its part."""
     steps = np.asarray(steps, dtype=float)
     upper = np.asarray(upper, dtype=bool)
     if steps.shape != upper.shape or steps.size == 0:
-        raise MeasureError("one half flag per DAC step is needed")
+        raise MeasureError("one part flag per DAC step is needed")
     slopes = np.where(upper, abs(slope_high_db), abs(slope_low_db))
     return float(np.max(np.abs(steps) * slopes))
 

@@ -29,23 +29,31 @@ FREQUENCY = 5e6
 TRIMS     = ("in", "out")
 NAMES     = {"in": "input", "out": "output"}
 CONTROL   = {"in": 1.0, "out": 0.0}
+SPLIT     = {"in": gain.TRIM_SPLIT_IN, "out": gain.TRIM_SPLIT_OUT}
 
-# Unit current of each half and the 256 units of each reference line, as
-# the top level feeds the two DACs.
-UNITS      = {"in": (6e-9, 6e-9), "out": (12e-9, 24e-9)}
-REF_UNITS  = 256
+# Unit current and units of the ref and refu lines, as the top level feeds
+# the two DACs.
+UNITS      = {"in": (14e-9, 6e-9), "out": (24e-9, 48e-9)}
+REF_UNITS  = {"in": (96, 480), "out": (128, 128)}
 HOLD       = 1.25
 
-# Codes read directly besides the probes, against which the composed
-# currents are checked: the carries about the centre, the top code and a
-# spread of others. The composition holds because the outputs are held.
 # The test program's mark of the servo's upper clamp at x = 1, where the
 # gain stops following the input trim, and its lift of the input code.
+# The fine window stops after two lifts, at codes 288 to 352, because a
+# third would leave the fine part.
 CLAMPED    = 50.5
 LIFT       = 96
-LIFTS      = 4
+LIFTS      = (CENTRE - SPAN - SPLIT["in"]) // LIFT
 
-CHECKS     = (95, 255, 341, 479, 511, 543, 682, 767, 900, 1023)
+# The coarse part of the input trim is read near its top, where its codes
+# move the gain most.
+COARSE     = 192
+
+# Codes read directly besides the probes, against which the composed
+# currents are checked: the carries below each split and each segment, the
+# top code and a spread of others. The composition holds because the
+# outputs are held.
+CHECKS     = (95, 127, 255, 341, 383, 479, 511, 639, 682, 767, 900, 1023)
 CHECK_LSB  = 0.01
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -81,18 +89,23 @@ def deck(title, header, cells, circuit, control):
 
 
 def chain_deck(header, cells):
-    """Chain gain at a window of three codes SPAN apart for each trim, the
-    input trim at x = 1 and the output trim at x = 0, the other trim at the
-    centre. The input window starts at the centre and moves down by LIFT
-    codes while its top reading sits on the servo's clamp, at most LIFTS
-    times, as the test program's search does."""
-    control = ["let in_code  = vector(3)",
-               "let out_code = vector(3)",
-               "let in_db    = vector(3)",
-               "let out_db   = vector(3)",
-               "let lifts    = 0",
-               "let in_x     = vector(3)",
-               "let out_x    = vector(3)",
+    """Chain gain at windows of three codes SPAN apart, the input trim at
+    x = 1 and the output trim at x = 0, the other trim at the centre. The
+    output trim has one window about the centre. The input trim has one in
+    its fine part, which starts at the centre and moves down by LIFT codes
+    while its top reading sits on the servo's clamp, at most LIFTS times, as
+    the test program's search does, and one about COARSE in its coarse
+    part."""
+    control = ["let in_code     = vector(3)",
+               "let out_code    = vector(3)",
+               "let coarse_code = vector(3)",
+               "let in_db       = vector(3)",
+               "let out_db      = vector(3)",
+               "let coarse_db   = vector(3)",
+               "let in_x        = vector(3)",
+               "let out_x       = vector(3)",
+               "let coarse_x    = vector(3)",
+               "let lifts       = 0",
                f"let middle = {CENTRE}",
                "",
                "* output trim about the centre at x = 0",
@@ -109,7 +122,7 @@ def chain_deck(header, cells):
                     f"let out_db[{k}] = db(v(outp) - v(outn))",
                     f"let out_x[{k}] = @vctrl[dc]"]
     control += ["",
-                "* input trim at x = 1, its window off the clamp",
+                "* input trim at x = 1, its fine window off the clamp",
                 f"alterparam trim_out = {CENTRE}",
                 "while 1",
                 "  let now_code = middle + " + str(SPAN),
@@ -137,15 +150,31 @@ def chain_deck(header, cells):
                     f"let in_db[{k}] = db(v(outp) - v(outn))",
                     f"let in_x[{k}] = @vctrl[dc]"]
     control += [f"let in_code[{k}] = middle + {(k - 1) * SPAN}" for k in range(3)]
-    control += ["setplot new",
-                "let code_in   = const.in_code",
-                "let in_read   = const.in_db",
-                "let code_out  = const.out_code",
-                "let out_read  = const.out_db",
-                "let in_vctrl  = const.in_x",
-                "let out_vctrl = const.out_x",
+
+    control += ["", "* input trim at x = 1 in its coarse part"]
+    for k in range(3):
+        code = COARSE + (k - 1) * SPAN
+        control += [f"let coarse_code[{k}] = {code}",
+                    f"alterparam trim_in = {code}",
+                    "reset",
+                    f"alter vctrl dc = {CONTROL['in']:g}",
+                    f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+                    f"let coarse_db[{k}] = db(v(outp) - v(outn))",
+                    f"let coarse_x[{k}] = @vctrl[dc]"]
+    control += ["",
+                "setplot new",
+                "let code_in      = const.in_code",
+                "let in_read      = const.in_db",
+                "let in_vctrl     = const.in_x",
+                "let code_out     = const.out_code",
+                "let out_read     = const.out_db",
+                "let out_vctrl    = const.out_x",
+                "let code_coarse  = const.coarse_code",
+                "let coarse_read  = const.coarse_db",
+                "let coarse_vctrl = const.coarse_x",
                 "setscale code_in",
-                "wrdata trim_dnl_gain.dat in_read in_vctrl code_out out_read out_vctrl"]
+                "wrdata trim_dnl_gain.dat in_read in_vctrl code_out out_read out_vctrl "
+                "code_coarse coarse_read coarse_vctrl"]
     return deck("doogain trim step: chain gain about the centre codes", header, cells,
                 harness(), control)
 
@@ -161,14 +190,16 @@ def dac_deck(header, cells):
                f"vhold hold 0 {HOLD}",
                ""]
     for trim in TRIMS:
-        low, high = UNITS[trim]
-        circuit += [f"* {NAMES[trim]} trim, {1e9 * low:g} nA and {1e9 * high:g} nA a unit",
-                    f"iref_{trim}  {trim}_ref  0 {REF_UNITS * low:.6g}",
-                    f"irefu_{trim} {trim}_refu 0 {REF_UNITS * high:.6g}",
+        unit, unit_upper = UNITS[trim]
+        units, units_upper = REF_UNITS[trim]
+        circuit += [f"* {NAMES[trim]} trim, {1e9 * unit:g} nA a unit on ref and "
+                    f"{1e9 * unit_upper:g} nA on refu",
+                    f"iref_{trim}  {trim}_ref  0 {units * unit:.6g}",
+                    f"irefu_{trim} {trim}_refu 0 {units_upper * unit_upper:.6g}",
                     f"vp_{trim}    {trim}_p hold 0",
                     f"vn_{trim}    {trim}_n hold 0",
                     f"xdac_{trim}  vdd 0 {trim}_ref {trim}_refu {trim}_p {trim}_n "
-                    + " ".join(f"c{k}" for k in range(gain.TRIM_BITS)) + " trim_dac",
+                    + " ".join(f"c{k}" for k in range(gain.TRIM_BITS)) + f" trim_dac_{trim}",
                     ""]
     circuit += ["* code pins, vdd when set"]
     circuit += [f"ec{k}   c{k}  0 vdd 0 0" for k in range(gain.TRIM_BITS)]
@@ -194,9 +225,10 @@ def dac_deck(header, cells):
                 control)
 
 
-def compose(codes, currents):
+def compose(codes, currents, split):
     """Every code's current from those at the probe codes: its segment level
-    plus the steps of its set low bits in its own half."""
+    plus the steps of its set low bits, read from code 0 below the split and
+    from the split above it."""
     read = dict(zip((int(code) for code in codes), currents))
     missing = [code for code in gain.trim_probe_codes() if code not in read]
     if missing:
@@ -205,9 +237,9 @@ def compose(codes, currents):
     levels = np.array([read[segment * m]
                        for m in range(2 ** (gain.TRIM_BITS - gain.TRIM_LOW_BITS))])
     steps_low = np.array([read[2 ** k] - read[0] for k in range(gain.TRIM_LOW_BITS)])
-    steps_high = np.array([read[CENTRE + 2 ** k] - read[CENTRE]
+    steps_high = np.array([read[split + 2 ** k] - read[split]
                            for k in range(gain.TRIM_LOW_BITS)])
-    return np.array([gain.dac_current(code, levels, steps_low, steps_high)
+    return np.array([gain.dac_current(code, levels, steps_low, steps_high, split)
                      for code in range(TOP_CODE + 1)])
 
 
@@ -237,10 +269,48 @@ def simulate(folder, name, text):
 # Figures
 # --------------------------------------------------------------------------
 
+WINDOWS      = {"in":     ("code_in", "in_read", "in_vctrl"),
+                "out":    ("code_out", "out_read", "out_vctrl"),
+                "coarse": ("code_coarse", "coarse_read", "coarse_vctrl")}
+WINDOW_NAMES = {"in":     "input trim's fine window",
+                "out":    "output trim's window",
+                "coarse": "input trim's coarse window"}
+
+
+def window_slopes(chain, window):
+    """The middle of one window of chain readings and the chain's dB per code
+    below and above it."""
+    column_code, column_read, column_vctrl = WINDOWS[window]
+    name = WINDOW_NAMES[window]
+    codes, read = chain[column_code], chain[column_read]
+    control = CONTROL["out" if window == "out" else "in"]
+    if not np.allclose(chain[column_vctrl], control, atol=1e-9):
+        raise MeasureError(f"{name}: read at vctrl {chain[column_vctrl].tolist()}, "
+                           f"not {control:g} V")
+    if np.any(read > CLAMPED):
+        raise DnlError(f"{name}: the chain sits on the servo's clamp at codes "
+                       f"{codes.tolist()} ({read.max():.2f} dB), so it gives no dB per code")
+
+    middle = codes[1]
+    lift = CENTRE - middle
+    if window == "out" and lift:
+        raise MeasureError(f"{name} is not about the centre code")
+    if window == "coarse" and middle != COARSE:
+        raise MeasureError(f"{name} is not about code {COARSE}")
+    if window == "in" and (lift < 0 or lift % LIFT or lift > LIFT * LIFTS):
+        raise MeasureError(f"{name} about code {middle:g} is not a lift of the centre")
+
+    low, high = measure.slope_per_code(codes, read, middle)
+    if not (low > 0 and high > 0):
+        raise MeasureError(f"{name}: a higher code does not raise the chain gain "
+                           f"({low:.4g} and {high:.4g} dB a code)")
+    return middle, low, high
+
+
 def figures(folder):
     """step_db, the larger of both trims' largest step in dB, and its parts."""
     chain = read_table(os.path.join(folder, "trim_dnl_gain.dat"),
-                       ["code_in", "in_read", "in_vctrl", "code_out", "out_read", "out_vctrl"],
+                       [column for window in WINDOWS.values() for column in window],
                        min_rows=3)
     codes = dac_codes()
     dac = read_table(os.path.join(folder, "trim_dnl_dac.dat"),
@@ -250,48 +320,37 @@ def figures(folder):
     if not np.array_equal(dac["code_read"], codes):
         raise MeasureError("trim_dnl_dac.dat: the codes are not those of the deck")
 
+    # dB per code of each part
+    # The output trim's split is the centre, so its window gives one slope
+    # to each part. The input trim's parts each take the larger slope of
+    # their own window.
+    middle, low, high = window_slopes(chain, "out")
+    slopes = {"out": (low, high, middle)}
+    middle, *fine = window_slopes(chain, "in")
+    _, *coarse = window_slopes(chain, "coarse")
+    slopes["in"] = (max(coarse), max(fine), middle)
+
     found = {}
     for trim in TRIMS:
-        window = chain[f"code_{trim}"]
-        read = chain[f"{trim}_read"]
-        if not np.allclose(chain[f"{trim}_vctrl"], CONTROL[trim], atol=1e-9):
-            raise MeasureError(f"{NAMES[trim]} trim: read at vctrl "
-                               f"{chain[trim + '_vctrl'].tolist()}, not {CONTROL[trim]:g} V")
-        if np.any(read > CLAMPED):
-            raise DnlError(f"{NAMES[trim]} trim: the chain sits on the servo's clamp at "
-                           f"codes {window.tolist()} ({read.max():.2f} dB), so it gives no "
-                           "dB per code")
-        middle = window[1]
-        lift = CENTRE - middle
-        if trim == "out" and lift:
-            raise MeasureError("the output trim's window is not about the centre code")
-        if lift < 0 or lift % LIFT or lift > LIFT * LIFTS:
-            raise MeasureError(f"{NAMES[trim]} trim: window about code {middle:g} is not "
-                               "a lift of the centre")
-        low, high = measure.slope_per_code(window, read, middle)
+        low, high, middle = slopes[trim]
+        split = SPLIT[trim]
+        current = compose(dac["code_read"], dac[f"{trim}_read"], split)
+        steps, upper = measure.dac_steps(np.arange(TOP_CODE + 1), current, split)
 
-        # A lifted window lies below the centre and holds both of its
-        # slopes, so both halves of the DAC take the larger.
-        if lift:
-            low = high = max(low, high)
-        if not (low > 0 and high > 0):
-            raise MeasureError(f"{NAMES[trim]} trim: a higher code does not raise the chain "
-                               f"gain ({low:.4g} and {high:.4g} dB a code)")
-        current = compose(dac["code_read"], dac[f"{trim}_read"])
-        steps, upper = measure.dac_steps(np.arange(TOP_CODE + 1), current, CENTRE)
-
-        # composed against read at the check codes, in LSB of each half
-        lsb = np.array([(current[CENTRE] - current[0]) / CENTRE,
-                        (current[TOP_CODE] - current[CENTRE]) / (TOP_CODE - CENTRE)])
-        check = max(abs(current[code] - read) / lsb[int(code >= CENTRE)]
-                    for code, read in zip(codes, dac[f"{trim}_read"]) if code in CHECKS)
+        # composed against read at the check codes, in LSB of each part
+        lsb = np.array([(current[split] - current[0]) / split,
+                        (current[TOP_CODE] - current[split]) / (TOP_CODE - split)])
+        check = max(abs(current[code] - value) / lsb[int(code >= split)]
+                    for code, value in zip(codes, dac[f"{trim}_read"]) if code in CHECKS)
         if check > CHECK_LSB:
             raise DnlError(f"{NAMES[trim]} trim: a check code is {check:.3g} LSB off its "
                            "composed current, so the DAC is not the sum of its sources")
 
-        in_db = np.abs(steps) * np.where(upper, high, low)
+        step_db = np.abs(steps) * np.where(upper, high, low)
         found[f"{trim}_step_db"] = measure.largest_step_db(steps, upper, low, high)
-        found[f"{trim}_worst_code"] = float(np.argmax(in_db))
+        found[f"{trim}_step_low_db"] = float(np.max(step_db[~upper]))
+        found[f"{trim}_step_high_db"] = float(np.max(step_db[upper]))
+        found[f"{trim}_worst_code"] = float(np.argmax(step_db))
         found[f"{trim}_step_lsb"] = float(np.max(steps))
         found[f"{trim}_least_lsb"] = float(np.min(steps))
         found[f"{trim}_db_per_code_low"] = low
