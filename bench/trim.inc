@@ -62,10 +62,11 @@ let flag[0] = v(drift_flag)
 * gain at x = 0, 1/2 and 1 for each code pair, as a test program reads it
 * The trims set the law's level, the mean of its ends, and a blend of its bow
 * (the midpoint over that mean) and its slope, both against the untrimmed
-* nominal's 0.28 dB and 46 dB (law at tt, commit dfa2140). The input trim moves the bow by about -0.2 dB
-* per dB of slope, so this weight splits the error between the two. Forcing
-* both ends bends the law of a sample whose slope is off, and holding the bow
-* alone lets its ends wander out of the range.
+* nominal's 0.28 dB and 46 dB (law at tt, commit dfa2140). The input trim
+* moves the bow by about -0.2 dB per dB of slope, so this weight splits the
+* error between the two. Forcing both ends bends the law of a sample whose
+* slope is off, and holding the bow alone lets its ends wander out of the
+* range.
 while state[1] < 10
   let now_in  = code[0]
   let now_out = code[1]
@@ -85,6 +86,24 @@ while state[1] < 10
   let figure[1] = reading[1] - figure[0] - 0.2 * (reading[2] - reading[0] - 46.0)
   let state[1] = state[1] + 1
   print state[1] code reading
+
+  * A Newton step that lands the servo on its upper clamp reads no gain at
+  * x = 1, so it is halved back towards the last pair read off the clamp
+  * and neither kept nor used for the Broyden update.
+  if state[0] = 3
+    if reading[2] > 50.5
+      let next0 = floor((code[0] + prevcode[0]) / 2)
+      let next1 = floor((code[1] + prevcode[1]) / 2)
+      if next0 = code[0]
+        if next1 = code[1]
+          break
+        end
+      end
+      let code[0] = next0
+      let code[1] = next1
+      continue
+    end
+  end
 
   let miss0 = abs(figure[0] - target[0])
   let miss1 = abs(figure[1] - target[1])

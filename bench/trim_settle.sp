@@ -3,8 +3,8 @@ doogain tone gain of a trimmed part after a supply ramp, against its settled gai
 .include netlist/expgen.spice
 .include netlist/doogain.spice
 
-* code pair found at test, 1 for input 400 and output 314, 2 for input 640
-* and output 659
+* code pair found at test, 1 for input 287 and output 187, 2 for input 774
+* and output 619
 .param pair = 1
 vpair pair 0 dc {pair}
 
@@ -38,11 +38,11 @@ set wr_singlescale
 set wr_vecnames
 
 let chosen = @vpair[dc]
-let now_in  = 400
-let now_out = 314
+let now_in  = 287
+let now_out = 187
 if chosen > 1.5
-  let now_in  = 640
-  let now_out = 659
+  let now_in  = 774
+  let now_out = 619
 end
 alterparam trim_in  = $&now_in
 alterparam trim_out = $&now_out

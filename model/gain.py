@@ -361,7 +361,9 @@ def trim_search(evaluate, targets=(TRIM_LEVEL, TRIM_BLEND)):
     The search starts at the centre codes, lowers the input code while the
     gain at x = 1 shows the servo on its upper clamp, probes each trim once
     for the sensitivities, and then takes Newton steps with Broyden updates.
-    The pair with the smallest larger miss of the two targets is kept.
+    A step that lands on the clamp is halved back and neither kept nor used
+    for an update. The pair with the smallest larger miss of the two targets
+    is kept.
     """
     target = _finite(targets, "trim targets")
     code = np.array([TRIM_CENTRE, TRIM_CENTRE])
@@ -373,6 +375,16 @@ def trim_search(evaluate, targets=(TRIM_LEVEL, TRIM_BLEND)):
         gains = _finite(evaluate(int(code[0]), int(code[1])), "trim search gains")
         figures = trim_figures(gains)
         evaluations += 1
+
+        # A Newton step onto the upper clamp reads no gain at x = 1, so it
+        # is halved back towards the last pair and not used.
+        if phase == 3 and gains[-1] > TRIM_CLAMPED:
+            following = np.floor((code + previous_code) / 2).astype(int)
+            if np.array_equal(following, code):
+                break
+            code = following
+            continue
+
         miss = float(np.max(np.abs(figures - target)))
         if miss < best.miss_db:
             best = Trim(int(code[0]), int(code[1]), miss, 0)

@@ -311,6 +311,24 @@ def test_trim_search_lifts_the_input_code_off_the_clamp_at_most_four_times():
                          (104, 512), (128, 464)]
 
 
+def test_trim_search_halves_a_step_that_lands_on_the_clamp():
+    # the exact solution, input 523 and output 478, lies above input code
+    # 520, where the chip reads the clamp at x = 1, so the Newton step is
+    # halved back and the clamped pair is never kept
+    calls = []
+    linear = linear_chip((-2.0, 21.5, 44.0), calls)
+
+    def evaluate(code_in, code_out):
+        gains = linear(code_in, code_out)
+        return np.array([gains[0], gains[1], 55.0]) if code_in > 520 else gains
+    trim = gain.trim_search(evaluate)
+    landed = calls[3]
+    assert landed == (523, 478)
+    assert calls[4] == (517, 495)
+    assert trim.code_in <= 520
+    assert (trim.code_in, trim.code_out) != landed
+
+
 def test_trim_probes_turn_round_before_code_0():
     assert gain.trim_probes([512, 512]).tolist() == [-24, -48]
     assert gain.trim_probes([20, 512]).tolist() == [24, -48]
