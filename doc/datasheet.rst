@@ -41,8 +41,9 @@ lies inside the loop. Every tail and amplifier current comes from a
 constant-gm reference built on a unit of the gain cells' load array, and a
 two-stage buffer with a PMOS output derives ``vcm`` from ``vref``.
 
-The blocks are listed below. Each is one hand-written SPICE subcircuit under
-``netlist/``.
+The blocks are listed below. Each is one SPICE subcircuit under ``netlist/``,
+hand-written except the two trim DACs, which ``tools/trim_dac_netlist.py``
+writes.
 
 ================ ===========================================================
 Block            Contents
@@ -62,8 +63,10 @@ Block            Contents
                  transconductor
 ``bias``         constant-gm reference on load-array units, start-up,
                  ``vcm`` buffer
-``trim_dac``     nine-bit differential current DAC of the replica trims,
-                 binary-weighted sources steered between two outputs
+``trim_dac_in``  ten-bit segmented current DAC of the replica's input trim,
+                 written by ``tools/trim_dac_netlist.py``
+``trim_dac_out`` ten-bit segmented current DAC of the replica's output
+                 trim, written by the same script
 ``doogain``      top level
 ================ ===========================================================
 
@@ -580,40 +583,92 @@ section 5.
 
 The replica cell reads its gain at DC against ``V_a`` (31 mV at ``x = 1``)
 and ``V_b`` (150 mV), so its own offset becomes gain error on every stage.
-Two ten-bit current DACs (``trim_dac``) on the replica correct it, each set
-by static code pins. A higher code raises the gain. The input trim drives a
-loop current through ``R_a`` and the two feed units, which adds a fixed
-voltage to ``V_a`` and acts most at ``x = 1``. The output trim feeds a
-differential current into the replica's outputs, which shifts the gain by
-nearly the same number of dB at every ``x``. Both DAC references are copies
-of the generator's ``vref`` current (``vref``/4 over res_high_po), so a code
-gives a voltage on the servo's resistor units that holds over temperature and
-supply, as the threshold offsets that it cancels do. The DACs are summarised
-below (``trim_reach`` testbench at tt, whole run at commit 8aca739, schematic with the
+Two ten-bit current DACs (``trim_dac_in`` and ``trim_dac_out``) on the
+replica correct it, each set by static code pins. A higher code raises the
+gain. The input trim drives a loop current through ``R_a`` and the two feed
+units, which adds a fixed voltage to ``V_a`` and acts most at ``x = 1``. The
+output trim feeds a differential current into the replica's outputs, which
+shifts the gain by nearly the same number of dB at every ``x``. Both DAC
+references are copies of the generator's ``vref`` current (``vref``/4 over
+res_high_po), so a code gives a voltage on the servo's resistor units that
+holds over temperature and supply, as the threshold offsets that it cancels
+do.
+
+In each DAC the top three bits are decoded by static CMOS gates into seven
+segments of 64 units that steer between the two outputs. The seven low bits
+are a binary set that steers to the positive output or to ``vss``, so a
+segment moves the difference by 128 units and a low bit by its own. A unit
+is w=2 l=20. Each DAC has two gate lines with their own reference diodes.
+Segments below a split code sit on ``ref`` and the rest on ``refu``, and the
+binary set's gate line follows the segment being filled through two
+transmission gates, so every code steps by one unit of its own line. The
+caller sets each line's unit. The DACs are summarised below (``trim_reach``
+testbench at tt, ``signoff sim`` at commit 098fb11, schematic with the
 extracted generator core).
 
-============== ========== ============ ============== ======================
-Trim           Unit       Full scale   Step at tt     Reach from code 512
-============== ========== ============ ============== ======================
-input          6.0 nA     +/-3.1 uA    0.124 dB up,   32.5 dB down at
-(``ti0..9``)                           0.123 dB down  ``x = 1``, up to the
-                                       at ``x = 1``   servo's clamp
-output         24 nA      +/-12 uA     0.064 dB up    21.8 dB up and more
-(``to0..9``)                           and down at    than 40 dB down at
-                                       ``x = 0``      ``x = 0``
-============== ========== ============ ============== ======================
+============== ========== ============== ============== ======================
+Trim           Split      Unit a code    Full scale     Reach from code 512
+============== ========== ============== ============== ======================
+input          256        14 nA below,   5.1 uA down,   28.7 dB down at
+(``ti0..9``)              6.0 nA above   3.1 uA up      ``x = 1``, up to the
+                                                        servo's clamp
+output         512        24 nA below,   12.3 uA down,  25.3 dB down and
+(``to0..9``)              48 nA above    24.5 uA up     21.7 dB up at
+                                                        ``x = 0``
+============== ========== ============== ============== ======================
 
 The need is 4 sigma of the untrimmed spread at each trim's end, 16.4 dB at
 ``x = 0`` and 24.0 dB at ``x = 1`` (sigmas from the 30 samples of
 ``law_mismatch`` in the whole run at a20a805). The row ``trim_reach`` holds
-the margin over it at every corner, and the row ``trim_step`` the largest
-change for one code either side of the centre, at most 0.2 dB. At the input
-trim's upward end the servo's upper clamp, about 9 dB above the law at
-``x = 1``, is reached first. A trim's effect in dB falls as 1/T, as an
-offset's does, so the reach is smallest at the hot corners and the step
-largest at the cold ones. The margin is 1.65 dB at ss_hot and the step
-0.188 dB at ff_cold (``trim_reach`` testbench at the five corners, commit
-8aca739, whole run, schematic with the extracted generator core).
+the margin over it at every corner, and counts a move only if ``vgain`` stays
+at least 50 mV from both servo clamps at every code read, so that no figure
+can come from a chain that is switched off. At the input trim's upward end
+the servo's upper clamp, about 9 dB above the law at ``x = 1``, is reached
+first. A trim's effect in dB falls as 1/T, as an offset's does, so the reach
+is smallest at the hot corners. The trim current holds over temperature
+while ``V_b`` rises with it, so a downward full scale equal to the upward one
+switched the chain off at -40 C. The output trim therefore has half the unit
+below its centre. The input trim has its finest step about the centre and a
+coarse lower quarter, which keeps its reach at 85 C. The margin is 1.06 dB
+at ss_hot, and ``vgain`` stays at least 284 mV from either clamp at every
+corner (``trim_reach`` testbench at the five corners, commit 098fb11,
+schematic with the extracted generator core).
+
+The row ``trim_step`` takes every one-code step of both DACs over their
+whole range, in LSB of its own part, times the chain's own dB per code in
+that part (input trim at ``x = 1``, output trim at ``x = 0``), and holds the
+largest at 0.2 dB at 3 sigma over 30 mismatch samples at tt. Its command
+testbench ``trim_dnl`` reads the chain's gain in a window of three codes
+about the centre for each trim, and for the input trim's coarse part a second
+window at codes 160, 192 and 224. Where the input trim's top reading is above
+50.5 dB, on the servo's clamp, its window moves down by 96 codes. It then
+reads two separate DAC copies, outputs held at 1.25 V, at every segment level
+and at each low bit alone in each part, composes every code from them, and
+checks ten codes read directly against the composition. Over 30 samples at
+tt the row reads 0.168 dB at 3 sigma, the largest step lies from 1.07 to
+1.70 LSB, and the input trim's coarse part sets the figure in most samples
+(``signoff sim`` at commit f2bf659, schematic with the extracted core).
+
+After the supply ramp each gate line is charged by its own diode, which
+carries a quarter to a half of its line's units, so a trimmed part reaches
+its trimmed gain in the power-up time. The row ``trim_settle`` reads the
+tone gain at 79 us after the ramp at the extreme code pairs found at test
+and holds it within 0.2 dB of the settled ``ac`` gain at the same codes. The
+pairs are input 287 with output 187 and input 774 with output 619, and the
+tone is 1 mVppd. The row is met at every corner, as listed below
+(``signoff sim`` of the ``trim_settle`` testbench at commit f2bf659,
+schematic with the extracted core). A trimmed part is therefore within
+0.2 dB of its trimmed gain 79 us after the supply ramp begins.
+
+========= ============ ============ =========================
+Corner    Pair 1       Pair 2       Gain of pair 2 at 79 us
+========= ============ ============ =========================
+tt        0.0002 dB    0.0006 dB    33.9 dB
+ss_cold   0.025 dB     0.045 dB     38.1 dB
+ss_hot    0.0020 dB    0.0016 dB    31.3 dB
+ff_cold   0.0001 dB    0.0047 dB    38.5 dB
+ff_hot    0.0000 dB    0.0002 dB    31.6 dB
+========= ============ ============ =========================
 
 The codes are found at test at 27 C and 1.8 V, as ``bench/trim.inc`` does
 it. The test program reads the gain at 5 MHz at ``x = 0``, ``1/2`` and ``1``
@@ -626,13 +681,14 @@ times. Two further code pairs (input code -24, then output code -48) give the
 four sensitivities. Newton steps, at most 144 codes a trim, rounded, with a
 Broyden update of the sensitivities after each step, then lead to a level of
 20.0 dB and a blend of 0.28 dB, the untrimmed nominal's own (``law``
-testbench at tt, commit dfa2140). The search ends
-within 0.08 dB, at a step that changes no code, or after ten code pairs, and
-the best pair found is kept. Over 30 samples at tt the search took 5.6 code
-pairs on average and 8 at most (``signoff sim`` of the ``law_trimmed``
-testbench at commit 078faf3, the same netlist), and the codes found lay from
-400 to 640 for the input trim and from 314 to 659 for the output trim (whole
-run at 8aca739, schematic with the extracted generator core).
+testbench at tt, commit dfa2140). A step that puts the servo on its clamp at
+``x = 1`` is halved back towards the last pair and neither kept nor used for
+an update. The search ends within 0.08 dB, at a step that changes no code,
+or after ten code pairs, and the best pair found is kept. Over 30 samples at
+tt the search took 7.2 code pairs on average, and the codes found lay from
+287 to 774 for the input trim and from 187 to 619 for the output trim
+(``signoff sim`` of the ``law_trimmed`` testbench at commit f2bf659,
+schematic with the extracted core).
 
 The law over mismatch, untrimmed and trimmed, is listed below at 3 sigma over
 30 samples at tt (schematic with the extracted generator core). The untrimmed

@@ -1,5 +1,5 @@
 Output trim dead zone and a reach that counted a switched-off chain
-==================================================================
+===================================================================
 
 The output trim fed 24 nA a code into the replica's outputs on both sides of
 the centre. Below about code 140 at tt and code 200 at ss_cold the DAC
@@ -21,31 +21,33 @@ need of 16.4 dB up takes 451 codes at ss_hot (sweeps of the output code at
 commit 796ee98). No linear DAC serves both directions, because the upward
 move is compressed and the downward one expands towards the clamp.
 
-Fix: the two halves of the DAC have their own gate lines, and the caller sets
-each half's unit. The input trim keeps 6.0 nA on both. The output trim has
-12 nA a code below the centre and 24 nA above it, so its downward full scale
-is half of what it was and its upward full scale is unchanged. The bench now
-reads ``vgain`` at every point, measures both servo clamps on a second servo
-whose replica outputs are forced 5 mV apart either way, and prints no margin
-if any point is within 50 mV of a clamp, so the row fails.
+Fix: each DAC has two gate lines with their own diodes, and the caller sets
+each line's unit. The output trim has 24 nA a code below the centre and
+48 nA above it, so its downward full scale is half of what it was and its
+upward full scale is unchanged. The input trim has 6.0 nA a code from code
+256 up and 14 nA below it (note on the carries under mismatch). The bench
+now reads ``vgain`` at every point, measures both servo clamps on a second
+servo whose replica outputs are forced 5 mV apart either way, and prints no
+margin if any point is within 50 mV of a clamp, so the row fails.
 
-The ``trim_reach`` testbench then gives the margins below (commit b2f1514,
-schematic with the extracted core). The lowest room to a clamp is the
-smallest distance of ``vgain`` from either clamp over the five points read.
+The first DAC with these lines (31 segments, commit b2f1514) gave margins of
+1.15 dB at ss_hot to 10.15 dB at ff_cold. The DAC of three segment bits that
+replaced it gives the margins below (``signoff sim`` of ``trim_reach`` at
+commit 098fb11, schematic with the extracted core). The room to a clamp is
+the smallest distance of ``vgain`` from either clamp over the five points
+read.
 
 ========= =========== ========= ========== =========== ==============
 Corner    Output down Output up Input down Margin      Room to clamp
 ========= =========== ========= ========== =========== ==============
-tt        25.17 dB    21.65 dB  32.46 dB   5.25 dB     377 mV
-ss_cold   40.17 dB    25.74 dB  37.10 dB   9.34 dB     350 mV
-ss_hot    17.55 dB    18.23 dB  28.66 dB   1.15 dB     283 mV
-ff_cold   46.36 dB    26.55 dB  38.56 dB   10.15 dB    308 mV
-ff_hot    19.01 dB    18.90 dB  29.26 dB   2.50 dB     327 mV
+tt        25.32 dB    21.68 dB  28.68 dB   4.68 dB     376 mV
+ss_cold   41.14 dB    25.83 dB  32.92 dB   8.92 dB     345 mV
+ss_hot    17.46 dB    18.13 dB  25.18 dB   1.06 dB     284 mV
+ff_cold   47.04 dB    26.61 dB  34.27 dB   10.21 dB    304 mV
+ff_hot    19.00 dB    18.88 dB  25.80 dB   1.80 dB     329 mV
 ========= =========== ========= ========== =========== ==============
 
-The same testbench at tt on the netlist written by its generator gave the
-same figures, a margin of 5.25 dB with 377 mV of room to a clamp
-(``signoff sim`` at commit 0a8c988, schematic with the extracted core). The
-other corners were not run again, because the circuit has not changed since
-commit b2f1514.
-
+The input trim's downward move is 3.5 dB to 4.3 dB smaller than with the
+31-segment DAC, because its finer step near the centre leaves less current
+for the coarse quarter. The margin at ss_hot is set by the output trim's
+downward move (1.06 dB), with the input trim's at 1.18 dB.

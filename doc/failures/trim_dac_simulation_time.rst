@@ -27,10 +27,12 @@ The run was stopped and gave no verdict.
 Fix
 ---
 
-Not mended yet. The DAC was taken out of the chain again, and the chain
-keeps the binary DAC, with the three findings open in ``signoff/pending``.
-The segmented DAC, its generator, its testbenches and its model remain in
-the history (merge commit 9360cf7 and its successors). Before it returns, the
-decoder must cost much less simulation time (for example fewer segments, or
-a thermometer decoder shared by both DACs), and the input trim needs a finer
-step near the centre.
+The DAC was taken out of the chain for a while (commit 6f4a144), and then
+replaced by one whose decoder takes only the top three bits (note on the
+carries under mismatch). Its segments, its binary set and its diodes are
+each one multi-finger device, so each DAC has 121 devices, of which 52 are
+the decoder's gates and 14 the low bits' inverters. With it a ``law`` run
+at tt takes 34 s against 32 s with the binary DAC, and a ``powerup`` run at
+ss_cold 246 s against 211 s in the whole run at 6f4a144, on a machine shared
+with other runs (``signoff sim`` at commit 098fb11, schematic with the
+extracted core).

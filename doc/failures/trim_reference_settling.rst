@@ -20,52 +20,34 @@ about 1.5 V at 6 nA a unit, at 96 nA. In the DAC alone (input trim at code
 0.1 % of its final value until 210 us, 58 % at 360 us and 99.3 % at 510 us
 (commit 796ee98, schematic).
 
-Fix: each half of the DAC has its own gate line and reference diode of 256
-units, and the caller sinks 256 units from each (16 fingers of the
-generator's 96 nA copy for the input trim). The diode then carries about
-half the current of its gate line's load, where it carried 1.5 %, so the line
-slews 16 times faster and settles with a time constant of about 1 us. The
-trims' currents remain copies of the generator's ``vref`` current. In the
-DAC alone under the same ramp the output is within 0.25 % of its final value
-at 45 us and within 0.03 % at 55 us at tt (commit b2f1514, schematic).
-
-In the chain after the ``powerup`` ramp with input code 640 and output code
-659, the four DAC references, the generator's trim current and ``vgain`` are
-within 10 uV of their final values at 60 us at tt (transient probe, commit
-b2f1514, schematic with the extracted core).
+Fix: each DAC has two gate lines, each with its own reference diode that
+carries a large share of the line's own load, so the line recovers soon
+after the supply ramp. The first such DAC had
+256-unit diodes on lines of 512 units (commits b2f1514 to 0a8c988). The DAC
+of three segment bits that replaced it has units of w=2 l=20 and diodes of
+96 and 480 units on the input trim's lines (14 nA and 6.0 nA a unit) and of
+128 units on the output trim's (24 nA and 48 nA). Each diode carries about a
+quarter to a half of its line's units, and the caller sinks its current
+from 14 to 64 fingers of the generator's 96 nA copy. The trims' currents
+remain copies of the generator's ``vref`` current.
 
 The row ``trim_settle`` holds the tone gain of a trimmed part at 79 us after
 the supply ramp within 0.2 dB of its settled gain at the same codes, at the
-extreme code pairs found at test. At tt it gives 0.0006 dB for input 400
-with output 314 (7.09 dB) and 0.022 dB for input 640 with output 659
-(36.2 dB) (commit c1b5a17, schematic with the extracted core). The first
-version of the testbench used the 30 mVppd tone of ``powerup``, which
-compressed the output by 1.5 dB at 36 dB of gain, so the tone is now
-4 mVppd.
+extreme code pairs found at test. The tone is 1 mVppd, because pair 2 sets
+up to 41 dB at mid control at ss_cold, where 4 mVppd compressed the tone by
+0.2 dB against the small-signal ``ac`` gain (commit 136a7aa). With the
+present DACs the pairs are input 287 with output 187 and input 774 with
+output 619, the extremes of 30 samples of ``law_trimmed`` at tt (commit
+f2bf659). The row at the corners is listed below (``signoff sim`` of the
+``trim_settle`` testbench at commit f2bf659, schematic with the extracted
+core).
 
-At ss_cold the 4 mVppd tone still read 0.233 dB below the settled gain for
-pair 2, which sets 41.0 dB there (commit 136a7aa). The record held -41.9 dBc
-of HD3, so nearly all of it was compression of the tone against the
-small-signal ``ac`` gain, not settling. The tone is now 1 mVppd, and the
-same run gave 0.047 dB (commit 7ad4406).
-
-The row at the corners is listed below (``trim_settle`` testbench, schematic
-with the extracted core).
-
-========= ========== ========== ========= ==================
-Corner    Pair 1     Pair 2     Tone      Commit
-========= ========== ========== ========= ==================
-tt        0.0006 dB  0.022 dB   4 mVppd   ffe2666
-ss_cold   0.025 dB   0.047 dB   1 mVppd   7ad4406
-ss_hot    0.0012 dB  0.013 dB   4 mVppd   136a7aa
-ff_cold   0.00004 dB 0.013 dB   1 mVppd   1f5cdeb
-ff_hot    0.00003 dB 0.00004 dB 1 mVppd   0a8c988
-========= ========== ========== ========= ==================
-
-At tt and ss_hot the 4 mVppd tone gave -57.5 dBc of HD3 or less, so those
-runs were not repeated. In a transient probe at ss_cold with the codes of
-pair 2 and no tone, the four DAC references were within 10 uV of their
-operating point at 66 us after the start of the supply ramp, and ``vgain``
-within 1 mV at 55 us and within 0.1 mV at 80 us (commit 1f5cdeb, schematic
-with the extracted core).
-
+========= ========== ========== ==================
+Corner    Pair 1     Pair 2     Gain of pair 2
+========= ========== ========== ==================
+tt        0.0002 dB  0.0006 dB  33.9 dB
+ss_cold   0.025 dB   0.045 dB   38.1 dB
+ss_hot    0.0020 dB  0.0016 dB  31.3 dB
+ff_cold   0.0001 dB  0.0047 dB  38.5 dB
+ff_hot    0.0000 dB  0.0002 dB  31.6 dB
+========= ========== ========== ==================
