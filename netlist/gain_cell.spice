@@ -61,15 +61,4 @@ xm12 vcmt vbn vss  vss sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.2  as=1.2  pd=8.
 xm13 cmd  cmd vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.2  as=1.2  pd=8.6  ps=8.6
 xm14 pcm  pcm vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.2  as=1.2  pd=8.6  ps=8.6
 
-* wire loads
-cw_dn   dn   vss 3f
-cw_dp   dp   vss 3f
-cw_tail tail vss 5f
-cw_mid  mid  vss 3f
-cw_mida mida vss 2f
-cw_midb midb vss 2f
-cw_pcm  pcm  vss 3f
-cw_cmd  cmd  vss 2f
-cw_vcmt vcmt vss 2f
-cw_vbp  vbp_loc vss 3f
 .ends gain_cell
