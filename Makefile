@@ -6,6 +6,7 @@ PYTHON     ?= python3
 PYTHON_EXE ?= python3
 CONFIG     := signoff/doogain.toml
 CORE       := signoff/expgen_core.toml
+CELL       := signoff/gain_cell.toml
 BENCHES := law drift bandwidth flatness highpass hd3 idle powerup headroom vcm_load noise \
            span trim_reach servo_loop cmfb_loop dcoc_loop generator_loop vcm_loop startup model
 
@@ -23,17 +24,20 @@ gmid:
 trim-dac:
 	$(PYTHON) tools/trim_dac_netlist.py
 
-# drawn generator core
+# drawn generator core and gain cell
 layout:
 	$(PYTHON) layout/expgen_core.py build/gds/expgen_core.gds
+	$(PYTHON) layout/gain_cell.py build/gds/gain_cell.gds
 
-# picture of the drawn core, needs the klayout module
+# pictures of the drawn cells, needs the klayout module
 layout-picture: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/expgen_core.gds doc/expgen_core_layout.png
+	$(PYTHON_EXE) layout/plot.py build/gds/gain_cell.gds doc/gain_cell_layout.png
 
 # whole sign-off runs, then the open items
 signoff: layout
 	signoff run $(CORE)
+	signoff run $(CELL)
 	signoff run $(CONFIG)
 	@$(MAKE) --no-print-directory pending
 

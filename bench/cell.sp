@@ -34,7 +34,7 @@ cln   outn  0 0.125p
 let target = 150 / 31
 let bounds = vector(2)
 let gains  = vector(2)
-let state  = vector(3)
+let state  = vector(4)
 let bounds[0] = 0.3
 let bounds[1] = 1.98
 
@@ -82,6 +82,9 @@ destroy all
 if abs(state[1] / target - 1) > 1e-3
   let state[2] = 0
 end
+op
+let state[3] = 1e6 * abs(v(outp) - v(outn)) / state[1]
+destroy all
 ac dec 100 1e6 5e9
 let response = db(v(outp) - v(outn))
 let level = db(state[1]) - 3
@@ -89,10 +92,12 @@ meas ac f3db when response = $&level fall = 1
 let vgain_v = state[0]
 let gain_db = db(state[1])
 let bandwidth_mhz = 1e-6 * f3db
+let offset_uv = state[3]
 if state[2] = 1
   echo "vgain_v = $&vgain_v"
   echo "gain_db = $&gain_db"
   echo "bandwidth_mhz = $&bandwidth_mhz"
+  echo "offset_uv = $&offset_uv"
 else
   echo "cell: no vgain gives V_b/V_a at x = 1, no bandwidth"
 end

@@ -114,14 +114,10 @@ def label(cell, layer, x, y, text):
 # ==========================================================================
 
 class Row:
-    """One diffusion with gate fingers across it.
-
-    fingers holds a letter for each gate, and nets maps a letter to the gate
-    net and the side of its contact bar. Neighbouring gates of one letter
-    share a bar. The letter d is a dummy, whose gate is tied to the strip on
-    its outer side; the strips on both of its sides must be one net, so that
-    LVS drops it as a shorted device.
-    """
+    """One diffusion with gate fingers, a letter each, which nets maps to the
+    gate net and the side of its contact bar. A dummy (d) has its gate tied
+    to its outer strip. Both of its strips must be one net, so that LVS drops
+    it as a shorted device."""
 
     def __init__(self, cell, x, y, width, length, fingers, strips, nets, kind, lvt=False):
         self.cell = cell
@@ -304,7 +300,7 @@ def build():
     lead = -15.3
 
     # ---- tail ---------------------------------------------------------------
-    # sixteen bias units of w = 4, sources on the ring below
+    # sixteen units of w = 4, sources down to the ring
     tail = Row(top, 0.0, 0.0, 4.0, 1.0, "d" + "T" * 16 + "d",
                ["vss"] + ["vss" if k % 2 else "tail" for k in range(1, 18)] + ["vss"],
                {"T": ("vbn", "top"), "d": (None, "bottom")}, "n")
@@ -316,8 +312,8 @@ def build():
     tail.bus("tail", 0.5, 2.0)
     vbn_bar = tail.bar("vbn")[0]
     bar_stack(top, vbn_bar, vbn_bar["x0"] + 0.3, MET2)
-    wire(top, MET2, [(vbn_bar["x0"] + 0.3, vbn_bar["y"]), (lead, vbn_bar["y"])], 0.32)
-    label(top, MET2, lead + 0.2, vbn_bar["y"], "vbn")
+    wire(top, MET2, [(vbn_bar["x0"] + 0.3, vbn_bar["y"]), (lead - 2.0, vbn_bar["y"])], 0.32)
+    label(top, MET2, lead - 1.8, vbn_bar["y"], "vbn")
 
     # ---- input pair -----------------------------------------------------------
     # AABBBBAA about the row's centre with a dummy at each end. The tail
@@ -347,8 +343,8 @@ def build():
     label(top, MET2, lead + 0.2, inp_y, "inp")
 
     # ---- cascodes ---------------------------------------------------------------
-    # lvt, one island a side straight above its half of the pair; the drains
-    # under them (dn, dp) rise on wide metal3
+    # one lvt island a side, above its half of the pair
+    # dn and dp rise on wide metal3
     cascode_y = 8.35
     cascode_n = Row(top, -2.1, cascode_y, 2.5, 0.35, "CCCC", ["dn", "outn", "dn", "outn", "dn"],
                     {"C": ("vgain", "top")}, "n", lvt=True)
@@ -540,8 +536,9 @@ def build():
     label(top, MET3, mid_x, (mid_y + link_y) / 2, "mid")
 
     # ---- slow-loop capacitor ---------------------------------------------------------------
-    # CS on the left. Its top plate (slw) is metal4 and its bottom plate (vss)
-    # metal3, reached on metal2 outside the plate.
+    # CS on the left, top plate (slw) on metal4, bottom plate (vss) on metal3.
+    # Other metal3 must keep 1.2 um from the bottom plate, so the plate is
+    # reached on metal2 and slw climbs to metal4 outside that margin.
     cap_x0, cap_y0 = -45.5, 1.0
     cap_x1, cap_y1 = cap_x0 + MIM_SIZE, cap_y0 + MIM_SIZE
     rect(top, CAPM, cap_x0, cap_y0, cap_x1, cap_y1)
@@ -558,7 +555,7 @@ def build():
     wire(top, MET2, [((slw_bar["x0"] + slw_bar["x1"]) / 2, slw_bar["y"]), (slw_x, slw_bar["y"])], 0.3)
     via_stack(top, slw_x, slw_bar["y"], MET2, MET4)
     rect(top, MET4, cap_x1 - 1.0, cap_y1 - 1.0, slw_x + 0.25, slw_bar["y"] + 0.25)
-    label(top, MET4, slw_x, slw_bar["y"], "slw")
+    label(top, MET4, (cap_x0 + cap_x1) / 2, (cap_y0 + cap_y1) / 2, "slw")
 
     # ---- substrate ties ---------------------------------------------------------------
     # every p ring on vss through metal
