@@ -172,8 +172,9 @@ class Row:
                 bar_x0, bar_x1 = middle - 0.185, middle + 0.185
             for index in members:
                 gate = self.gates[index]
-                rect(cell, POLY, gate - half_length, self.bottom - FET_ENDCAP if side == "top" else far,
-                     gate + half_length, far if side == "top" else self.top + FET_ENDCAP)
+                low = self.bottom - FET_ENDCAP if side == "top" else far
+                high = far if side == "top" else self.top + FET_ENDCAP
+                rect(cell, POLY, gate - half_length, low, gate + half_length, high)
             rect(cell, POLY, bar_x0, near, bar_x1, far)
             row_y = near + sign * BAR_HEIGHT / 2
             contacts = centres(bar_x0 + 0.05, bar_x1 - 0.05, 0.17, 0.34)
@@ -185,7 +186,8 @@ class Row:
             for centre in centres(metal_x0 + 0.03, metal_x1 - 0.03, 0.17, 0.36):
                 box(cell, MCON, centre, row_y, 0.17, 0.17)
             rect(cell, MET1, metal_x0, row_y - 0.145, metal_x1, row_y + 0.145)
-            blocking[side].append([bar_x0 - 0.05, near - sign * 0.02, bar_x1 + 0.05, far + sign * 0.02])
+            blocking[side].append([bar_x0 - 0.05, near - sign * 0.02,
+                                   bar_x1 + 0.05, far + sign * 0.02])
             bar = {"net": net, "side": side, "x0": metal_x0, "x1": metal_x1, "y": row_y}
             self.bars.append(bar)
             if letter == "d":
@@ -315,7 +317,7 @@ def build():
     wire(top, MET2, [(vbn_bar["x0"] + 0.3, vbn_bar["y"]), (lead - 2.0, vbn_bar["y"])], 0.32)
     label(top, MET2, lead - 1.8, vbn_bar["y"], "vbn")
 
-    # ---- input pair -----------------------------------------------------------
+    # ---- input pair ---------------------------------------------------------
     # AABBBBAA about the row's centre with a dummy at each end. The tail
     # strips close both ends, so the dummies sit between two tail strips.
     pair_y = 4.75
@@ -342,7 +344,7 @@ def build():
     wire(top, MET2, [(lead, inp_y), ((inp_bars[1]["x0"] + inp_bars[1]["x1"]) / 2, inp_y)], 0.32)
     label(top, MET2, lead + 0.2, inp_y, "inp")
 
-    # ---- cascodes ---------------------------------------------------------------
+    # ---- cascodes -----------------------------------------------------------
     # one lvt island a side, above its half of the pair
     # dn and dp rise on wide metal3
     cascode_y = 8.35
@@ -366,7 +368,7 @@ def build():
          0.32)
     label(top, MET2, lead + 0.2, vgain_y, "vgain")
 
-    # ---- PMOS loads ---------------------------------------------------------------
+    # ---- PMOS loads ---------------------------------------------------------
     # M6 (a) and M7 (b) in pairs sharing a drain, ABAB BABA, so both have one
     # centroid. The diode M16 stands apart at the right end.
     load_y = 16.81
@@ -386,7 +388,7 @@ def build():
     load.bus("outn", load_y - 1.4, 1.0)
     load.bus("outp", load_y + 1.4, 1.0)
 
-    # ---- CMFB loads ---------------------------------------------------------------
+    # ---- CMFB loads ---------------------------------------------------------
     # M14 (pcm diode), M8, M9, M9, M8, M13 (cmd diode), lvt
     small_y = load.top + 2.5
     small = Row(top, 0.0, small_y, 2.0, 1.0, "d" + "f" * 10 + "cc" + "d",
@@ -416,7 +418,7 @@ def build():
     label(top, MET1, ring_well[0] + RING_WIDTH / 2, load_y, "vdd")
     label(top, MET1, 0.0, ring_nmos[1] + RING_WIDTH / 2, "vss")
 
-    # ---- outputs ---------------------------------------------------------------
+    # ---- outputs ------------------------------------------------------------
     trunks = {"outn": (-2.1, [cascode_y + 0.6, load_y - 1.4, small_y - 0.45]),
               "outp": (2.1, [cascode_y + 0.6, load_y + 1.4, small_y + 0.45])}
     for net, (x, ys) in trunks.items():
@@ -426,7 +428,7 @@ def build():
         via_block(top, x - 0.5, ys[2] - 0.25, x + 0.5, ys[2] + 0.25, MET2, MET3)
         label(top, MET3, x, (ys[0] + ys[1]) / 2, net)
 
-    # ---- CMFB amplifier ---------------------------------------------------------------
+    # ---- CMFB amplifier -----------------------------------------------------
     # M15, M12, then the pair M10 (a) and M11 (b) as ABBA
     amp_y = 28.68
     amp = Row(top, 4.0, amp_y, 1.0, 4.0, "abba", ["cmd", "vcmt", "pcm", "vcmt", "cmd"],
@@ -455,8 +457,8 @@ def build():
 
     # vcm to its port
     vcm_bar = amp.bar("vcm")[0]
-    bar_via(top, vcm_bar)
-    wire(top, MET2, [((vcm_bar["x0"] + vcm_bar["x1"]) / 2, vcm_bar["y"]), (lead, vcm_bar["y"])], 0.3)
+    vcm_x, _ = bar_via(top, vcm_bar)
+    wire(top, MET2, [(vcm_x, vcm_bar["y"]), (lead, vcm_bar["y"])], 0.3)
     label(top, MET2, lead + 0.2, vcm_bar["y"], "vcm")
 
     # pcm and cmd down to the diodes' bars
@@ -472,7 +474,8 @@ def build():
     cmd_x = (cmd_bar["x0"] + cmd_bar["x1"]) / 2
     bar_via(top, cmd_bar, cmd_x)
     jog = small.top + 0.92
-    wire(top, MET2, [(cmd_x, cmd_bar["y"]), (cmd_x, jog), (amp.xs[4], jog), (amp.xs[4], drop)], 0.32)
+    wire(top, MET2, [(cmd_x, cmd_bar["y"]), (cmd_x, jog), (amp.xs[4], jog), (amp.xs[4], drop)],
+         0.32)
 
     # vbn and vbp_loc rise on metal3 from the tail and load bars
     vbn_x, vbp_x = -7.0, slow.xs[1]
@@ -480,11 +483,12 @@ def build():
     bar_stack(top, unit.bar("vbn")[0], vbn_x, MET3)
     rect(top, MET3, vbn_x - 0.2, vbn_bar["y"], vbn_x + 0.2, unit.bar("vbn")[0]["y"])
     bar_stack(top, vbp_bar, vbp_x, MET3)
-    rect(top, MET1, vbp_x - STRIP_WIDTH / 2, slow.bottom - 0.6, vbp_x + STRIP_WIDTH / 2, slow.bottom)
+    rect(top, MET1, vbp_x - STRIP_WIDTH / 2, slow.bottom - 0.6, vbp_x + STRIP_WIDTH / 2,
+         slow.bottom)
     via_stack(top, vbp_x, slow.bottom - 0.4, MET1, MET3, 0.4)
     rect(top, MET3, vbp_x - 0.2, vbp_bar["y"], vbp_x + 0.2, slow.bottom - 0.4)
 
-    # ---- load resistors ---------------------------------------------------------------
+    # ---- load resistors -----------------------------------------------------
     # dummy, R1, R4, R3, R2, dummy, so each half of the split load has its
     # centroid in the middle of the row
     res_x0, res_y = 19.8, 6.5
@@ -535,7 +539,7 @@ def build():
     rect(top, MET3, mid_x - 0.2, mid_y, mid_x + 0.2, link_y)
     label(top, MET3, mid_x, (mid_y + link_y) / 2, "mid")
 
-    # ---- slow-loop capacitor ---------------------------------------------------------------
+    # ---- slow-loop capacitor ------------------------------------------------
     # CS on the left, top plate (slw) on metal4, bottom plate (vss) on metal3.
     # Other metal3 must keep 1.2 um from the bottom plate, so the plate is
     # reached on metal2 and slw climbs to metal4 outside that margin.
@@ -550,14 +554,14 @@ def build():
     via_block(top, ring_nmos[0], cap_y0 - 2.3, ring_nmos[0] + RING_WIDTH, cap_y0 - 1.3, MET1, MET2)
 
     slw_bar = slow.bar("slw")[0]
-    bar_via(top, slw_bar)
+    bar_x, _ = bar_via(top, slw_bar)
     slw_x = -16.5
-    wire(top, MET2, [((slw_bar["x0"] + slw_bar["x1"]) / 2, slw_bar["y"]), (slw_x, slw_bar["y"])], 0.3)
+    wire(top, MET2, [(bar_x, slw_bar["y"]), (slw_x, slw_bar["y"])], 0.3)
     via_stack(top, slw_x, slw_bar["y"], MET2, MET4)
     rect(top, MET4, cap_x1 - 1.0, cap_y1 - 1.0, slw_x + 0.25, slw_bar["y"] + 0.25)
     label(top, MET4, (cap_x0 + cap_x1) / 2, (cap_y0 + cap_y1) / 2, "slw")
 
-    # ---- substrate ties ---------------------------------------------------------------
+    # ---- substrate ties -----------------------------------------------------
     # every p ring on vss through metal
     tie_x = ring_amp[0] + RING_WIDTH / 2
     via_stack(top, tie_x, ring_amp[1] + 1.0, MET1, MET3)
