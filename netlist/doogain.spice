@@ -62,6 +62,13 @@ xcm3   vdd vss vbn vcm s3m s3w cm_slow
 xdcoc  vdd vss vbn vbp vcm outp outn s1p s1n dcoc
 
 * wire loads
+* The cells' own wiring comes from their extraction. The nets between cells
+* are estimated at 0.1 fF/um of metal 2 over the drawn cell's pitch of
+* 36.2 um, one pitch a unit for the shared midpoints.
+cw_s1m     s1m     vss 4f
+cw_s2m     s2m     vss 8f
+cw_s3m     s3m     vss 15f
+cw_rep_mid rep_mid vss 4f
 cw_s1p     s1p     vss 20f
 cw_s1n     s1n     vss 20f
 cw_s2p     s2p     vss 30f
