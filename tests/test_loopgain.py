@@ -89,6 +89,24 @@ def test_cut_by_drain_takes_numbered_devices():
     assert "X4 g g vdd vdd pmos_unit w=16 l=2" in copy
 
 
+SWAPPED = """.subckt mirror vdd g a b c
+X1 vdd g a vdd pmos_unit w=16 l=2
+X2 b g vdd vdd pmos_unit w=16 l=2
+X3 vdd g c vdd pmos_unit w=16 l=2
+X4 g g vdd vdd pmos_unit w=16 l=2
+.ends
+"""
+
+
+def test_cut_by_drain_takes_fingers_written_either_way_round():
+    lines = loopgain.subcircuit(SWAPPED, "mirror", "swapped")
+    copy, _ = loopgain.cut(lines, "g", ("drain=a", "drain=b"), "mirror_cut")
+    assert "X1 vdd g_drive a vdd pmos_unit w=16 l=2" in copy
+    assert "X2 b g_drive vdd vdd pmos_unit w=16 l=2" in copy
+    assert "X3 vdd g c vdd pmos_unit w=16 l=2" in copy
+    assert "X4 g g vdd vdd pmos_unit w=16 l=2" in copy
+
+
 def test_cut_by_absent_drain_fails():
     lines = loopgain.subcircuit(NUMBERED, "mirror", "numbered")
     with pytest.raises(LoopError, match="no device drain=d"):

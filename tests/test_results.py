@@ -74,12 +74,37 @@ def test_included_rows_come_first(tmp_path, monkeypatch):
 
 
 def write_run(folder, benches):
-    """A run folder whose benches hold one cells.spice each, extracted or not."""
+    """A run folder whose benches hold one cells.spice each, with the core
+    extracted (True), nothing extracted (False) or the named cells extracted."""
     for bench, extracted in benches.items():
         case = folder / "spec" / bench / "tt"
         case.mkdir(parents=True)
-        text = "* The cells\n* expgen_core, extracted by Magic\n" if extracted else "* The cells\n"
-        (case / "cells.spice").write_text(text)
+        cells = ["expgen_core"] if extracted is True else (extracted or [])
+        text = "* The cells\n" + "".join(f"* {cell}, extracted by Magic\n.subckt {cell}\n"
+                                         for cell in cells)
+        (case / "cells.spice").write_text(text + "* bias\n.subckt bias\n")
+
+
+def test_sources_name_each_extracted_cell(tmp_path):
+    write_run(tmp_path, {"law": ["gain_cell", "expgen_core"], "noise": ["expgen_core", "gain_cell"],
+                         "hd3": ["gain_cell"], "model": ["expgen_core", "gain_cell"]})
+    assert results.netlist_source(str(tmp_path), "law") == "schematic, extracted cell and core"
+    assert results.netlist_source(str(tmp_path), "noise") == "schematic, extracted cell and core"
+    assert results.netlist_source(str(tmp_path), "hd3") == "schematic, extracted cell"
+    assert results.netlist_source(str(tmp_path), "model") == \
+        "model against schematic, extracted cell and core"
+
+
+def test_sources_refuse_an_unknown_or_uneven_extraction(tmp_path):
+    write_run(tmp_path, {"law": ["servo"]})
+    with pytest.raises(ResultsError, match="servo"):
+        results.netlist_source(str(tmp_path), "law")
+    case = tmp_path / "spec" / "hd3"
+    for corner, cells in (("tt", "* gain_cell, extracted by Magic\n"), ("ss_cold", "")):
+        (case / corner).mkdir(parents=True)
+        (case / corner / "cells.spice").write_text("* The cells\n" + cells)
+    with pytest.raises(ResultsError, match="some runs only"):
+        results.netlist_source(str(tmp_path), "hd3")
 
 
 def test_sources_come_from_the_run_netlists(tmp_path):

@@ -122,13 +122,15 @@ VCM_LOADS = {f"c{c}p_{load}": {"cload": f"{c}p", "iload": current}
 
 LOOPS = [
     # fast CMFB path, cut at the trimmed loads with the slow path closed
-    Loop("cmfb_stage1", "cells", "gain_cell", "pcm", ("xm8", "xm9"), STAGE1, GAIN),
-    Loop("cmfb_stage3", "cells", "gain_cell", "pcm", ("xm8", "xm9"), STAGE3, GAIN),
+    Loop("cmfb_stage1", "cells", "gain_cell", "pcm", ("drain=outn", "drain=outp"), STAGE1,
+         GAIN),
+    Loop("cmfb_stage3", "cells", "gain_cell", "pcm", ("drain=outn", "drain=outp"), STAGE3,
+         GAIN),
 
     # slow CMFB path, cut at the integrator output with the fast path closed
-    Loop("cmfb_slow_stage1", "cells", "gain_cell", "slw", ("xm15",), STAGE1_SLOW, GAIN,
+    Loop("cmfb_slow_stage1", "cells", "gain_cell", "slw", ("drain=vbp_loc",), STAGE1_SLOW, GAIN,
          shared=True),
-    Loop("cmfb_slow_stage3", "cells", "gain_cell", "slw", ("xm15",), STAGE3_SLOW, GAIN,
+    Loop("cmfb_slow_stage3", "cells", "gain_cell", "slw", ("drain=vbp_loc",), STAGE3_SLOW, GAIN,
          shared=True),
 
     # vcm buffer, cut at the input pair with the Miller loop closed. The
@@ -221,13 +223,18 @@ def instance_nodes(words):
 
 
 def on_drain(words, net, drains, found):
-    """True for a MOS instance with its gate on net and its drain in drains."""
+    """True for a MOS instance with its gate on net and its drain in drains.
+    An extraction may write a finger's drain and source either way round,
+    so either terminal counts."""
     if not drains or not words[0].lower().startswith("x"):
         return False
     nodes, _ = instance_nodes(words)
-    if len(nodes) != 4 or nodes[1].lower() != net or nodes[0].lower() not in drains:
+    if len(nodes) != 4 or nodes[1].lower() != net:
         return False
-    found.add(f"drain={nodes[0].lower()}")
+    ends = [node.lower() for node in (nodes[0], nodes[2]) if node.lower() in drains]
+    if not ends:
+        return False
+    found.update(f"drain={end}" for end in ends)
     return True
 
 

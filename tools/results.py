@@ -12,13 +12,17 @@ import sys
 import textwrap
 import tomllib
 
-ROOT      = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-START     = ".. results table start"
-END       = ".. results table end"
-SOURCE    = {"schematic": "schematic", "extracted": "extracted layout",
-             "layout": "extracted core", "model": "model"}
-EXTRACTED = "extracted by Magic"
-MODEL     = "model"
+ROOT       = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+START      = ".. results table start"
+END        = ".. results table end"
+SOURCE     = {"schematic": "schematic", "extracted": "extracted layout",
+              "layout": "extracted core", "model": "model"}
+EXTRACTED  = "extracted by Magic"
+DRAWN      = ("expgen_core", "gain_cell")
+DRAWN_TEXT = {frozenset({"expgen_core"}): "extracted core",
+              frozenset({"gain_cell"}): "extracted cell",
+              frozenset(DRAWN): "extracted cell and core"}
+MODEL      = "model"
 
 
 class ResultsError(Exception):
@@ -104,12 +108,20 @@ def read_values(csv_path):
     return values
 
 
+def extracted_cells(text):
+    """Names of the cells that a run's cells.spice takes from extraction."""
+    cells = set()
+    for line in text.splitlines():
+        if line.startswith("* ") and line.endswith(", " + EXTRACTED):
+            cells.add(line[2:-len(", " + EXTRACTED)].strip())
+    return frozenset(cells)
+
+
 def netlist_source(run, bench):
     """What a bench of a run simulated, read from the netlists it was given.
 
-    values.csv names a chain row's netlist schematic even where the drawn
-    core was swapped in for its extraction, so the run's own cells.spice
-    decide.
+    values.csv names a chain row's netlist schematic even where a drawn cell
+    was swapped in for its extraction, so the run's own cells.spice decide.
     """
     paths = sorted(glob.glob(os.path.join(run, "spec", bench, "*", "cells.spice")))
     if not paths:
@@ -117,10 +129,15 @@ def netlist_source(run, bench):
     marked = set()
     for path in paths:
         with open(path) as handle:
-            marked.add(EXTRACTED in handle.read())
+            marked.add(extracted_cells(handle.read()))
     if len(marked) > 1:
-        raise ResultsError(f"{run}: bench {bench} has the extracted core in some runs only")
-    text = "schematic, extracted core" if marked.pop() else "schematic"
+        raise ResultsError(f"{run}: bench {bench} has extracted cells in some runs only")
+    cells = marked.pop()
+    unknown = cells - set(DRAWN)
+    if unknown:
+        raise ResultsError(f"{run}: bench {bench} extracts {sorted(unknown)}, which no "
+                           "source names")
+    text = "schematic, " + DRAWN_TEXT[cells] if cells else "schematic"
     return f"model against {text}" if bench == MODEL else text
 
 
@@ -162,8 +179,8 @@ def introduction(run, own, core, core_run=None):
             f"from the values of {runs}. Each figure is the worst over "
             f"the corners, supplies and samples that its row was run at. The Source "
             f"column names what was simulated: the schematic, the schematic with the "
-            f"generator core taken from its extraction (schematic, extracted core), "
-            f"or the model. The column at tt holds the figure of the "
+            f"generator core or the gain cell taken from its extraction (schematic, "
+            f"extracted core, cell, or cell and core), or the model. The column at tt holds the figure of the "
             f"typical corner where the row has a single one there.")
     if own:
         text += f" Rows from ``{own[0]}`` to ``{own[-1]}`` are the project's own."
