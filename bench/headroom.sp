@@ -28,6 +28,77 @@ cln   outn  0 0.5p
 .param iload = 0
 iload vcm   0 dc {iload}
 
+* load sense copies
+* The drawn cell is simulated from its extraction, whose fingers are
+* numbered, so each load is read through a copy of its own size at the
+* same gate and drain voltages. The drain follows through a source, so the
+* copy draws nothing from the chain. Its own mismatch moves V_DSAT by
+* well under a millivolt.
+esense_xrep_6 dsense_xrep_6 0 xdut.rep_outn 0 1
+xsense_xrep_6 dsense_xrep_6 xdut.xrep.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xrep_7 dsense_xrep_7 0 xdut.rep_outp 0 1
+xsense_xrep_7 dsense_xrep_7 xdut.xrep.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xrep_8 dsense_xrep_8 0 xdut.rep_outn 0 1
+xsense_xrep_8 dsense_xrep_8 xdut.xrep.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+esense_xrep_9 dsense_xrep_9 0 xdut.rep_outp 0 1
+xsense_xrep_9 dsense_xrep_9 xdut.xrep.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+esense_xs1_6 dsense_xs1_6 0 xdut.s1n 0 1
+xsense_xs1_6 dsense_xs1_6 xdut.xs1.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xs1_7 dsense_xs1_7 0 xdut.s1p 0 1
+xsense_xs1_7 dsense_xs1_7 xdut.xs1.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xs1_8 dsense_xs1_8 0 xdut.s1n 0 1
+xsense_xs1_8 dsense_xs1_8 xdut.xs1.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+esense_xs1_9 dsense_xs1_9 0 xdut.s1p 0 1
+xsense_xs1_9 dsense_xs1_9 xdut.xs1.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+esense_xs2a_6 dsense_xs2a_6 0 xdut.s2n 0 1
+xsense_xs2a_6 dsense_xs2a_6 xdut.xs2a.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xs2a_7 dsense_xs2a_7 0 xdut.s2p 0 1
+xsense_xs2a_7 dsense_xs2a_7 xdut.xs2a.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xs2a_8 dsense_xs2a_8 0 xdut.s2n 0 1
+xsense_xs2a_8 dsense_xs2a_8 xdut.xs2a.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+esense_xs2a_9 dsense_xs2a_9 0 xdut.s2p 0 1
+xsense_xs2a_9 dsense_xs2a_9 xdut.xs2a.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+esense_xs2b_6 dsense_xs2b_6 0 xdut.s2n 0 1
+xsense_xs2b_6 dsense_xs2b_6 xdut.xs2b.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xs2b_7 dsense_xs2b_7 0 xdut.s2p 0 1
+xsense_xs2b_7 dsense_xs2b_7 xdut.xs2b.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xs2b_8 dsense_xs2b_8 0 xdut.s2n 0 1
+xsense_xs2b_8 dsense_xs2b_8 xdut.xs2b.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+esense_xs2b_9 dsense_xs2b_9 0 xdut.s2p 0 1
+xsense_xs2b_9 dsense_xs2b_9 xdut.xs2b.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+esense_xs3a_6 dsense_xs3a_6 0 outn 0 1
+xsense_xs3a_6 dsense_xs3a_6 xdut.xs3a.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xs3a_7 dsense_xs3a_7 0 outp 0 1
+xsense_xs3a_7 dsense_xs3a_7 xdut.xs3a.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xs3a_8 dsense_xs3a_8 0 outn 0 1
+xsense_xs3a_8 dsense_xs3a_8 xdut.xs3a.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+esense_xs3a_9 dsense_xs3a_9 0 outp 0 1
+xsense_xs3a_9 dsense_xs3a_9 xdut.xs3a.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+esense_xs3b_6 dsense_xs3b_6 0 outn 0 1
+xsense_xs3b_6 dsense_xs3b_6 xdut.xs3b.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xs3b_7 dsense_xs3b_7 0 outp 0 1
+xsense_xs3b_7 dsense_xs3b_7 xdut.xs3b.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xs3b_8 dsense_xs3b_8 0 outn 0 1
+xsense_xs3b_8 dsense_xs3b_8 xdut.xs3b.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+esense_xs3b_9 dsense_xs3b_9 0 outp 0 1
+xsense_xs3b_9 dsense_xs3b_9 xdut.xs3b.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+esense_xs3c_6 dsense_xs3c_6 0 outn 0 1
+xsense_xs3c_6 dsense_xs3c_6 xdut.xs3c.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xs3c_7 dsense_xs3c_7 0 outp 0 1
+xsense_xs3c_7 dsense_xs3c_7 xdut.xs3c.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xs3c_8 dsense_xs3c_8 0 outn 0 1
+xsense_xs3c_8 dsense_xs3c_8 xdut.xs3c.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+esense_xs3c_9 dsense_xs3c_9 0 outp 0 1
+xsense_xs3c_9 dsense_xs3c_9 xdut.xs3c.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+esense_xs3d_6 dsense_xs3d_6 0 outn 0 1
+xsense_xs3d_6 dsense_xs3d_6 xdut.xs3d.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xs3d_7 dsense_xs3d_7 0 outp 0 1
+xsense_xs3d_7 dsense_xs3d_7 xdut.xs3d.vbp_loc vdd vdd sky130_fd_pr__pfet_01v8 w=52 l=1 nf=8
+esense_xs3d_8 dsense_xs3d_8 0 outn 0 1
+xsense_xs3d_8 dsense_xs3d_8 xdut.xs3d.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+esense_xs3d_9 dsense_xs3d_9 0 outp 0 1
+xsense_xs3d_9 dsense_xs3d_9 xdut.xs3d.pcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=4
+
 * replica input bypass, off until the last operating point
 ilimit xdut.ia_src xdut.ia_snk dc 0
 
@@ -61,38 +132,38 @@ echo "vgain_x0_v = $&vgain_x0_v"
 * ngspice reports the PMOS V_DS and V_DSAT as magnitudes in this kit, so
 * both are taken as abs() to hold for either sign.
 let margins = vector(32)
-let margins[0] = abs(@m.xdut.xrep.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrep.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[1] = abs(@m.xdut.xrep.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrep.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[2] = abs(@m.xdut.xrep.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrep.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[3] = abs(@m.xdut.xrep.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrep.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[4] = abs(@m.xdut.xs1.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs1.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[5] = abs(@m.xdut.xs1.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs1.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[6] = abs(@m.xdut.xs1.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs1.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[7] = abs(@m.xdut.xs1.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs1.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[8] = abs(@m.xdut.xs2a.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2a.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[9] = abs(@m.xdut.xs2a.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2a.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[10] = abs(@m.xdut.xs2a.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2a.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[11] = abs(@m.xdut.xs2a.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2a.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[12] = abs(@m.xdut.xs2b.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2b.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[13] = abs(@m.xdut.xs2b.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2b.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[14] = abs(@m.xdut.xs2b.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2b.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[15] = abs(@m.xdut.xs2b.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2b.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[16] = abs(@m.xdut.xs3a.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3a.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[17] = abs(@m.xdut.xs3a.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3a.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[18] = abs(@m.xdut.xs3a.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3a.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[19] = abs(@m.xdut.xs3a.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3a.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[20] = abs(@m.xdut.xs3b.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3b.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[21] = abs(@m.xdut.xs3b.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3b.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[22] = abs(@m.xdut.xs3b.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3b.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[23] = abs(@m.xdut.xs3b.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3b.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[24] = abs(@m.xdut.xs3c.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3c.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[25] = abs(@m.xdut.xs3c.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3c.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[26] = abs(@m.xdut.xs3c.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3c.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[27] = abs(@m.xdut.xs3c.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3c.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[28] = abs(@m.xdut.xs3d.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3d.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[29] = abs(@m.xdut.xs3d.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3d.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[30] = abs(@m.xdut.xs3d.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3d.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[31] = abs(@m.xdut.xs3d.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3d.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[0] = abs(@m.xsense_xrep_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xrep_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[1] = abs(@m.xsense_xrep_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xrep_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[2] = abs(@m.xsense_xrep_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xrep_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[3] = abs(@m.xsense_xrep_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xrep_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[4] = abs(@m.xsense_xs1_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs1_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[5] = abs(@m.xsense_xs1_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs1_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[6] = abs(@m.xsense_xs1_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs1_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[7] = abs(@m.xsense_xs1_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs1_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[8] = abs(@m.xsense_xs2a_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs2a_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[9] = abs(@m.xsense_xs2a_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs2a_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[10] = abs(@m.xsense_xs2a_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs2a_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[11] = abs(@m.xsense_xs2a_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs2a_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[12] = abs(@m.xsense_xs2b_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs2b_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[13] = abs(@m.xsense_xs2b_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs2b_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[14] = abs(@m.xsense_xs2b_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs2b_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[15] = abs(@m.xsense_xs2b_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs2b_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[16] = abs(@m.xsense_xs3a_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3a_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[17] = abs(@m.xsense_xs3a_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3a_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[18] = abs(@m.xsense_xs3a_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3a_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[19] = abs(@m.xsense_xs3a_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3a_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[20] = abs(@m.xsense_xs3b_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3b_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[21] = abs(@m.xsense_xs3b_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3b_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[22] = abs(@m.xsense_xs3b_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3b_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[23] = abs(@m.xsense_xs3b_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3b_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[24] = abs(@m.xsense_xs3c_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3c_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[25] = abs(@m.xsense_xs3c_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3c_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[26] = abs(@m.xsense_xs3c_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3c_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[27] = abs(@m.xsense_xs3c_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3c_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[28] = abs(@m.xsense_xs3d_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3d_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[29] = abs(@m.xsense_xs3d_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3d_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[30] = abs(@m.xsense_xs3d_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3d_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[31] = abs(@m.xsense_xs3d_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3d_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let load_margin_x0 = vecmin(margins)
 
 * x = 1
@@ -110,38 +181,38 @@ let vgain_x1_v = v(xdut.vgain)
 echo "vgain_x1_v = $&vgain_x1_v"
 
 let margins = vector(32)
-let margins[0] = abs(@m.xdut.xrep.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrep.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[1] = abs(@m.xdut.xrep.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xrep.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[2] = abs(@m.xdut.xrep.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrep.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[3] = abs(@m.xdut.xrep.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xrep.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[4] = abs(@m.xdut.xs1.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs1.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[5] = abs(@m.xdut.xs1.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs1.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[6] = abs(@m.xdut.xs1.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs1.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[7] = abs(@m.xdut.xs1.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs1.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[8] = abs(@m.xdut.xs2a.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2a.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[9] = abs(@m.xdut.xs2a.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2a.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[10] = abs(@m.xdut.xs2a.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2a.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[11] = abs(@m.xdut.xs2a.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2a.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[12] = abs(@m.xdut.xs2b.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2b.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[13] = abs(@m.xdut.xs2b.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs2b.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[14] = abs(@m.xdut.xs2b.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2b.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[15] = abs(@m.xdut.xs2b.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs2b.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[16] = abs(@m.xdut.xs3a.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3a.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[17] = abs(@m.xdut.xs3a.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3a.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[18] = abs(@m.xdut.xs3a.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3a.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[19] = abs(@m.xdut.xs3a.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3a.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[20] = abs(@m.xdut.xs3b.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3b.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[21] = abs(@m.xdut.xs3b.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3b.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[22] = abs(@m.xdut.xs3b.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3b.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[23] = abs(@m.xdut.xs3b.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3b.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[24] = abs(@m.xdut.xs3c.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3c.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[25] = abs(@m.xdut.xs3c.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3c.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[26] = abs(@m.xdut.xs3c.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3c.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[27] = abs(@m.xdut.xs3c.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3c.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[28] = abs(@m.xdut.xs3d.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3d.xm6.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[29] = abs(@m.xdut.xs3d.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xs3d.xm7.msky130_fd_pr__pfet_01v8[vdsat])
-let margins[30] = abs(@m.xdut.xs3d.xm8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3d.xm8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let margins[31] = abs(@m.xdut.xs3d.xm9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xs3d.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[0] = abs(@m.xsense_xrep_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xrep_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[1] = abs(@m.xsense_xrep_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xrep_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[2] = abs(@m.xsense_xrep_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xrep_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[3] = abs(@m.xsense_xrep_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xrep_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[4] = abs(@m.xsense_xs1_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs1_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[5] = abs(@m.xsense_xs1_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs1_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[6] = abs(@m.xsense_xs1_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs1_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[7] = abs(@m.xsense_xs1_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs1_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[8] = abs(@m.xsense_xs2a_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs2a_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[9] = abs(@m.xsense_xs2a_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs2a_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[10] = abs(@m.xsense_xs2a_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs2a_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[11] = abs(@m.xsense_xs2a_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs2a_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[12] = abs(@m.xsense_xs2b_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs2b_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[13] = abs(@m.xsense_xs2b_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs2b_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[14] = abs(@m.xsense_xs2b_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs2b_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[15] = abs(@m.xsense_xs2b_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs2b_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[16] = abs(@m.xsense_xs3a_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3a_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[17] = abs(@m.xsense_xs3a_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3a_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[18] = abs(@m.xsense_xs3a_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3a_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[19] = abs(@m.xsense_xs3a_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3a_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[20] = abs(@m.xsense_xs3b_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3b_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[21] = abs(@m.xsense_xs3b_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3b_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[22] = abs(@m.xsense_xs3b_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3b_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[23] = abs(@m.xsense_xs3b_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3b_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[24] = abs(@m.xsense_xs3c_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3c_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[25] = abs(@m.xsense_xs3c_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3c_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[26] = abs(@m.xsense_xs3c_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3c_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[27] = abs(@m.xsense_xs3c_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3c_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[28] = abs(@m.xsense_xs3d_6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3d_6.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[29] = abs(@m.xsense_xs3d_7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xsense_xs3d_7.msky130_fd_pr__pfet_01v8[vdsat])
+let margins[30] = abs(@m.xsense_xs3d_8.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3d_8.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let margins[31] = abs(@m.xsense_xs3d_9.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsense_xs3d_9.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let load_margin_x1 = vecmin(margins)
 let load_margin_min_v = min(op1.load_margin_x0, load_margin_x1)
 echo "load_margin_min_v = $&load_margin_min_v"
