@@ -12,7 +12,7 @@ BENCHES := law drift bandwidth flatness highpass hd3 idle powerup headroom vcm_l
 
 .PHONY: all gmid trim-dac layout layout-picture signoff pending typical corners mismatch records readme plots \
         records-noise records-hd3 records-law-temperature records-law-mismatch records-stretch records-dcoc \
-        records-divider records-cmfb test clean
+        records-divider records-cmfb records-gmid test clean
 
 all: gmid signoff
 
@@ -68,7 +68,7 @@ RECORDS      := bench/records/records.toml
 RECORD_TEMPS := -40,-15,10,27,35,60,85
 
 records: records-noise records-hd3 records-law-temperature records-law-mismatch \
-         records-stretch records-dcoc records-divider records-cmfb
+         records-stretch records-dcoc records-divider records-cmfb records-gmid
 
 records-noise: layout
 	signoff sim $(RECORDS) noise_spectrum --corner tt
@@ -100,6 +100,14 @@ records-divider: layout
 records-cmfb: layout
 	signoff sim $(RECORDS) cmfb_op --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 \
 	    --out build/signoff/records_cmfb
+
+# Every MOSFET's operating point at every corner, schematics only because the
+# extracted cells' devices are renumbered, then the table beside the gm/ID tables
+records-gmid: gmid
+	signoff sim $(RECORDS) device_op --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2 \
+	    --out build/signoff/records_gmid
+	$(PYTHON) tools/device_op.py report build/signoff/records_gmid > build/signoff/records_gmid/device_op.txt
+	@echo "run $$(git rev-parse --short HEAD), table in build/signoff/records_gmid/device_op.txt"
 
 records-stretch: layout
 	signoff sim $(CONFIG) noise

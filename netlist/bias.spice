@@ -6,9 +6,9 @@
 
 * constant-gm core
 * MN1 is the diode, and MN2 to MN5 over R_s run at a quarter of its density.
-* Every unit is at the input pair's gm/ID (14 at tt). The units are large
-* because about 1.2 % of current moves per mV of V_GS offset between MN1 and
-* the group.
+* MN1 sits at the input pair's gm/ID (14 at tt) and the group at 20. The
+* units are large because about 1.6 % of current moves per mV of V_GS offset
+* between MN1 and the group.
 xmn1 n1  n1 vss vss sky130_fd_pr__nfet_01v8 w=30 l=6 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xmn2 vbc n1 ns  vss sky130_fd_pr__nfet_01v8 w=30 l=6 ad=8.7 as=8.7 pd=60.6 ps=60.6
 xmn3 vbc n1 ns  vss sky130_fd_pr__nfet_01v8 w=30 l=6 ad=8.7 as=8.7 pd=60.6 ps=60.6
@@ -28,9 +28,9 @@ xrs7 rsb1 rsb2 vss sky130_fd_pr__res_high_po w=1.41 l=14
 xrs8 rsb2 vss  vss sky130_fd_pr__res_high_po w=1.41 l=14
 
 * PMOS mirror
-* four w=8 l=4 units per 10 uA over five load units (16 kohm). The core
-* amplifies a mirror error about threefold, and the source resistors cut it
-* by three. They take 0.1 V at ss, -40 C, where MN2 keeps 0.15 V of V_DS.
+* four w=8 l=4 units per 10 uA over five load units (17.5 kohm). The core
+* amplifies a mirror error about twofold, and the source resistors cut it
+* by three. They take 0.13 V at ss, -40 C, where MN2 keeps 0.13 V of V_DS.
 xmp1a n1  vbc spm vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
 xmp1b n1  vbc spm vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
 xmp1c n1  vbc spm vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6
@@ -96,14 +96,15 @@ xmb4 bd  bd  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16
 xmb5 bo  bd  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
 
 * output stage
-* MB6 is 17 mirror units at the mirror's current density, so bo rests on bd.
-* MB7 is eight vbn units (86 uA at tt), enough to take 10 uA fed into the
-* pin at ss, -40 C with more than 50 uA left in MB6.
+* MB6 is 17 mirror units. MB7 sets its current 15 % above the mirror's
+* density at tt, so bo rests 20 mV below bd. MB7 is eight vbn units (86 uA
+* at tt), enough to take 10 uA fed into the pin at ss, -40 C with more than
+* 50 uA left in MB6.
 xmb6 vcm bo  vdd vdd sky130_fd_pr__pfet_01v8 w=136 l=1 ad=39 as=39 pd=273 ps=273
 xmb7 vcm vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.3 as=9.3 pd=65 ps=65
 
 * Miller compensation
-* 5 pF with 1.6 kohm, about 1.7 / gm of MB6, so the zero lies in the left
+* 5 pF with 1.9 kohm, about 2.1 / gm of MB6, so the zero lies in the left
 * half plane near the output pole with 20 pF on the pin
 xrz  bo  bz  vss sky130_fd_pr__res_high_po w=1.41 l=7
 xcc  bz  vcm sky130_fd_pr__cap_mim_m3_1 w=50 l=50

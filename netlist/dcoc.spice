@@ -104,7 +104,7 @@ xm14 injp intp srcp vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.2 as=1.2 pd=8.6 
 xm15 injn intn srcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 * tails, two bias units each
-* the bias current falls to about 0.55 of typical at ss, -40 C, and the range needs
+* the bias current falls to about 0.70 of typical at ss, -40 C, and the range needs
 * 17 uA of differential current there
 xm16 srcp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6
 xm17 srcn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6

@@ -31,11 +31,13 @@ xrdrl2 rdrl1 vss vss sky130_fd_pr__res_high_po w=0.69 l=53
 * PMOS input, because the input spans 0 V to 0.25 V.
 * tail, 10 uA from the bias reference
 xtc     vc_tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* input pair, weak inversion for gain, W L = 80 um2 for matching at 0.25 V
+* input pair, moderate inversion (gm/ID 11 at tt), W L = 80 um2 for matching
+* at 0.25 V
 xic1    vc_m ctrl_div vc_tail vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xic2    vc_gate vc_src vc_tail vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Load mirror, 5 uA per side, V_DS,sat near 0.2 V. The follower's gate sits
-* at 0.33 V near x = 0, and a narrower mirror ran its output in triode there.
+* Load mirror, 5 uA per side, V_DS,sat near 0.18 V. The follower's gate sits
+* at 0.33 V to 0.47 V at x = 0 over the corners (0.39 V at tt), and a
+* narrower mirror ran its output in triode there.
 xlc1    vc_m vc_m vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlc2    vc_gate vc_m vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Follower, standard threshold. At ff, 85 C and x = 0 an lvt device carries
@@ -52,11 +54,13 @@ xrvc4 rvc3 vss vss sky130_fd_pr__res_high_po w=0.69 l=26.5
 * PMOS input, because the input spans 0 V to 0.25 V.
 * tail, 10 uA from the bias reference
 xtr     vr_tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* input pair, weak inversion for gain, W L = 80 um2 for matching at 0.25 V
+* input pair, moderate inversion (gm/ID 11 at tt), W L = 80 um2 for matching
+* at 0.25 V
 xir1    vr_m ref_div vr_tail vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xir2    vr_gate vr_src vr_tail vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Load mirror, 5 uA per side, V_DS,sat near 0.2 V. The follower's gate sits
-* at 0.33 V near x = 0, and a narrower mirror ran its output in triode there.
+* Load mirror, 5 uA per side, V_DS,sat near 0.18 V, as the vctrl
+* converter's. The follower's gate sits at 0.87 V to 0.98 V over the
+* corners (0.92 V at tt), because vref is fixed.
 xlr1    vr_m vr_m vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlr2    vr_gate vr_m vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * follower, standard threshold as xfc, so the two converters match
@@ -80,8 +84,8 @@ xmr2    iref_n iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92
 * vref over res_high_po, so the trims give a voltage on the servo's units
 * that holds over temperature, as a threshold offset does
 xmr5    itrim iref_d vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* The tails sit at the pairs' sources, 0.21 V to 0.29 V at ss and -40 C, and
-* these long devices still lose about 13 % of current per volt there. Each
+* The tails sit at the pairs' sources, 0.22 V to 0.34 V at ss and -40 C, and
+* these long devices still lose 7 % to 11 % of current per volt there. Each
 * diode therefore sits under a cascode gated from rdr1, sized at twice its
 * pair's unit, so its drain rests where the pair's sources are at x = 1/2.
 * With plain diodes at V_GS the tail of pair 1 ran 3.1 % to 2.3 % short of
@@ -153,7 +157,7 @@ xd4c    vdd rdr1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.5
 xd4d    vdd rdr1 s2 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * Cascodes gated from g1 hold the drains of xd1 and xd3 at one level, so
 * drain-induced barrier lowering does not skew the copied ratio. They are
-* lvt, which leaves xd1 and xd3 about 0.15 V of V_DS.
+* lvt, which leaves xd1 and xd3 about 0.12 V of V_DS, 0.06 V over V_DS,sat.
 * xc1 at w = 52 with its pair, so xd1 and xd3 keep one V_DS
 xc1     g1 g1 x1 vss sky130_fd_pr__nfet_01v8_lvt w=52 l=1 ad=15.08 as=15.08 pd=104.58 ps=104.58
 xc3a    ix_d g1 x3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -168,21 +172,25 @@ xc3d    ix_d g1 x3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=8
 * loop's phase margin (35 deg at w=60 l=12).
 xe1     eq_m ea eq_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xe2     vga eb eq_tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* load mirror near the density of the QA feed, so the diode sits at the
-* output's level and the systematic offset is small, W L = 256 um2
+* load mirror, W L = 256 um2. It runs at five times the density of the QA
+* feed (1.8 uA against 0.34 uA at x = 1/2), so the diode sits 0.12 V below
+* vga at tt.
 xel1    eq_m eq_m vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xel2    vga eq_m vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* tail, a quarter of the 10 uA reference to keep the loop slow
+* tail, w=4 l=4 against the w=4 l=1 reference unit to keep the loop slow,
+* 3.6 uA at tt, where its V_DS of 0.18 V leaves it 20 mV over V_DS,sat. At
+* 85 C it runs in triode, 75 mV (ss) and 83 mV (ff) short of V_DS,sat.
 xet     eq_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcceq  vga vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * ---- emitter feeds and output mirrors --------------------------------------
-* Every unit below is one device, w = 31 l = 6, which carries what half a
-* PTAT unit does (0.79 uA at vbp_ptat at tt, within 1 % at ss and -40 C and at
-* ff and 85 C) in weak inversion for 0.17 V of compliance. The units work in
-* weak inversion, where the current error is sigma(V_T)/(n U_T), so they are
-* large: 0.43 mV of sigma(V_T), 1.2 % of current. At w = 8 l = 2 the QA and
-* QB feeds alone spread the chain by 0.96 dB at one sigma.
+* Every unit below is one device, w = 31 l = 6, which carries about what half
+* a PTAT unit does (0.79 uA at vbp_ptat at tt, 6 % above half a unit, a ratio
+* that holds within 1 % at ss and -40 C and at ff and 85 C). The units run in
+* moderate inversion at tt (gm/ID 16 to 17, over 20 at -40 C) with a V_DS,sat
+* of 0.06 V to 0.09 V. The current error is gm/ID times sigma(V_T), so they
+* are large: 0.43 mV of sigma(V_T), 0.7 % of current at tt. At w = 8 l = 2
+* the QA and QB feeds alone spread the chain by 0.96 dB at one sigma.
 * QA feed and QB feed
 xpa     ea vga vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58
 xpb     eb vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=6 ad=8.99 as=8.99 pd=62.58 ps=62.58

@@ -5,7 +5,8 @@
 .subckt expgen_core vdd vss vbp_ptat e1 rtop e8 m_out base_a ea eb
 
 * ---- PTAT mirror --------------------------------------------------------
-* Unit of 2 uA in weak inversion, L = 2 for output resistance. The mirror ratio m = 5
+* Unit of 1.5 uA at tt (1.1 uA at ss, -40 C to 2.0 uA at ff, 85 C), moderate
+* inversion at gm/ID 16, L = 2 for output resistance. The mirror ratio m = 5
 * sets the law, so every branch is built from repeated units.
 * branch to the single emitter (2 units)
 xpe1  e1   vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -13,7 +14,7 @@ xpe2  e1   vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=
 * branch to R_P (2 units)
 xpr1  rtop vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpr2  rtop vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* m I_P = 20 uA to the divider sink (10 units)
+* m I_P = 15 uA at tt to the divider sink (10 units)
 xpm1  m_out   vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpm2  m_out   vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xpm3  m_out   vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -10,12 +10,13 @@ xm1 dn  inp tail vss sky130_fd_pr__nfet_01v8     w=10 l=0.15 ad=2.9 as=2.9 pd=20
 xm2 dp  inn tail vss sky130_fd_pr__nfet_01v8     w=10 l=0.15 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * cascodes on vgain
-* lvt keeps vgain 100 mV under the servo limit at ss, -40 C, 1.62 V
+* lvt keeps vgain 0.44 V under the servo limit at ss, -40 C, 1.62 V, where
+* 100 mV is needed
 xm3 outn vgain dn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xm4 outp vgain dp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * tail
-* 16 bias units of 10 uA, V_DS,sat near 0.12 V
+* 16 bias units of 10 uA, V_DS,sat near 0.14 V
 xm5 tail vbn vss vss sky130_fd_pr__nfet_01v8     w=64 l=1 ad=18.6 as=18.6 pd=129 ps=129
 
 * fixed loads

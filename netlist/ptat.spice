@@ -23,20 +23,24 @@ xq8h  vss vss e8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * input pair, weak inversion, W L = 80 um2 for about 0.5 mV offset sigma
 xin1  amp_m    rtop amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xin2  vbp_ptat e1   amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* load mirror at the density of the PTAT units, so the diode sits at the
-* level of vbp_ptat and the systematic offset is small
+* load mirror, 1.8 uA a side at tt, 0.07 V more V_SG than the PTAT units,
+* so the diode sits that far below vbp_ptat
 xld1  amp_m amp_m vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xld2  vbp_ptat amp_m vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* tail, a quarter of the 10 uA reference (L = 4) to keep the loop slow
+* tail, w=4 l=4 against the w=4 l=1 reference unit to keep the loop slow,
+* 3.6 uA at tt, 57 mV over V_DS,sat. At 85 C it runs in triode, 34 mV (ss)
+* and 41 mV (ff) short of V_DS,sat.
 xtail amp_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- start-up -----------------------------------------------------------
 * A PTAT unit copy against a small vbn sink senses the cell. While it is off,
 * su_det sits low and su_on high, and xsu pulls vbp_ptat down with tens of uA.
 * Once the cell runs, su_on sits at vss, so xsu is off with V_GS = 0.
-* sense, one PTAT unit, about 2 uA once running
+* sense, one PTAT unit (1.5 uA at tt), held in triode by the sink once
+* running, which leaves su_det within 20 mV of vdd
 xss   su_det vbp_ptat vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* sink, long copy of the vbn unit, about 0.3 uA, a sixth of the sense
+* sink, long copy of the vbn unit, 0.43 uA at tt (0.31 to 0.59 uA over the
+* corners), under a third of the sense
 xsk   su_det vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * inverter, minimum current
 xsip  su_on su_det vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -20,10 +20,12 @@ ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIBRARY = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "sky130A/libs.tech/combined/sky130.lib.spice")
 
+# every length that netlist/ draws, so a device is read at its own length
 DEVICES = {
-    "sky130_fd_pr__nfet_01v8":     (0.15, 0.5, 1.0),
-    "sky130_fd_pr__pfet_01v8":     (0.15, 0.5, 1.0),
-    "sky130_fd_pr__nfet_01v8_lvt": (0.5, 1.0),
+    "sky130_fd_pr__nfet_01v8":     (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 6.0, 8.0, 12.0, 20.0),
+    "sky130_fd_pr__pfet_01v8":     (0.15, 0.5, 1.0, 2.0, 4.0, 6.0, 8.0, 20.0),
+    "sky130_fd_pr__nfet_01v8_lvt": (0.35, 0.5, 1.0, 4.0, 8.0),
+    "sky130_fd_pr__pfet_01v8_lvt": (0.5, 1.0, 16.0),
 }
 CORNERS  = ("tt", "ss", "ff")
 DRAIN_V  = (0.3, 0.9)
@@ -164,17 +166,46 @@ def read_csv(path):
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
-def density_at(table, gm_id, drain):
-    """id_w where gm/ID equals gm_id at V_DS = drain, interpolated in log
-    id_w over the falling part of the curve."""
+def falling_part(table, drain):
+    """gm/ID and id_w at V_DS = drain from the peak of gm/ID up."""
     rows = np.isclose(table["vds"], drain)
+    if rows.sum() < 2:
+        raise MeasureError(f"no rows at V_DS = {drain:g} in the table")
     ratio = table["gm_id"][rows]
     density = table["id_w"][rows]
     peak = int(np.argmax(ratio))
-    ratio, density = ratio[peak:], density[peak:]
+    return ratio[peak:], density[peak:]
+
+
+def density_at(table, gm_id, drain):
+    """id_w where gm/ID equals gm_id at V_DS = drain, interpolated in log
+    id_w over the falling part of the curve."""
+    ratio, density = falling_part(table, drain)
     if not ratio[-1] <= gm_id <= ratio[0]:
         raise MeasureError(f"gm/ID = {gm_id:g} lies outside the table")
     return float(np.exp(np.interp(gm_id, ratio[::-1], np.log(density[::-1]))))
+
+
+def gm_id_at(table, density, drain):
+    """gm/ID at current density id_w (A/um) and V_DS = drain, interpolated
+    in log id_w over the falling part of the curve."""
+    ratio, densities = falling_part(table, drain)
+    if not density > 0 or not densities[0] <= density <= densities[-1]:
+        raise MeasureError(f"id_w = {density:g} A/um lies outside the table")
+    return float(np.interp(np.log(density), np.log(densities), ratio))
+
+
+def nearest_drain(vds):
+    """The table's V_DS closest to a device's own."""
+    return min(DRAIN_V, key=lambda drain: abs(drain - abs(vds)))
+
+
+def nearest_length(device, length):
+    """The table's length for a drawn one, which must be in DEVICES."""
+    for table_length in DEVICES.get(device, ()):
+        if math.isclose(table_length, length, rel_tol=1e-6):
+            return table_length
+    raise MeasureError(f"no table of {device} at L = {length:g}")
 
 
 # --------------------------------------------------------------------------
