@@ -49,3 +49,65 @@ def test_empty_table_is_refused(tmp_path):
     path = write_dat(tmp_path / "sweep.dat", names)
     with pytest.raises(MeasureError, match="empty table"):
         gmid.device_tables(path, (0.15, 0.5, 1.0))
+
+
+# --------------------------------------------------------------------------
+# Table look-ups
+# --------------------------------------------------------------------------
+
+def synthetic_table():
+    """gm/ID falls by 2 /V for every e-fold of id_w, at both drain voltages,
+    so log-linear interpolation is exact."""
+    ratio = np.linspace(30.0, 2.0, 57)
+    density = 1e-9 * np.exp((30.0 - ratio) / 2.0)
+    rows = len(ratio)
+    return {"vds": np.repeat(gmid.DRAIN_V, rows),
+            "vgs": np.tile(np.linspace(0.0, 1.8, rows), 2),
+            "id_a": np.tile(density * gmid.WIDTH, 2),
+            "gm_id": np.tile(ratio, 2),
+            "id_w": np.tile(density, 2),
+            "ft_hz": np.ones(2 * rows),
+            "gds_s": np.ones(2 * rows)}
+
+
+def test_gm_id_at_known_answer():
+    table = synthetic_table()
+    density = 1e-9 * np.exp(7.5)
+    assert gmid.gm_id_at(table, density, 0.9) == pytest.approx(15.0, abs=1e-9)
+    assert gmid.gm_id_at(table, 2 * density, 0.9) == pytest.approx(15.0 - 2 * np.log(2), abs=1e-9)
+    assert gmid.density_at(table, gmid.gm_id_at(table, density, 0.3), 0.3) \
+        == pytest.approx(density, rel=1e-9)
+
+
+def test_gm_id_at_refuses_bad_input():
+    table = synthetic_table()
+    with pytest.raises(MeasureError, match="outside the table"):
+        gmid.gm_id_at(table, 1.0, 0.9)
+    with pytest.raises(MeasureError, match="outside the table"):
+        gmid.gm_id_at(table, 0.0, 0.9)
+    with pytest.raises(MeasureError, match="no rows"):
+        gmid.gm_id_at(table, 1e-6, 0.6)
+
+
+def test_nearest_drain_and_length():
+    assert gmid.nearest_drain(-0.1) == 0.3
+    assert gmid.nearest_drain(0.8) == 0.9
+    assert gmid.nearest_length("sky130_fd_pr__pfet_01v8_lvt", 16) == 16.0
+    with pytest.raises(MeasureError, match="no table"):
+        gmid.nearest_length("sky130_fd_pr__pfet_01v8_lvt", 3.0)
+    with pytest.raises(MeasureError, match="no table"):
+        gmid.nearest_length("sky130_fd_pr__nfet_05v0", 1.0)
+
+
+def test_pfet_lvt_tables_at_tt(tmp_path):
+    device = "sky130_fd_pr__pfet_01v8_lvt"
+    assert gmid.main(["--device", device, "--corner", "tt", "--jobs", "1",
+                      "--out", str(tmp_path)]) == 0
+
+    # about 0.85 uA/um at gm/ID = 10 and L = 1, falling with length
+    short = gmid.read_csv(tmp_path / gmid.table_name(device, 1.0, "tt"))
+    long = gmid.read_csv(tmp_path / gmid.table_name(device, 16.0, "tt"))
+    assert 5e-7 < gmid.density_at(short, 10, 0.9) < 1.5e-6
+    assert gmid.density_at(long, 10, 0.9) < gmid.density_at(short, 10, 0.9) / 8
+    saturated = np.isclose(short["vds"], 0.9)
+    assert np.all((short["gm_id"][saturated] > 1) & (short["gm_id"][saturated] < 35))
