@@ -74,6 +74,14 @@ failures included.
        commits 796ee98 and 5b7a63d, schematic with the extracted generator
        core
      - the note on the common-mode pair in triode (``doc/failures/``)
+   * - Operating point of every MOSFET of the chain at ``x = 0``, 1/2 and 1
+       at every corner, against the gm/ID tables, for the sizing comments
+       of the netlists
+     - ``make records-gmid``
+     - ``signoff sim bench/records/records.toml device_op --corner
+       tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic -j 2`` at commit
+       0b0c382, schematics throughout, then ``tools/device_op.py report``
+     - section 7
 
 2. Input noise spectrum
 =======================
@@ -439,3 +447,116 @@ current error at ``x = 1`` is -0.21 % to -0.35 %. The divider now takes 0.14 dB 
 the last step of the law at ss_cold, where it took 0.63 dB. The cause and the
 change are described in the failure note "Divider ratio at full scale".
 
+
+7. Sizing comments against the operating point
+==============================================
+
+The netlists carry short comments beside their devices that give operating
+figures (current, gm/ID, inversion level, V_DS, V_DS,sat and margins). Each
+of them was compared with the operating point of the whole chain and with
+the gm/ID tables at the device's own length. The chain was taken from
+``bench/chain.inc`` with the trims at their centre codes and no input, and
+solved by ``.op`` at ``x = 0``, 1/2 and 1 at tt, ss_cold, ss_hot, ff_cold and
+ff_hot. ``tools/device_op.py`` lists every MOSFET under the top instance (620
+devices) and writes its drain current, gm, g_ds, V_GS, V_DS, V_DS,sat (the
+model's ``vdsat``), V_th and V_SB. The run used the schematics of every
+block, the gain cell and the generator core included, because their
+extractions in the sign-off configuration number the fingers. The record is
+commit 0b0c382. The vgain margin below comes from the headroom bench
+(``signoff sim signoff/doogain.toml headroom --corner ss_cold --schematic``)
+at the same commit. The comments were edited at 607045a, which changed no
+device.
+
+The gm/ID tables (``make gmid``) were extended to every length that the
+netlists draw and to pfet_01v8_lvt, as listed below. A device's gm/ID was
+read from the tt table at its own length and current density and at the
+table's V_DS (0.3 V or 0.9 V) nearest its own. Table and operating point
+agree within about 5 % for most devices. The table reads high for devices
+in triode, narrow devices and stacked devices with a V_SB.
+
+===================  ============================================
+Device               Lengths (um)
+===================  ============================================
+nfet_01v8            0.15, 0.25, 0.5, 1, 2, 4, 6, 8, 12, 20
+pfet_01v8            0.15, 0.5, 1, 2, 4, 6, 8, 20
+nfet_01v8_lvt        0.35, 0.5, 1, 4, 8
+pfet_01v8_lvt        0.5, 1, 16
+===================  ============================================
+
+A figure was corrected where it was more than about 10 % from the operating
+point, or where it named the wrong region. Weak inversion is taken as gm/ID
+of 20 /V or more and strong inversion as 10 /V or less. Three figures are
+not device readings and came from small decks run by hand at tt, outside
+the record: the resistor units (3.50 kohm for ``w=1.41 l=14`` at tt and
+3.85 kohm at ss_cold, 1.89 kohm for ``l=7``), and the sensitivity of the
+bias core to a 1 mV source in the gate of MN1 and to a mirror 1 % wider,
+with and without the PMOS source resistors. No device size was changed.
+The corrections are listed below, with figures at tt and ``x = 1/2`` unless
+a corner is named.
+
+=============  ==============  ==================================  ==========================================
+Block          Device          Old comment                         Measured
+=============  ==============  ==================================  ==========================================
+gain_cell      xm3, xm4        vgain 100 mV under the servo        0.436 V at ss_cold (headroom bench,
+                               limit at ss, -40 C, 1.62 V          schematic, 0b0c382)
+gain_cell      xm5             V_DS,sat near 0.12 V                0.136 V
+bias           xmn1 to xmn5    every unit at gm/ID 14              MN1 14.4, MN2 to MN5 20.2 /V
+bias           xmn1 to xmn5    1.2 % of current per mV             1.65 % per mV
+bias           xmp1, xmp2      five units 16 kohm, core            17.5 kohm, 2.0 times (0.65 times with the
+                               amplifies a mirror error 3 times    source resistors)
+bias           xmp1, xmp2      0.1 V across the source             0.13 V, and MN2 V_DS 0.13 V, at ss_cold
+                               resistors, MN2 V_DS 0.15 V
+bias           xmb6            at the mirror's density, bo on bd   15 % above it (91 uA), bo 19 mV below bd
+bias           xrz             1.6 kohm, 1.7/gm of MB6             1.89 kohm, 2.1/gm (gm 1.10 mS)
+cm_slow        xm4, xm5        pair V_DS 0.3 V at ss, -40 C,       0.39 V (0.30 V over V_DS,sat), mirror
+                               mirror offset one to one            gm/ID 9.7 against the pair's 13.9
+dcoc           xm16, xm17      bias falls to 0.55 of typical at    0.70 (14.0 against 20.0 uA)
+                               ss, -40 C
+expgen         xic1, xir1      input pairs in weak inversion       gm/ID 10.9, moderate
+expgen         xlc1, xlr1      V_DS,sat near 0.2 V                 0.177 V
+expgen         xlc1, xlr1      follower gate 0.33 V near x = 0     0.39 V at tt, 0.33 to 0.47 V over the
+                                                                   corners, vr_gate 0.92 V at every x
+expgen         xmr3, xmr4      tails at 0.21 to 0.29 V, 13 %/V     0.22 to 0.34 V, 7 to 11 %/V at ss_cold
+expgen         xc1, xc3        xd1 and xd3 V_DS about 0.15 V       0.115 V (0.09 to 0.13 V over corners)
+expgen         xel1, xel2      near the QA feed's density,         five times it, diode 0.12 V below vga
+                               diode at the output's level
+expgen         xet             a quarter of the 10 uA reference    3.6 uA, 18 mV over V_DS,sat, in triode at
+                                                                   ss_hot and ff_hot (-75 and -83 mV)
+expgen         xpa, xpb, xo*   weak inversion, 0.17 V of           gm/ID 16.4 to 17.4, V_DS,sat 0.06 to
+                               compliance, 1.2 % of current        0.09 V, 0.7 % of current
+ptat           xld1, xld2      at the PTAT units' density, diode   0.07 V more V_SG, diode below vbp_ptat
+                               at the level of vbp_ptat
+ptat           xtail           a quarter of the 10 uA reference    3.6 uA, in triode at ss_hot and ff_hot
+                                                                   (-34 and -41 mV)
+ptat           xss             about 2 uA once running             0.43 uA, in triode (V_DS 15 mV)
+ptat           xsk             about 0.3 uA, a sixth of the sense  0.43 uA (0.31 to 0.59 uA), under a third
+expgen_core    xpe*, xpr*,     unit of 2 uA in weak inversion,     1.49 uA (1.06 to 2.00 uA), gm/ID 16.1,
+               xpm*            m I_P = 20 uA                       m I_P = 14.9 uA
+trim_dac_in,   xmglp to xmgun  gate line near mid-supply at        0.41 to 0.76 V at ss_cold and ss_hot
+trim_dac_out                   1.62 V
+=============  ==============  ==================================  ==========================================
+
+The other figures hold within 10 %, among them the gain cell's 80 uA pair
+at gm/ID 13 in saturation (table 14.0), the 160 uA tail, the 70 uA loads,
+12 uA in M15, 8 uA in M8 and M9 and pcm at 0.82 V at ss_cold, the bias
+leak of 0.54 uA (0.30 to 0.96 uA), the trim references (14.1, 6.07, 24.2
+and 48.4 nA a code), the servo's 2.3 uA pair at gm/ID 20 and its 18 uA
+source, the offset loop's 20 uA injection pair at gm/ID 16.4 (20.2 at
+ss_cold) with 2/gm of 6.1 and 7.1 kohm, the follower's 0.05 uA at ff_hot
+and ``x = 0``, and the I_x mirror's 0.53 V and 0.57 V at ss_cold and
+``x = 1``.
+
+Comments that give no operating figure of a device were not checked. These
+are the mismatch figures (offset sigma and its share of the chain), the
+loop figures (crossovers, poles and phase margins), the chain-level range of
+the offset loop, the clamp levels of the servo, which are not reached at
+``x = 0`` to 1, and figures of earlier sizes that are no longer drawn. The
+trim DAC comment was corrected in its generator, ``tools/trim_dac_netlist.py``,
+and both netlists were written again.
+
+Two findings need no change of comment but are noted. The equalizer tail
+``xet`` and the PTAT amplifier tail ``xtail`` (``w=4 l=4``) run in triode at
+85 C at both ss and ff, so the amplifiers' currents follow their common mode
+there. The diode-side I_x cascode ``xkx`` is in triode at ``x = 0`` at every
+corner but ss_cold, and at ``x = 1/2`` at ff_hot, where it carries under
+0.2 uA at ``x = 0`` and 10 uA at ``x = 1/2``.

@@ -21,8 +21,9 @@ xms7   s7     refu   vdd    vdd  sky130_fd_pr__pfet_01v8 w=128 l=20 nf=64 ad=37.
 
 * binary set of the seven low bits
 * Its gate line follows the segment being filled, ref below code 256 and
-* refu from there up. A gate line sits near mid-supply at 1.62 V, where a
-* lone pass device barely conducts, so each side is a transmission gate.
+* refu from there up. A gate line sits 0.4 V to 0.8 V above vss at 1.62 V,
+* where a lone pass device barely conducts, so each side is a transmission
+* gate.
 xmglp  gate   t2     ref    vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgln  gate   tb2    ref    vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmgup  gate   tb2    refu   vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
