@@ -133,14 +133,14 @@ ff_hot     ff      1.98 V  85 C    low           low
 
 Every chain testbench of ``signoff/doogain.toml`` simulates the schematics
 with junction areas and estimated wire loads, except the generator core
-``expgen_core`` and the gain cell ``gain_cell``, which are taken from the
-C-only extractions of their drawn layouts (the ``[[cell]]`` entries), so all
-eight gain cells carry their drawn wiring. The loop-gain testbenches of the
-common-mode feedback, the offset loop and the ``vcm`` buffer hold no
-generator and run on the schematics of the other blocks with the extracted
-cell where they hold one. The row ``model_agreement`` compares the
-behavioural model in ``model/`` with that chain. ``core_span`` is the row of
-the drawn core's own configuration, ``signoff/expgen_core.toml``, and
+``expgen_core``, which is taken from its C-only extraction of the drawn layout
+(the core's ``[[cell]]`` entry). The gain cell is drawn and signed off alone
+(section 7), but the chain still simulates its schematic, which carries no
+wire loads of its own. The loop-gain testbenches of the common-mode
+feedback, the offset loop and the ``vcm`` buffer hold no generator and run on
+the schematic alone. The row ``model_agreement`` compares the behavioural
+model in ``model/`` with that chain. ``core_span`` is the row of the drawn
+core's own configuration, ``signoff/expgen_core.toml``, and
 ``cell_bandwidth`` and ``cell_offset`` those of the drawn cell's,
 ``signoff/gain_cell.toml``.
 
@@ -937,6 +937,17 @@ cannot see it, because the search moves ``vgain`` to make up the gain
 (115.3 MHz at ss_hot). The offset row reads 4515 uV to 10091 uV over the five
 corners and catches it.
 
+A first whole run of the chain with all eight cells taken from this
+extraction (commit ae5f838, outside CI) ended FAIL. ``bandwidth`` fell from
+80.8 MHz to 71.2 MHz at ss_hot and ``hd3`` improved from -41.3 dBc to
+-45.6 dBc at ff_cold, both met, but one of 30 samples of ``law_trimmed`` set
+the trimmed law error at 10.75 dB at 3 sigma, ``trim_step`` read 0.222 dB,
+one ``trimmed_drift`` sample was stopped by the machine, the ``headroom``
+testbench still read the loads by their schematic names (since mended with
+sense copies), and the planted fault ``divider_bias`` was not caught. The
+causes are not yet diagnosed, so the chain configuration simulates the
+schematic of the cell again.
+
 .. figure:: gain_cell_layout.png
 
    Drawn gain cell ``gain_cell``: CS (left), the CMFB amplifier (top), the
@@ -1086,8 +1097,8 @@ the note on the model's agreement at ss_cold under ``doc/failures/``).
 The HD3 curve and the model's law over temperature in section 5, and the
 model's law over mismatch in section 8, come from record runs outside CI,
 described in "doogain long records". The following were not run: the law
-and the other rows on a layout of any block but the generator core and the
-gain cell (no other block is drawn), the testbenches other than the shortest of each block at
+and the other rows on a layout of any block but the generator core (the gain
+cell is drawn and judged alone), the testbenches other than the shortest of each block at
 the crossing corners, and, after the repairs of the third design review, the
 crossings and every record except the offset loop's settling and the
 ``I_x`` mirror (the noise spectrum, HD3 against level and the model's law over
