@@ -135,8 +135,12 @@ Every chain testbench of ``signoff/doogain.toml`` simulates the schematics
 with junction areas and estimated wire loads, except the generator core
 ``expgen_core``, which is taken from its C-only extraction of the drawn layout
 (the core's ``[[cell]]`` entry). The gain cell is drawn and signed off alone
-(section 7), but the chain still simulates its schematic, which carries no
-wire loads of its own. The loop-gain testbenches of the common-mode
+(section 7), but the chain still simulates its schematic, which now carries
+no wire loads of its own. The gain cell schematic of the run at commit
+e60e4e5, from which the table below is made, still carried its former
+estimated wire loads (2 fF to 5 fF on ten nodes, none on the outputs).
+With the drawn cell the chain gave 71.2 MHz of bandwidth at ss_hot and failed
+the trimmed law (section 7.3). The loop-gain testbenches of the common-mode
 feedback, the offset loop and the ``vcm`` buffer hold no generator and run on
 the schematic alone. The row ``model_agreement`` compares the behavioural
 model in ``model/`` with that chain. ``core_span`` is the row of the drawn
@@ -746,6 +750,9 @@ Gain at ``x = 1``        21.66 dB      41.34 dB      41.24 dB      40 dB
 Drift, codes held        not run                     1.19 dB       1.5 dB
 ======================== ============= ============= ============= =========
 
+The trimmed figures are for the gain cell's schematic; with the drawn cell
+the trim search failed, at 10.75 dB of trimmed law error (section 7.3).
+
 The drift row moves each sample from 27 C and 1.8 V to -40 C and 85 C at
 1.62 V and 1.98 V with its codes held, and takes the largest change of the
 gain at any control point. The steps to this search and to the trim
@@ -985,10 +992,11 @@ rather than FAIL.
    22.93 dB at 3 sigma untrimmed, and 0.99 dB, -1.41 dB and 41.40 dB after
    the trim search (model record at commit 20262a6, described in "doogain
    long records", section 4).
-   These rows judge the part as it comes, before trimming. After the trim
-   search of section 4.3 the law meets the gain_law and range limits at
-   3 sigma in the project's rows ``law_trimmed_error``, ``law_trimmed_low``
-   and ``law_trimmed_high``.
+   These rows judge the part as it comes, before trimming. With the gain
+   cell's schematic, the law after the trim search of section 4.3 meets the
+   gain_law and range limits at 3 sigma in the project's rows
+   ``law_trimmed_error``, ``law_trimmed_low`` and ``law_trimmed_high``. With
+   the drawn cell it fails (``gain-cell-layout`` below).
 
 ``noise`` (stretch)
    The input-referred noise at 5 MHz and full gain, an estimate from
@@ -1015,10 +1023,14 @@ Crossing corners
    (the per-stage slow common-mode integrator, the nulled offset integrator,
    the two-stage ``vcm`` buffer and the cascoded ``I_x`` mirror).
 
-Device comments
-   ``tools/gmid.py`` writes the gm/ID tables, but the per-device sizing
-   comments in ``netlist/`` are first estimates and are not yet checked
-   against those tables.
+``gain-cell-layout``
+   The gain cell is drawn and signed off alone (section 7), but the chain
+   rows simulate its schematic. The chain on the drawn cell is failing: in
+   its whole run with all eight cells taken from the extraction (commit
+   ae5f838, outside CI) ``law_trimmed_error`` read 10.75 dB at 3 sigma
+   against the gain_law limit of 1.0 dB, set by one of 30 samples, and
+   ``trim_step`` read 0.222 dB against 0.2 dB. The cause is not yet
+   diagnosed.
 
 9. Planted faults
 =================
