@@ -139,8 +139,7 @@ with junction areas and estimated wire loads, except the generator core
 no wire loads of its own. The gain cell schematic of the run at commit
 e60e4e5, from which the table below is made, still carried its former
 estimated wire loads (2 fF to 5 fF on ten nodes, none on the outputs).
-With the drawn cell the chain gave 71.2 MHz of bandwidth at ss_hot and failed
-the trimmed law (section 7.3). The loop-gain testbenches of the common-mode
+The loop-gain testbenches of the common-mode
 feedback, the offset loop and the ``vcm`` buffer hold no generator and run on
 the schematic alone. The row ``model_agreement`` compares the behavioural
 model in ``model/`` with that chain. ``core_span`` is the row of the drawn
@@ -750,8 +749,9 @@ Gain at ``x = 1``        21.66 dB      41.34 dB      41.24 dB      40 dB
 Drift, codes held        not run                     1.19 dB       1.5 dB
 ======================== ============= ============= ============= =========
 
-The trimmed figures are for the gain cell's schematic; with the drawn cell
-the trim search failed, at 10.75 dB of trimmed law error (section 7.3).
+The trimmed figures are for the gain cell's schematic; with the extracted
+drawn cell the trim search failed, at 10.75 dB of trimmed law error (commit
+ae5f838, section 7.3).
 
 The drift row moves each sample from 27 C and 1.8 V to -40 C and 85 C at
 1.62 V and 1.98 V with its codes held, and takes the largest change of the
@@ -1030,7 +1030,8 @@ Crossing corners
    ae5f838, outside CI) ``law_trimmed_error`` read 10.75 dB at 3 sigma
    against the gain_law limit of 1.0 dB, set by one of 30 samples, and
    ``trim_step`` read 0.222 dB against 0.2 dB. The cause is not yet
-   diagnosed.
+   diagnosed (the note on the extracted-cell chain under
+   ``doc/failures/``).
 
 9. Planted faults
 =================
